@@ -1,0 +1,65 @@
+* unit transconductor, 25 uS per output
+
+.subckt ota vdd vss en inp inn outp outn nbias vcm
+
+* enable
+xen1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xen2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a balanced edge
+xen4 nbias en ng vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide to charge the tail gates fast
+xen3 ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tails off
+
+* input pair
+xm1 outn inp sa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 16.5, 32 um2 for offset
+xm2 outp inn sb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 16.5, 32 um2 for offset
+
+* degeneration
+xr1 sa rm vss sky130_fd_pr__res_high_po w=1 l=35.9 $ half of (1/gm - 2/gm1) / (1 + gmb/gm1)
+xr2 rm sb vss sky130_fd_pr__res_high_po w=1 l=35.9 $ half of (1/gm - 2/gm1) / (1 + gmb/gm1)
+
+* tails
+xt1a sa ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bias unit, 5 ua
+xt1b sa ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bias unit, 5 ua
+xt2a sb ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bias unit, 5 ua
+xt2b sb ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bias unit, 5 ua
+
+* loads
+xp1a outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit, gm/id 8, 46 um2 per side
+xp1b outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
+xp1c outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
+xp3 outp cmo vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
+xp2a outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
+xp2b outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
+xp2c outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
+xp4 outn cmo vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
+
+* common-mode feedback
+* The load takes three units from cmc and one from cmo, and the two diodes always share one
+* tail unit, so half of each load is fixed and the other half is steered by the loop.
+xs1 cmo outp ct vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular vt keeps ct low for the diode headroom
+xs2 cmo outn ct vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
+xs3 cmc vcm ct vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
+xs4 cmc vcm ct vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
+xt3 ct ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bias unit, 5 ua
+xp5 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit as diode
+xp6 cmo cmo vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit as diode
+
+* common-mode compensation
+xc1 outp cmc sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ 270 ff, two-cell nodes hold 45 deg at fast_hot
+xc2 outn cmc sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ matches xc1
+
+* power-down
+xoff1 cmc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate node only
+xoff2 cmo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate node only
+xoff3 outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little junction on the output
+xoff4 outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little junction on the output
+
+* wire estimates
+cwsa sa vss 5f
+cwsb sb vss 5f
+cwrm rm vss 2f
+cwct ct vss 3f
+cwcmc cmc vss 5f
+cwcmo cmo vss 3f
+cwng ng vss 5f
+
+.ends ota

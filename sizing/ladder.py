@@ -1,0 +1,68 @@
+"""Node capacitors of the leapfrog ladder from the Butterworth prototype."""
+import math
+
+UNIT_GM = 25e-6
+# a 1.90 MHz centre at typical, raised by the ratio that the ac testbench measured against this model
+DESIGN_CUTOFF = 1.90e6 * 1.90 / 1.858
+PROTOTYPE = {"n1": 0.7654, "n2": 1.8478, "n3": 1.8478, "n4": 0.7654}
+MIM_DENSITY = 2e-15
+MIM_EDGE = 0.15
+MINIMUM_SIDE = 20.0
+
+# differential share of each cell port (schematic ac runs of the ota at typical):
+# an output carries its 270 fF compensation pair in series, about 156 fF, an input 38 fF
+CELL_OUTPUT = 156e-15
+CELL_INPUT = 38e-15
+ADC_LOAD = 125e-15
+OUTPUTS = {"n1": 4, "n2": 2, "n3": 2, "n4": 2}
+INPUTS = {"n1": 2, "n2": 2, "n3": 2, "n4": 2}
+# switches, kick capacitors and wires, recentred from the ac testbench
+OTHER = {"n1": 20e-15, "n2": 15e-15, "n3": 15e-15, "n4": 20e-15}
+# n1 has four compensated cells and n4 the adc load, so only n2 and n3 need grounded units,
+# two 20 um units a side to hold their two-cell common-mode loops near 60 degrees
+GROUNDED_SIDE = 20.0
+GROUNDED_UNITS = {"n1": 0, "n2": 2, "n3": 2, "n4": 0}
+FLOATING_UNITS = {"n1": 1, "n2": 3, "n3": 3, "n4": 1}
+
+
+def mim(side):
+    return MIM_DENSITY * (side + MIM_EDGE) ** 2 if side else 0.0
+
+
+def side_for(capacitance):
+    return math.sqrt(capacitance / MIM_DENSITY) - MIM_EDGE
+
+
+def parasitic(node):
+    extra = ADC_LOAD if node == "n4" else 0.0
+    return OUTPUTS[node] * CELL_OUTPUT + INPUTS[node] * CELL_INPUT + OTHER[node] + extra
+
+
+def node_values():
+    values = {}
+    for node, prototype in PROTOTYPE.items():
+        total = prototype * UNIT_GM / (2 * math.pi * DESIGN_CUTOFF)
+        floating = total - GROUNDED_UNITS[node] * mim(GROUNDED_SIDE) / 2 - parasitic(node)
+        side = side_for(floating / FLOATING_UNITS[node])
+        if side < MINIMUM_SIDE:
+            raise ValueError(f"{node}: floating unit of {side:.1f} um is under {MINIMUM_SIDE} um")
+        values[node] = {"total": total, "parasitic": parasitic(node), "grounded_units": GROUNDED_UNITS[node],
+                        "floating_side": round(side, 2), "floating_units": FLOATING_UNITS[node]}
+    return values
+
+
+def sizes():
+    result = {}
+    for node, value in node_values().items():
+        for unit in range(value["grounded_units"]):
+            for side in "pn":
+                result[f"xcg{node}{side}_{unit + 1}"] = {"w": GROUNDED_SIDE, "l": GROUNDED_SIDE}
+        for unit in range(value["floating_units"]):
+            result[f"xcf{node}_{unit + 1}"] = {"w": value["floating_side"], "l": value["floating_side"]}
+    return result
+
+
+if __name__ == "__main__":
+    for node, value in node_values().items():
+        print(node, f"total {value['total'] * 1e12:.3f} pF, parasitic {value['parasitic'] * 1e12:.3f} pF,",
+              f"{value['grounded_units']} grounded a side, {value['floating_units']} floating of {value['floating_side']} um")

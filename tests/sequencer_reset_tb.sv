@@ -1,0 +1,43 @@
+`timescale 1ns / 1ps
+
+module sequencer_reset_tb;
+
+  logic       clk = 1'b0;
+  logic       en = 1'b0;
+  logic       start = 1'b0;
+  logic       cmp = 1'b0;
+  logic       test, sel, kick, done, pass1, pass2;
+  logic [7:0] count1, count2;
+  logic [21:0] outputs;
+  int unknown = 0;
+
+  sequencer dut (
+    .clk(clk), .en(en), .start(start), .cmp(cmp),
+    .test(test), .sel(sel), .kick(kick), .done(done),
+    .pass1(pass1), .pass2(pass2), .count1(count1), .count2(count2)
+  );
+
+  assign outputs = {count2, count1, pass2, pass1, done, kick, sel, test};
+
+  always #25 clk = ~clk;
+
+  function automatic int count_unknown(input logic [21:0] value);
+    int total = 0;
+    for (int bit_index = 0; bit_index < 22; bit_index++)
+      if (value[bit_index] !== 1'b0 && value[bit_index] !== 1'b1) total++;
+    return total;
+  endfunction
+
+  // registers start unknown, so only the reset can clear them
+  initial begin
+    en = 1'bx;
+    #2 en = 1'b0;
+    #200 unknown += count_unknown(outputs);
+    en = 1'b1;
+    repeat (10) @(posedge clk);
+    #1 unknown += count_unknown(outputs);
+    $display("unknown_outputs = %0d", unknown);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,255 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure
+
+
+def grid(stop, steps):
+    return [stop * index / steps for index in range(steps + 1)]
+
+
+def test_settle_time_of_an_exponential():
+    times = grid(10e-6, 5000)
+    values = [0.2 * (1 - math.exp(-time / 1e-6)) for time in times]
+    # 0.2 exp(-t/tau) = 2 mV at t = tau ln(100)
+    assert measure.settle_time(times, values, 2e-3, final=0.2) == pytest.approx(1e-6 * math.log(100), rel=2e-3)
+
+
+def test_settle_time_counts_from_the_start():
+    times = grid(10e-6, 5000)
+    values = [0.0 if time < 2e-6 else 0.2 * (1 - math.exp(-(time - 2e-6) / 1e-6)) for time in times]
+    assert measure.settle_time(times, values, 2e-3, start=2e-6, final=0.2) == pytest.approx(1e-6 * math.log(100), rel=2e-3)
+
+
+def test_settle_time_sees_a_late_excursion():
+    times = grid(10e-6, 1000)
+    values = [0.2 if not 6e-6 <= time <= 6.5e-6 else 0.21 for time in times]
+    assert measure.settle_time(times, values, 2e-3) == pytest.approx(6.5e-6, abs=2e-8)
+
+
+def test_settle_time_of_a_falling_step_is_not_negative():
+    times = grid(10e-6, 5000)
+    values = [-0.2 * (1 - math.exp(-time / 0.5e-6)) for time in times]
+    assert measure.settle_time(times, values, 2e-3, final=-0.2) == pytest.approx(0.5e-6 * math.log(100), rel=2e-3)
+
+
+def test_settle_time_fails_when_never_settled():
+    times = grid(10e-6, 100)
+    values = [0.0] * 98 + [1.0] * 3
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, values, 2e-3)
+
+
+def test_settle_time_rejects_mismatched_input():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([0.0, 1.0], [0.0], 1e-3)
+
+
+def test_hd3_of_a_known_signal():
+    frequency = 500e3
+    times = grid(20e-6, 20000)
+    values = [0.1 * math.sin(2 * math.pi * frequency * t) + 0.001 * math.sin(6 * math.pi * frequency * t) for t in times]
+    assert measure.hd3_dbc(times, values, frequency, 10) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_hd3_ignores_the_second_harmonic_and_tracks_the_third():
+    frequency = 500e3
+    times = grid(20e-6, 20000)
+    values = [0.1 * math.sin(2 * math.pi * frequency * t) + 0.01 * math.sin(4 * math.pi * frequency * t)
+              + 0.0005 * math.cos(6 * math.pi * frequency * t) for t in times]
+    assert measure.hd3_dbc(times, values, frequency, 10) == pytest.approx(-46.02, abs=0.05)
+
+
+def test_hd3_on_a_nonuniform_grid():
+    frequency = 500e3
+    times = sorted(set(grid(20e-6, 7000) + grid(20e-6, 3001)))
+    values = [0.1 * math.sin(2 * math.pi * frequency * t) + 0.002 * math.sin(6 * math.pi * frequency * t) for t in times]
+    assert measure.hd3_dbc(times, values, frequency, 10) == pytest.approx(-33.98, abs=0.1)
+
+
+def test_hd3_needs_the_whole_window():
+    times = grid(5e-6, 1000)
+    values = [math.sin(2 * math.pi * 500e3 * t) for t in times]
+    with pytest.raises(measure.MeasureError):
+        measure.hd3_dbc([t + 1e-6 for t in times], values, 500e3, 10)
+
+
+def growing(times, start, frequency, final, rate):
+    values = []
+    for time in times:
+        envelope = 0.005 if time < start else min(final, 0.005 * math.exp((time - start) * rate))
+        values.append(envelope * math.sin(2 * math.pi * frequency * time))
+    return values
+
+
+def test_oscillation_start_frequency_and_amplitude():
+    times = grid(20e-6, 40000)
+    values = growing(times, 1e-6, 1.6e6, 0.2, 2e6)
+    start, frequency, amplitude = measure.oscillation(times, values, 0.0, 20e-6, 0.05)
+    # growth from 5 mV to 50 mV takes ln(10)/2e6 = 1.15 us after 1 us; the start is the crossing before that
+    assert 2.15e-6 - 0.625e-6 <= start <= 2.15e-6 + 0.625e-6
+    assert frequency == pytest.approx(1.6e6, rel=1e-3)
+    assert amplitude == pytest.approx(0.2, rel=0.01)
+
+
+def test_oscillation_rejects_a_decaying_ring():
+    times = grid(20e-6, 40000)
+    values = [0.2 * math.exp(-time / 2e-6) * math.sin(2 * math.pi * 1.6e6 * time) for time in times]
+    with pytest.raises(measure.MeasureError):
+        measure.oscillation(times, values, 0.0, 20e-6, 0.05)
+
+
+def test_oscillation_below_threshold_fails():
+    times = grid(20e-6, 40000)
+    values = [0.01 * math.sin(2 * math.pi * 1.6e6 * time) for time in times]
+    with pytest.raises(measure.MeasureError):
+        measure.oscillation(times, values, 0.0, 20e-6, 0.05)
+
+
+def test_oscillation_in_two_windows_keeps_them_apart():
+    times = grid(40e-6, 80000)
+    values = [0.1 * math.sin(2 * math.pi * (1.6e6 if time < 20e-6 else 1.4e6) * time) for time in times]
+    first = measure.oscillation(times, values, 0.0, 20e-6, 0.05)
+    second = measure.oscillation(times, values, 20e-6, 40e-6, 0.05)
+    assert first[1] == pytest.approx(1.6e6, rel=2e-3)
+    assert second[1] == pytest.approx(1.4e6, rel=2e-3)
+
+
+def single_pole_pair(frequencies, gain, first, second):
+    return [gain / ((1 + 1j * f / first) * (1 + 1j * f / second)) for f in frequencies]
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequencies = [10 ** (3 + index / 100) for index in range(600)]
+    gains = single_pole_pair(frequencies, 1000.0, 1e4, 1e7)
+    # crossover near 3 MHz: phase -90 - atan(fc/1e7)
+    crossing = next(f for f, g in zip(frequencies, gains) if abs(g) <= 1)
+    expected = 180 - 90 - math.degrees(math.atan(crossing / 1e7))
+    assert measure.phase_margin(frequencies, gains) == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_orders_poles_either_way():
+    frequencies = [10 ** (3 + index / 100) for index in range(600)]
+    close = measure.phase_margin(frequencies, single_pole_pair(frequencies, 1000.0, 1e4, 2e6))
+    far = measure.phase_margin(frequencies, single_pole_pair(frequencies, 1000.0, 1e4, 2e7))
+    assert close < far
+    # |T| = 1 where x sqrt(1 + x^2) = 5 with x = f / 2 MHz
+    ratio = math.sqrt((math.sqrt(101) - 1) / 2)
+    assert close == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.5)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequencies = [10 ** (3 + index / 100) for index in range(600)]
+    gains = [-gain for gain in single_pole_pair(frequencies, 1000.0, 1e4, 1e7)]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequencies, gains)
+
+
+def test_phase_margin_of_three_poles_past_minus_180():
+    frequencies = [10 ** (3 + index / 100) for index in range(700)]
+    gains = [1e4 / ((1 + 1j * f / 1e4) * (1 + 1j * f / 1e6) * (1 + 1j * f / 2e6)) for f in frequencies]
+    assert measure.phase_margin(frequencies, gains) < 0
+
+
+def test_phase_margin_needs_gain_above_one():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin([1.0, 2.0], [0.5, 0.2])
+
+
+def test_read_columns_rejects_garbled_lines(tmp_path):
+    path = tmp_path / "x.txt"
+    path.write_text("0 1 2\n1 2 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, 3)
+
+
+def test_read_columns_rejects_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "none.txt", 3)
+
+
+def test_read_columns_rejects_wrong_width(tmp_path):
+    path = tmp_path / "x.txt"
+    path.write_text("0 1\n1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, 3)
+
+
+def test_check_final_refuses_a_dead_output():
+    with pytest.raises(measure.MeasureError):
+        measure.check_final([0.0, 0.0001], 0.2, 0.25)
+
+
+def test_check_final_refuses_an_inverted_output():
+    with pytest.raises(measure.MeasureError):
+        measure.check_final([0.0, -0.19], 0.2, 0.25)
+
+
+def test_check_final_accepts_a_near_value():
+    measure.check_final([0.0, 0.19], 0.2, 0.25)
+
+
+def test_wake_command_reads_a_record(tmp_path, monkeypatch, capsys):
+    times = grid(8e-6, 4000)
+    rows = []
+    for time in times:
+        level = 0.0 if time < 1e-7 else 0.19 * (1 - math.exp(-(time - 1e-7) / 0.3e-6))
+        rows.append(f"{time:.6e} {0.9 + level / 2:.9e} {0.9 - level / 2:.9e}")
+    (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["wake", "100e-9", "0.2"])
+    value = float(capsys.readouterr().out.split("=")[1])
+    assert value == pytest.approx(0.3 * math.log(95), rel=0.01)
+
+
+def thevenin_ratios(gain, driver, load):
+    """Injection ratios of a loop whose driver is -gain times the sense voltage behind an impedance."""
+    ratio = driver / load
+    return gain + ratio, (gain + 1) / ratio
+
+
+@pytest.mark.parametrize("driver, load", [(1.0, 1e6), (1e6, 1.0), (3.0 - 2j, 5.0 + 1j), (5.0 + 1j, 3.0 - 2j)])
+def test_tian_recovers_the_loaded_loop_gain(driver, load):
+    gain = 40.0 - 25j
+    voltage, current = thevenin_ratios(gain, driver, load)
+    assert measure.tian(voltage, current) == pytest.approx(gain * load / (driver + load), rel=1e-9)
+
+
+def test_tian_differs_from_the_voltage_ratio_alone():
+    voltage, current = thevenin_ratios(10.0, 2.0, 1.0)
+    assert measure.tian(voltage, current) == pytest.approx(10.0 / 3.0)
+    assert voltage == pytest.approx(12.0)
+
+
+def test_phase_margin_after_a_resonance_below_the_crossover():
+    frequencies = [10 ** (3 + index / 20) for index in range(120)]
+    gains = []
+    for f in frequencies:
+        resonance = (1 - (f / 5e5) ** 2 + 0.05j * f / 5e5) / (1 - (f / 6e5) ** 2 + 0.05j * f / 6e5)
+        gains.append(100.0 * resonance / (1 + 1j * f / 1e5))
+    crossing = next(index for index, gain in enumerate(gains) if abs(gain) <= 1)
+    assert measure.phase_margin(frequencies, gains) == pytest.approx(90.0, abs=3.0)
+
+
+def test_crossings_with_hysteresis_ignore_glitches():
+    times = grid(10e-6, 20000)
+    values = []
+    for time in times:
+        value = 0.1 * math.sin(2 * math.pi * 1e6 * time)
+        if abs(value) < 0.01 and int(time * 4e7) % 2:
+            value = -value
+        values.append(value)
+    assert len(measure.crossings(times, values)) > 10
+    assert len(measure.crossings(times, values, hysteresis=0.02)) == 10
+
+
+def test_falling_crossings_are_half_a_period_away():
+    times = grid(4e-6, 8000)
+    values = [math.sin(2 * math.pi * 1e6 * time) for time in times]
+    rising = measure.crossings(times, values, hysteresis=0.1)
+    falling = measure.crossings(times, values, rising=False, hysteresis=0.1)
+    assert falling[0] - rising[0] == pytest.approx(0.5e-6, abs=1e-9) or rising[0] - falling[0] == pytest.approx(0.5e-6, abs=1e-9)
