@@ -19,3 +19,15 @@ The first cmfb run reported 448 deg for n1 in section 2 mode. A common-mode reso
 ## Power testbench printed nothing
 
 The first power deck multiplied by {vdd} inside the control block, where parameters are not expanded. The deck now measures the supply voltage itself.
+
+## Comparator kept its last decision
+
+With a 2 mV input that changed sign every cycle, the first StrongARM output never toggled at typical or slow_cold. The NAND set-reset latch loaded outp and outn unequally, by an amount that depended on its own state, so the latch favoured the previous decision. Two equal inverters now buffer the latch outputs before the set-reset latch, and the comparator resolves 0.2 mV alternating inputs at every corner.
+
+## Comparator offset twice its estimate
+
+The first offset estimate left out the kit's geometry factor on the nfet_01v8 threshold mismatch, and the minimum-size latch devices added tens of millivolts. The pair is now 14/0.5 um and the latch devices 2/0.3 um, for about 2.4 mV sigma from 60 mismatch samples at typical.
+
+## Logic leakage at fast_hot
+
+A pfet_01v8 of 0.15 um length leaks about 45 nA per um at fast_hot when it is off with the supply across it. The first control gates drew 327 nA and the comparator up to 382 nA with en low. Every logic PMOS is now 0.25 um long (about 2.5 pA per um), and the bias block draws its off-state PMOS at 0.5 um.
