@@ -125,7 +125,7 @@ def oscillation(times, values, begin, end, threshold, periods=8):
         raise MeasureError("no samples in the oscillation window")
     times = [time for time, _ in window]
     values = [value for _, value in window]
-    edges = crossings(times, values, hysteresis=threshold / 2)
+    edges = crossings(times, values, hysteresis=threshold)
     if len(edges) < periods + 1:
         raise MeasureError(f"only {len(edges)} rising crossings after selection")
     peaks = []

@@ -253,3 +253,18 @@ def test_falling_crossings_are_half_a_period_away():
     rising = measure.crossings(times, values, hysteresis=0.1)
     falling = measure.crossings(times, values, rising=False, hysteresis=0.1)
     assert falling[0] - rising[0] == pytest.approx(0.5e-6, abs=1e-9) or rising[0] - falling[0] == pytest.approx(0.5e-6, abs=1e-9)
+
+
+def test_oscillation_ignores_a_bounce_at_a_falling_crossing():
+    times = grid(20e-6, 40000)
+    values = []
+    for time in times:
+        value = 0.3 * math.sin(2 * math.pi * 1.25e6 * time)
+        phase = (time * 1.25e6) % 1.0
+        # after the signal has fallen to about -30 mV, a kickback lifts it above zero for a moment
+        if 0.516 <= phase < 0.53 and int(time * 1.25e6) % 5 == 0:
+            value += 0.05
+        values.append(value)
+    start, frequency, amplitude = measure.oscillation(times, values, 0.0, 20e-6, 0.05)
+    assert frequency == pytest.approx(1.25e6, rel=2e-3)
+    assert start <= 0.81e-6

@@ -14,24 +14,24 @@ The filter tests itself by oscillation. In test mode the PMOS splitting switches
 
 ## Results at typical
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) at the typical corner (tt, 1.8 V, 27 C). Each was made by `signoff sim signoff/pavetestfilter.toml BENCH --corner typical`, where BENCH is the testbench named in the table, and is repeated at slow_cold and fast_hot by `signoff run`.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) at the typical corner (tt, 1.8 V, 27 C). Each comes from the testbench named in the table (`signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one), which `signoff run` also runs at slow_cold and fast_hot.
 
 | figure | typical | limit | testbench |
 | --- | --- | --- | --- |
 | -3 dB cutoff | 1.904 MHz | 1.5 to 2.5 MHz (1.537 at slow_cold, 2.424 at fast_hot) | ac |
-| settling to 2 mV after enable, 200 mV input | 1.23 us | at most 3 us | wake |
-| HD3 at 200 mVpp, 500 kHz | -50.8 dBc | at most -35 dBc (-43.8 at slow_cold) | hd3 |
+| settling to 2 mV after enable, 200 mV input | 1.24 us | at most 3 us (1.63 at slow_cold) | wake |
+| HD3 at 200 mVpp, 500 kHz | -51.0 dBc | at most -35 dBc (-43.7 at slow_cold) | hd3 |
 | output noise, 0.1 to 2 MHz | 147 uV rms | at most 300 uV rms | noise (.noise) |
-| output offset sigma, 30 fixed-seed samples | 4.31 mV | at most 8 mV | offset |
+| output offset sigma, 30 fixed-seed samples | 3.65 mV | at most 8 mV | offset |
 | enabled power | 476 uW | at most 600 uW | power |
-| power-down current at fast_hot | 0.50 uA | at most 2 uA | pdown |
-| section 1 and 2 start after selection | 0.41 and 0.54 us | at most 5 us | osc |
-| section 1 and 2 frequency | 1.526 and 1.527 MHz | within 15% of the model (model not built) | osc |
-| sequencer verdict, whole circuit | both pass, counts 102 and 102 | both pass | selftest |
+| power-down current at fast_hot | 4.3 nA | at most 2 uA | pdown |
+| section 1 and 2 start after selection | 0.41 and 0.54 us | at most 5 us (0.55 and 1.05 at slow_cold) | osc |
+| section 1 and 2 frequency | 1.562 and 1.561 MHz | within 15% of the model (model not built) | osc |
+| sequencer verdict, whole circuit | both pass, counts 103 and 102 | both pass | selftest |
 | common-mode phase margin, worst node and mode | 55.3 deg | at least 45 deg (47.8 at fast_hot) | cmfb |
 | bias current after a slow ramp against a fast enable | 1.000 | 0.95 to 1.05 | startup |
 
-The whole-circuit self-test also passes at slow_cold (counts 127 and 126) and fast_hot (80 and 80). With the pfota unbiased (`make selftest-dead`, typical) both sections fail on the start time-out and the counts read 0 and 0.
+The whole-circuit self-test also passes at slow_cold (counts 127 and 127) and fast_hot (81 and 81). With the pfota unbiased (`make selftest-dead`, typical) both sections fail on the start time-out and the counts read 0 and 0. The figures were taken from one `signoff run` of this revision, and the corner figures in parentheses come from the same run.
 
 Figures still unmet, and parts not built yet, are listed in signoff/pending, which CI prints.
 

@@ -10,7 +10,7 @@ With 400 fF of common-mode compensation from each cell output to its CMFB node, 
 
 ## Oscillation start not found with the comparator running
 
-The first osc measurement found no sustained swing, although both sections oscillated at about 250 mV. The comparator's kickback at 20 MHz put glitches on the sense bus near each zero crossing, and every glitch counted as a period. Zero crossings now need the signal to pass minus half the threshold before the next rising crossing counts.
+The first osc measurement found no sustained swing, although both sections oscillated at about 250 mV. The comparator's kickback at 20 MHz put glitches on the sense bus near each zero crossing, and every glitch counted as a period. Zero crossings now need the signal to pass below minus the threshold before the next rising crossing counts. Half the threshold was tried first and failed at slow_cold with the final comparator, whose larger input pair bounced the sense bus by about 30 mV at a falling crossing.
 
 ## Phase margin above 180 degrees
 
