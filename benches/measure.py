@@ -208,6 +208,16 @@ def main(arguments):
             print(f"s{section}_start_us = {start * 1e6:.4f}")
             print(f"s{section}_freq_mhz = {frequency * 1e-6:.5f}")
             print(f"s{section}_amp_mv = {amplitude * 1e3:.2f}")
+    elif kind == "start":
+        if len(arguments) != 5:
+            raise MeasureError("start needs the record, the threshold and one begin/end pair")
+        threshold, begin, end = (float(item) for item in arguments[2:])
+        time, sensep, sensen = read_columns(folder / arguments[1], 3)
+        differential = [p - n for p, n in zip(sensep, sensen)]
+        start, frequency, amplitude = oscillation(time, differential, begin, end, threshold)
+        print(f"start_us = {start * 1e6:.4f}")
+        print(f"freq_mhz = {frequency * 1e-6:.5f}")
+        print(f"amp_mv = {amplitude * 1e3:.2f}")
     elif kind == "cmfb":
         worst = None
         for path in sorted(folder.glob("loop_*.txt")):

@@ -52,14 +52,4 @@ xoff1 cmc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xoff2 cmo en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, gate node only
 xoff3 outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little junction on the output
 xoff4 outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little junction on the output
-
-* wire estimates
-cwsa sa vss 5f
-cwsb sb vss 5f
-cwrm rm vss 2f
-cwct ct vss 3f
-cwcmc cmc vss 5f
-cwcmo cmo vss 3f
-cwng ng vss 5f
-
 .ends ota

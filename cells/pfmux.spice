@@ -26,10 +26,4 @@ xk1p kp1 n1p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 10 mV differential kick 
 xk1n kn1 n1n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matched to xk1p
 xk4p kp4 n4p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 10 mV differential kick on node 4
 xk4n kn4 n4n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matched to xk4p
-
-* wire estimates
-cwsensep sensep vss 10f
-cwsensen sensen vss 10f
-cwfbp fbp vss 10f
-cwfbn fbn vss 10f
 .ends

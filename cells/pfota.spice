@@ -24,10 +24,4 @@ xtcp cp nbias tcp vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 xtcn cn nbias tcn vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail unit
 xencp tcp en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable
 xencn tcn en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable
-
-* wire estimates
-cwsrc src vss 3f
-cwpgate pgate vss 3f
-cwcp cp vss 3f
-cwcn cn vss 3f
 .ends

@@ -16,12 +16,4 @@ xta23p a23p cut vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0
 xta23n a23n cut vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds a gate only
 xta32p a32p cut vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds a gate only
 xta32n a32n cut vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds a gate only
-
-* wire estimates
-cwginp ginp vss 5f
-cwginn ginn vss 5f
-cwa23p a23p vss 5f
-cwa23n a23n vss 5f
-cwa32p a32p vss 5f
-cwa32n a32n vss 5f
 .ends

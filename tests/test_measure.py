@@ -268,3 +268,35 @@ def test_oscillation_ignores_a_bounce_at_a_falling_crossing():
     start, frequency, amplitude = measure.oscillation(times, values, 0.0, 20e-6, 0.05)
     assert frequency == pytest.approx(1.25e6, rel=2e-3)
     assert start <= 0.81e-6
+
+
+def write_sense_record(path, times, values):
+    rows = [f"{time:.6e} {0.9 + value / 2:.9e} {0.9 - value / 2:.9e}" for time, value in zip(times, values)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_start_command_reads_one_section(tmp_path, monkeypatch, capsys):
+    times = grid(16e-6, 32000)
+    write_sense_record(tmp_path / "section1.txt", times, [0.0 if time < 2e-6 else value
+                                                           for time, value in zip(times, growing(times, 3e-6, 1.5e6, 0.2, 2e6))])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["start", "section1.txt", "0.05", "2e-6", "16e-6"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # growth from 5 mV to 50 mV takes 1.15 us after the 3 us kick, 2.15 us after selection
+    assert float(figures["start_us"]) == pytest.approx(2.15, abs=0.7)
+    assert float(figures["freq_mhz"]) == pytest.approx(1.5, rel=2e-3)
+    assert float(figures["amp_mv"]) == pytest.approx(200, rel=0.02)
+
+
+def test_start_command_refuses_a_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["start", "section1.txt", "0.05", "2e-6", "16e-6"])
+
+
+def test_start_command_refuses_a_dead_section(tmp_path, monkeypatch):
+    times = grid(16e-6, 3200)
+    write_sense_record(tmp_path / "section1.txt", times, [0.0] * len(times))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["start", "section1.txt", "0.05", "2e-6", "16e-6"])

@@ -38,7 +38,10 @@ def test_cell_matches_its_sizing_script(block):
 
 def test_node_capacitors_match_the_ladder_script():
     import ladder
-    compare(ladder.sizes(), ROOT / "top" / "filter.spice")
+    section1 = {name: size for name, size in ladder.sizes().items() if name[3:5] in ("n1", "n2")}
+    section2 = {name: size for name, size in ladder.sizes().items() if name[3:5] in ("n3", "n4")}
+    compare(section1, ROOT / "cells" / "core.spice")
+    compare(section2, ROOT / "top" / "filter.spice")
 
 
 def test_switches_and_comparator_match_the_logic_script():

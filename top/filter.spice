@@ -4,18 +4,9 @@
 xbias vdd vss en nbias vcm bias
 xctrl vdd vss en test sel kick clk cut ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 clkc ctrl
 
-* splitting switches
-xsplit vdd vss cut vcm inp inn ginp ginn n2p n2n a23p a23n n3p n3n a32p a32n splitsw
-
-* node 1: two input cells, termination, feedback from node 2
-xgin1 vdd vss en ginp ginn n1p n1n nbias vcm ota
-xgin2 vdd vss en ginp ginn n1p n1n nbias vcm ota
-xgt1 vdd vss en n1p n1n n1n n1p nbias vcm ota
-xg21 vdd vss en n2p n2n n1n n1p nbias vcm ota
-
-* node 2
-xg12 vdd vss en n1p n1n n2p n2n nbias vcm ota
-xg32 vdd vss en a32p a32n n2n n2p nbias vcm ota
+* section 1, the test path and the splitting switches
+xcore vdd vss en cut ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn n1p n1n n2p n2n
++ a23p a23n n3p n3n outp outn sensep sensen fbp fbn core
 
 * node 3
 xg23 vdd vss en a23p a23n n3p n3n nbias vcm ota
@@ -26,15 +17,7 @@ xg34 vdd vss en n3p n3n outp outn nbias vcm ota
 xgt4 vdd vss en outp outn outn outp nbias vcm ota
 
 * node capacitors
-* n1 and n4 need no grounded units, because the compensated cells and the adc load set their common-mode pole
-xcfn1_1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=20.43 l=20.43
-xcgn2p_1 n2p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcgn2n_1 n2n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcgn2p_2 n2p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcgn2n_2 n2n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcfn2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=20.54 l=20.54
-xcfn2_2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=20.54 l=20.54
-xcfn2_3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=20.54 l=20.54
+* n4 needs no grounded units, because the compensated cells and the adc load set its common-mode pole
 xcgn3p_1 n3p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcgn3n_1 n3n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcgn3p_2 n3p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -44,21 +27,46 @@ xcfn3_2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=20.54 l=20.54
 xcfn3_3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=20.54 l=20.54
 xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=22.59 l=22.59
 
-* oscillation test path
-xmux vdd vss vcm entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 n1p n1n outp outn sensep sensen fbp fbn pfmux
-xpf vdd vss ent sensep sensen fbp fbn nbias vcm pfota
+* comparator
 xcmp vdd vss clkc sensep sensen cmp strongarm
 
-
-* wire estimates on the node rails
-cwn1p n1p vss 10f
-cwn1n n1n vss 10f
-cwn2p n2p vss 10f
-cwn2n n2n vss 10f
+* wire estimates of section 2, on its node rails and inside its cells
 cwn3p n3p vss 10f
 cwn3n n3n vss 10f
 cwn4p outp vss 10f
 cwn4n outn vss 10f
+cwa23p a23p vss 5f
+cwa23n a23n vss 5f
 cwnb nbias vss 50f
 cwvcm vcm vss 30f
+cwsense1 sensep vss 10f
+cwsense2 sensen vss 10f
+cwg23sa xg23.sa vss 5f
+cwg23sb xg23.sb vss 5f
+cwg23rm xg23.rm vss 2f
+cwg23ct xg23.ct vss 3f
+cwg23cmc xg23.cmc vss 5f
+cwg23cmo xg23.cmo vss 3f
+cwg23ng xg23.ng vss 5f
+cwg43sa xg43.sa vss 5f
+cwg43sb xg43.sb vss 5f
+cwg43rm xg43.rm vss 2f
+cwg43ct xg43.ct vss 3f
+cwg43cmc xg43.cmc vss 5f
+cwg43cmo xg43.cmo vss 3f
+cwg43ng xg43.ng vss 5f
+cwg34sa xg34.sa vss 5f
+cwg34sb xg34.sb vss 5f
+cwg34rm xg34.rm vss 2f
+cwg34ct xg34.ct vss 3f
+cwg34cmc xg34.cmc vss 5f
+cwg34cmo xg34.cmo vss 3f
+cwg34ng xg34.ng vss 5f
+cwgt4sa xgt4.sa vss 5f
+cwgt4sb xgt4.sb vss 5f
+cwgt4rm xgt4.rm vss 2f
+cwgt4ct xgt4.ct vss 3f
+cwgt4cmc xgt4.cmc vss 5f
+cwgt4cmo xgt4.cmo vss 3f
+cwgt4ng xgt4.ng vss 5f
 .ends
