@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check
 
 all: selftest
 
@@ -39,3 +39,19 @@ selftest-dead: cosim
 	cd build/dead && patch -p1 < tests/cases/pfota_unbiased.patch
 	cd build/dead && signoff sim signoff/pavetestfilter.toml selftest --corner typical | tee selftest.log || true
 	grep -q 'sections_passed=0,' build/dead/selftest.log
+
+# runs outside sign-off, three cores each; every table lands in build/signoff/NAME/spec/table.md
+CROSSING_BENCHES := ac wake osc startup cmfb cmfb_break pdown powerup
+
+crossings:
+	signoff sim runs/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/signoff/crossings
+	cat build/signoff/crossings/spec/table.md
+
+osc-mismatch:
+	signoff sim runs/mismatch.toml osc --corner typical --samples 30 -j 3 --out build/signoff/mismatch
+	cat build/signoff/mismatch/spec/table.md
+
+# the injected common-mode margin against the loop broken at the sense devices, on the schematic
+cmfb-check:
+	signoff sim runs/cmfb.toml cmfb cmfb_break --schematic -j 3 --out build/signoff/cmfb-check
+	cat build/signoff/cmfb-check/spec/table.md

@@ -1,4 +1,4 @@
-"""Common-mode loop gain of the cells on each ladder node, by double injection at their sense inputs."""
+"""Common-mode loop margin of each ladder node, by injection at the node or, with --break, at the cells' sense devices."""
 import os
 import re
 import subprocess
@@ -11,10 +11,56 @@ import measure
 ROOT = Path(__file__).resolve().parents[1]
 NODES = {"n1": ("n1p", "n1n"), "n2": ("n2p", "n2n"), "n3": ("n3p", "n3n"), "n4": ("outp", "outn")}
 MODES = {"normal": (0, 0), "section1": (1, 0), "section2": (1, 1)}
+CORE_NODES = ("n1", "n2")
 CELL_OUTPUTS = (6, 7)
 # the common-mode sense gates and the compensation capacitors, each with the output it touches
 SENSE_DEVICES = {"xs1": "outp", "xs2": "outn", "xc1": "outp", "xc2": "outn"}
 
+
+def probe(net):
+    """Testbench name of a net of the filter top: its outputs are the testbench's own nets."""
+    return net if net in ("outp", "outn") else f"xdut.{net}"
+
+
+def header(title, mode, includes):
+    test, sel = MODES[mode]
+    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {name}" for name in includes]
+    lines += [f".include {ROOT}/benches/fixture.spice", f".include {ROOT}/benches/nodeset.spice",
+              "vsp sp 0 {vdd/2 + 0.1}", "vsn sn 0 {vdd/2 - 0.1}", "venx enx 0 {vdd}",
+              f"vtestx testx 0 {{{test}*vdd}}", f"vselx selx 0 {{{sel}*vdd}}", "vkickx kickx 0 0", "vclkx clkx 0 0"]
+    return "\n".join(lines) + "\n"
+
+
+# injection at the node
+
+def injection_deck(node, mode):
+    positive, negative = (probe(net) for net in NODES[node])
+    return header(f"common-mode admittance of {node} in {mode} mode", mode, [f"{ROOT}/top/filter.spice"]) + f"""
+* one ampere into each rail
+iinjp 0 {positive} dc 0 ac 1
+iinjn 0 {negative} dc 0 ac 1
+.control
+set num_threads=1
+set wr_singlescale
+save {positive} {negative}
+ac dec 40 10k 1g
+let common = (v({positive}) + v({negative})) / 2
+let cre = real(common)
+let cim = imag(common)
+wrdata common_{node}_{mode}.txt cre cim
+.endc
+.end
+"""
+
+
+def injection_margin(folder, node, mode):
+    frequency, real, imaginary = measure.read_columns(folder / f"common_{node}_{mode}.txt", 3)
+    impedances = [complex(re, im) for re, im in zip(real, imaginary)]
+    return measure.phase_margin(frequency, measure.injected_loop_gain(frequency, impedances), integrating=True)
+
+
+# loop broken at the sense devices
 
 def broken_cell(text):
     """The ota with its common-mode sense gates and compensation moved from the outputs to two new pins."""
@@ -30,8 +76,8 @@ def broken_cell(text):
     return re.sub(r"^\.ends.*$", ".ends ota_break", cell, flags=re.M)
 
 
-def broken_top(text, node):
-    """The filter top with every cell on the node sensing through the injection point."""
+def broken_level(text, node):
+    """A subcircuit with every ota on the node sensing through the injection point."""
     positive, negative = NODES[node]
     lines, moved = [], 0
     for line in text.splitlines():
@@ -51,35 +97,30 @@ def broken_top(text, node):
     return "\n".join(lines) + "\n"
 
 
-def probe(net):
-    """Bench name of a net of the filter top: its outputs are the bench's own nets."""
-    return net if net in ("outp", "outn") else f"xdut.{net}"
+def broken_netlists(node):
+    """The filter top, and for a node inside the core a renamed core, with the node's loop broken."""
+    top = (ROOT / "top/filter.spice").read_text()
+    if node not in CORE_NODES:
+        return broken_level(top, node), "xdut."
+    core = broken_level((ROOT / "cells/core.spice").read_text(), node)
+    core, renamed = re.subn(r"^\.subckt core\b", ".subckt core_break", core, flags=re.M)
+    top, placed = re.subn(r"\bcore$", "core_break", top, flags=re.M)
+    if renamed != 1 or placed != 1:
+        raise measure.MeasureError("the core is no longer one subcircuit placed once in the filter top")
+    return core + top, "xdut.xcore."
 
 
-def deck(node, mode):
-    test, sel = MODES[mode]
+def break_deck(node, mode, scope):
     positive, negative = (probe(net) for net in NODES[node])
-    return f"""common-mode loop at {node} in {mode} mode
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include ota_break.spice
-.include top_{node}.spice
-.include {ROOT}/benches/fixture.spice
-.include {ROOT}/benches/nodeset.spice
+    return header(f"common-mode loop at {node} in {mode} mode", mode,
+                  ["ota_break.spice", f"top_{node}.spice"]) + f"""
 .param av=1 ai=0
-vsp sp 0 {{vdd/2 + 0.1}}
-vsn sn 0 {{vdd/2 - 0.1}}
-venx enx 0 {{vdd}}
-vtestx testx 0 {{{test}*vdd}}
-vselx selx 0 {{{sel}*vdd}}
-vkickx kickx 0 0
-vclkx clkx 0 0
 .control
 set num_threads=1
 set wr_singlescale
-save {positive} {negative} xdut.{node}_sensep xdut.{node}_sensen
+save {positive} {negative} {scope}{node}_sensep {scope}{node}_sensen
 ac dec 40 10k 1g
-let voltage = -(v({positive}) + v({negative})) / (v(xdut.{node}_sensep) + v(xdut.{node}_sensen))
+let voltage = -(v({positive}) + v({negative})) / (v({scope}{node}_sensep) + v({scope}{node}_sensen))
 let vre = real(voltage)
 let vim = imag(voltage)
 wrdata voltage_{node}_{mode}.txt vre vim
@@ -88,7 +129,7 @@ alterparam ai=1
 reset
 save all
 ac dec 40 10k 1g
-let through = (v.xdut.vzp#branch + v.xdut.vzn#branch) / 2
+let through = (v.{scope}vzp#branch + v.{scope}vzn#branch) / 2
 let current = through / (1 - through)
 let cre = real(current)
 let cim = imag(current)
@@ -98,43 +139,63 @@ wrdata current_{node}_{mode}.txt cre cim
 """
 
 
-def loop_gain(folder, node, mode):
+def break_margin(folder, node, mode):
     frequency, voltage_re, voltage_im = measure.read_columns(folder / f"voltage_{node}_{mode}.txt", 3)
     check, current_re, current_im = measure.read_columns(folder / f"current_{node}_{mode}.txt", 3)
     if len(check) != len(frequency):
         raise measure.MeasureError(f"the two injections at {node} in {mode} mode differ in length")
     gains = [measure.tian(complex(vr, vi), complex(cr, ci))
              for vr, vi, cr, ci in zip(voltage_re, voltage_im, current_re, current_im)]
-    return frequency, gains
+    return measure.phase_margin(frequency, gains)
 
 
-def main():
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed in {name}")
+
+
+def main(arguments):
+    if arguments not in ([], ["--break"]):
+        raise measure.MeasureError("usage: cmfb.py [--break]")
+    broken = arguments == ["--break"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if variable not in os.environ:
             raise measure.MeasureError(f"{variable} is not set")
-    (folder / "ota_break.spice").write_text(broken_cell((ROOT / "cells/ota.spice").read_text()))
-    top = (ROOT / "top/filter.spice").read_text()
-    worst = None
+    if broken:
+        (folder / "ota_break.spice").write_text(broken_cell((ROOT / "cells/ota.spice").read_text()))
+    margins = {}
     for node in NODES:
-        (folder / f"top_{node}.spice").write_text(broken_top(top, node))
+        if broken:
+            netlist, scope = broken_netlists(node)
+            (folder / f"top_{node}.spice").write_text(netlist)
         for mode in MODES:
-            path = folder / f"cmfb_{node}_{mode}.sp"
-            path.write_text(deck(node, mode))
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-            (folder / f"cmfb_{node}_{mode}.log").write_text(result.stdout + result.stderr)
-            if result.returncode != 0:
-                raise measure.MeasureError(f"ngspice failed at {node} in {mode} mode")
-            frequency, gains = loop_gain(folder, node, mode)
-            margin = measure.phase_margin(frequency, gains)
-            print(f"pm_{node}_{mode}_deg = {margin:.2f}")
-            worst = margin if worst is None else min(worst, margin)
-    print(f"pm_deg = {worst:.2f}")
+            if broken:
+                simulate(folder, f"cmfb_{node}_{mode}", break_deck(node, mode, scope))
+                margin = break_margin(folder, node, mode)
+            else:
+                simulate(folder, f"cmfb_{node}_{mode}", injection_deck(node, mode))
+                margin = injection_margin(folder, node, mode)
+            margins[f"{node}_{mode}"] = margin
+    report(margins)
+
+
+def report(margins):
+    """Print each margin and the worst of them."""
+    if not margins:
+        raise measure.MeasureError("no margin was measured")
+    for case, margin in margins.items():
+        print(f"pm_{case}_deg = {margin:.2f}")
+    print(f"pm_deg = {min(margins.values()):.2f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except measure.MeasureError as error:
         print(f"cmfb: {error}", file=sys.stderr)
         sys.exit(1)

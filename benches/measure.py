@@ -145,13 +145,17 @@ def oscillation(times, values, begin, end, threshold, periods=8):
     return start - begin, frequency, amplitude
 
 
-def phase_margin(frequencies, loop_gains):
-    """Phase margin in degrees of a loop gain T, which is positive at the lowest frequency."""
+def phase_margin(frequencies, loop_gains, integrating=False):
+    """Phase margin in degrees of a loop gain T, which is positive at the lowest frequency, or
+    an integrator there (within 45 deg of -90) when integrating is set."""
     if len(frequencies) != len(loop_gains) or len(frequencies) < 2:
         raise MeasureError("phase_margin needs matching series")
     if abs(loop_gains[0]) <= 1:
         raise MeasureError("the loop gain is below one at the lowest frequency")
-    if loop_gains[0].real <= 0:
+    if integrating:
+        if abs(math.degrees(cmath.phase(loop_gains[0])) + 90) >= 45:
+            raise MeasureError("the loop is not an integrator at the lowest frequency")
+    elif loop_gains[0].real <= 0:
         raise MeasureError("the loop is not negative feedback at the lowest frequency")
     phases = [math.degrees(cmath.phase(loop_gains[0]))]
     for gain in loop_gains[1:]:
@@ -165,6 +169,28 @@ def phase_margin(frequencies, loop_gains):
             # a resonance below the crossover can carry the unwrapped phase a whole turn away
             return (360.0 + phase) % 360.0 - 180.0
     raise MeasureError("the loop gain never falls below one")
+
+
+def injected_loop_gain(frequencies, impedances, decades=1.0):
+    """Loop gain of a node's common-mode loop from its closed-loop impedance to an injected current.
+
+    Far above the crossover the feedback has faded and the node is its own capacitance, so
+    jwC fitted over the top decades of the sweep stands for the node with the loop dead, and
+    the loop gain is that admittance's ratio to the closed-loop one, less one."""
+    if len(frequencies) != len(impedances) or len(frequencies) < 2:
+        raise MeasureError("injected_loop_gain needs matching series")
+    if any(impedance == 0 for impedance in impedances):
+        raise MeasureError("the node does not move under the injected current")
+    top = [(frequency, 1 / impedance) for frequency, impedance in zip(frequencies, impedances)
+           if frequency >= frequencies[-1] / 10 ** decades]
+    if len(top) < 3 or top[0][0] <= frequencies[0]:
+        raise MeasureError("the sweep has too few points above the crossover")
+    capacitances = sorted(admittance.imag / (2 * math.pi * frequency) for frequency, admittance in top)
+    capacitance = capacitances[len(capacitances) // 2]
+    if capacitance <= 0:
+        raise MeasureError("the node is not capacitive at the top of the sweep")
+    return [1 / (impedance * 2j * math.pi * frequency * capacitance) - 1
+            for frequency, impedance in zip(frequencies, impedances)]
 
 
 def tian(voltage_ratio, current_ratio):
@@ -203,11 +229,14 @@ def main(arguments):
             raise MeasureError("osc needs the threshold and two begin/end pairs")
         time, sensep, sensen = read_columns(folder / "osc.txt", 3)
         differential = [p - n for p, n in zip(sensep, sensen)]
+        frequencies = []
         for section, (begin, end) in enumerate(zip(spans[0::2], spans[1::2]), 1):
             start, frequency, amplitude = oscillation(time, differential, begin, end, threshold)
+            frequencies.append(frequency)
             print(f"s{section}_start_us = {start * 1e6:.4f}")
             print(f"s{section}_freq_mhz = {frequency * 1e-6:.5f}")
             print(f"s{section}_amp_mv = {amplitude * 1e3:.2f}")
+        print(f"ratio = {frequencies[1] / frequencies[0]:.5f}")
     elif kind == "start":
         if len(arguments) != 5:
             raise MeasureError("start needs the record, the threshold and one begin/end pair")

@@ -300,3 +300,98 @@ def test_start_command_refuses_a_dead_section(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError):
         measure.main(["start", "section1.txt", "0.05", "2e-6", "16e-6"])
+
+
+def write_two_sections(path, first, second):
+    times = grid(30e-6, 60000)
+    values = []
+    for time in times:
+        # the phase runs on without a jump when the section changes at 16 us
+        phase = first * min(time, 16e-6) + second * max(time - 16e-6, 0.0)
+        values.append(0.0 if time < 2e-6 else 0.2 * math.sin(2 * math.pi * phase))
+    write_sense_record(path, times, values)
+
+
+@pytest.mark.parametrize("first, second", [(1.6e6, 1.5e6), (1.5e6, 1.6e6)])
+def test_osc_command_prints_section_2_over_section_1(tmp_path, monkeypatch, capsys, first, second):
+    write_two_sections(tmp_path / "osc.txt", first, second)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["osc", "0.05", "2e-6", "16e-6", "16e-6", "30e-6"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["ratio"]) == pytest.approx(second / first, abs=2e-3)
+
+
+def test_osc_command_refuses_a_dead_second_section(tmp_path, monkeypatch):
+    times = grid(30e-6, 30000)
+    write_sense_record(tmp_path / "osc.txt", times,
+                       [0.2 * math.sin(2 * math.pi * 1.6e6 * time) if time < 16e-6 else 0.0 for time in times])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["osc", "0.05", "2e-6", "16e-6", "16e-6", "30e-6"])
+
+
+def injected_response(frequencies, capacitance, gain, pole, feedthrough=0.0):
+    """Common-mode impedance of a node of the given capacitance closed by a loop K / (s (1 + s/p))."""
+    impedances, loops = [], []
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        loop = gain / (s * (1 + s / pole)) + feedthrough / (s * capacitance)
+        impedances.append(1 / (s * capacitance * (1 + loop)))
+        loops.append(loop)
+    return impedances, loops
+
+
+def two_pole_margin(gain, pole):
+    # |T| = 1 where w^2 (1 + w^2/p^2) = K^2
+    x = (-1 + math.sqrt(1 + 4 * gain ** 2 / pole ** 2)) / 2
+    return 90 - math.degrees(math.atan(math.sqrt(x)))
+
+
+SWEEP = [10 ** (4 + index / 40) for index in range(201)]
+
+
+def test_injected_loop_gain_recovers_a_two_pole_loop():
+    pole = 2 * math.pi * 20e6
+    impedances, loops = injected_response(SWEEP, 0.6e-12, 2 * math.pi * 30e6, pole)
+    recovered = measure.injected_loop_gain(SWEEP, impedances)
+    for index in (0, 80, 120, 160):
+        assert abs(recovered[index] - loops[index]) < 0.02 * abs(loops[index]) + 0.01
+    margin = measure.phase_margin(SWEEP, recovered, integrating=True)
+    assert margin == pytest.approx(two_pole_margin(2 * math.pi * 30e6, pole), abs=1.0)
+    assert 40 < margin < 60
+
+
+def test_injected_margin_does_not_depend_on_the_node_capacitance():
+    pole = 2 * math.pi * 20e6
+    small = measure.phase_margin(SWEEP, measure.injected_loop_gain(SWEEP, injected_response(SWEEP, 0.6e-12, 4e8, pole)[0]), integrating=True)
+    large = measure.phase_margin(SWEEP, measure.injected_loop_gain(SWEEP, injected_response(SWEEP, 5e-12, 4e8, pole)[0]), integrating=True)
+    assert small == pytest.approx(large, abs=0.2)
+
+
+def test_injected_margin_counts_a_damping_feedthrough():
+    pole = 2 * math.pi * 20e6
+    bare = measure.phase_margin(SWEEP, measure.injected_loop_gain(SWEEP, injected_response(SWEEP, 1e-12, 4e8, pole)[0]), integrating=True)
+    damped = measure.phase_margin(SWEEP, measure.injected_loop_gain(SWEEP, injected_response(SWEEP, 1e-12, 4e8, pole, 100e-6)[0]), integrating=True)
+    assert damped > bare + 5
+
+
+def test_injected_loop_gain_refuses_a_node_that_does_not_move():
+    with pytest.raises(measure.MeasureError):
+        measure.injected_loop_gain(SWEEP, [0j] * len(SWEEP))
+
+
+def test_injected_loop_gain_refuses_an_inductive_top():
+    impedances = [2j * math.pi * frequency * 1e-6 for frequency in SWEEP]
+    with pytest.raises(measure.MeasureError):
+        measure.injected_loop_gain(SWEEP, impedances)
+
+
+def test_injected_loop_gain_needs_a_decade_above_the_start():
+    with pytest.raises(measure.MeasureError):
+        measure.injected_loop_gain(SWEEP[:30], injected_response(SWEEP[:30], 1e-12, 4e8, 1e8)[0])
+
+
+def test_integrating_margin_refuses_a_proportional_loop():
+    gains = single_pole_pair(SWEEP, 1000.0, 1e6, 1e7)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(SWEEP, gains, integrating=True)
