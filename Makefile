@@ -40,18 +40,16 @@ selftest-dead: cosim
 	cd build/dead && signoff sim signoff/pavetestfilter.toml selftest --corner typical | tee selftest.log || true
 	grep -q 'sections_passed=0,' build/dead/selftest.log
 
-# runs outside sign-off, three cores each; every table lands in build/signoff/NAME/spec/table.md
+# runs outside sign-off, three cores each
+# each prints its table and keeps the exit status of signoff, which fails on any missed row
 CROSSING_BENCHES := ac wake osc startup cmfb cmfb_break pdown powerup
 
 crossings:
-	signoff sim runs/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/signoff/crossings
-	cat build/signoff/crossings/spec/table.md
+	signoff sim runs/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/signoff/crossings; status=$$?; cat build/signoff/crossings/spec/table.md; exit $$status
 
 osc-mismatch:
-	signoff sim runs/mismatch.toml osc --corner typical --samples 30 -j 3 --out build/signoff/mismatch
-	cat build/signoff/mismatch/spec/table.md
+	signoff sim runs/mismatch.toml osc --corner typical --samples 30 -j 3 --out build/signoff/mismatch; status=$$?; cat build/signoff/mismatch/spec/table.md; exit $$status
 
 # the injected common-mode margin against the loop broken at the sense devices, on the schematic
 cmfb-check:
-	signoff sim runs/cmfb.toml cmfb cmfb_break --schematic -j 3 --out build/signoff/cmfb-check
-	cat build/signoff/cmfb-check/spec/table.md
+	signoff sim runs/cmfb.toml cmfb cmfb_break --schematic -j 3 --out build/signoff/cmfb-check; status=$$?; cat build/signoff/cmfb-check/spec/table.md; exit $$status
