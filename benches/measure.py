@@ -118,8 +118,8 @@ def oscillation(times, values, begin, end, threshold, periods=8):
     """Start time, frequency and amplitude of an oscillation selected at begin.
 
     The start is the first rising crossing after which every one of the next periods
-    swings beyond the threshold on both sides. The frequency is taken over the last
-    periods before end."""
+    swings beyond the threshold on both sides and lasts at most 1.5 times the final period.
+    The frequency is taken over the last periods before end."""
     window = [(time, value) for time, value in zip(times, values) if begin <= time <= end]
     if len(window) < 3:
         raise MeasureError("no samples in the oscillation window")
@@ -132,15 +132,20 @@ def oscillation(times, values, begin, end, threshold, periods=8):
     for first, second in zip(edges, edges[1:]):
         inside = [value for time, value in zip(times, values) if first <= time < second]
         peaks.append((max(inside), -min(inside)))
+    last = edges[-(periods + 1):]
+    frequency = periods / (last[-1] - last[0])
+
+    # a crossing left by the mode change, followed by a slow swell, spans one long "period" that
+    # reaches the threshold, so every period of the run must also be near the final one
     start = None
     for index in range(len(peaks) - periods + 1):
-        if all(high >= threshold and low >= threshold for high, low in peaks[index:index + periods]):
+        spans = [second - first for first, second in zip(edges[index:index + periods], edges[index + 1:index + periods + 1])]
+        if (all(high >= threshold and low >= threshold for high, low in peaks[index:index + periods])
+                and max(spans) * frequency <= 1.5):
             start = edges[index]
             break
     if start is None:
         raise MeasureError(f"the swing never stays beyond {threshold} for {periods} periods")
-    last = edges[-(periods + 1):]
-    frequency = periods / (last[-1] - last[0])
     amplitude = min(min(high, low) for high, low in peaks[-periods:])
     return start - begin, frequency, amplitude
 

@@ -395,3 +395,20 @@ def test_integrating_margin_refuses_a_proportional_loop():
     gains = single_pole_pair(SWEEP, 1000.0, 1e6, 1e7)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(SWEEP, gains, integrating=True)
+
+
+def test_oscillation_start_skips_a_long_first_period():
+    times = grid(20e-6, 40000)
+    values = []
+    for time in times:
+        if time < 0.01e-6:
+            values.append(-0.06)
+        elif time < 1e-6:
+            # slow swell after the mode change, below the threshold but for one excursion
+            values.append(0.02 * math.sin(2 * math.pi * 0.7e6 * time) + (0.07 if 0.5e-6 <= time < 0.55e-6 else 0.0)
+                          - (0.07 if 0.75e-6 <= time < 0.8e-6 else 0.0))
+        else:
+            values.append(0.2 * math.sin(2 * math.pi * 1.6e6 * (time - 1e-6)))
+    start, frequency, _ = measure.oscillation(times, values, 0.0, 20e-6, 0.05)
+    assert frequency == pytest.approx(1.6e6, rel=2e-3)
+    assert start >= 0.95e-6
