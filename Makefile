@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean layout layout-png
 
 all: selftest
 
@@ -22,11 +22,15 @@ logic:
 	vvp -n build/logic/sequencer_tb.vvp | tee build/logic/sequencer_tb.log
 	grep -qx 'failures = 0' build/logic/sequencer_tb.log
 
-signoff: cosim
+signoff: cosim layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 sizes:
 	for block in ota bias pfota logic ladder; do $(PYTHON) sizing/$$block.py || exit 1; done
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
 
 clean:
 	rm -rf build

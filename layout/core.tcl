@@ -1,0 +1,524 @@
+# capacitor sides in um
+set side(c1) 20.43
+set side(c2g) 20
+set side(c2f) 20.54
+set side(comp) 11.5
+set side(kick) 2
+
+set track_pitch 1.0
+set track_width 0.5
+set riser_pitch 0.7
+set device_gap 0.6
+
+# cells as rows of devices, top to bottom
+# mos: name type w l d g s b   res: name l a b   mim: name side top bottom
+set cells(ota) {
+  {
+    {mos xp1a pfet_01v8 3.85 3 outp cmc vdd vdd}
+    {mos xp2a pfet_01v8 3.85 3 outn cmc vdd vdd}
+    {mos xp5 pfet_01v8 3.85 3 cmc cmc vdd vdd}
+    {mos xp6 pfet_01v8 3.85 3 cmo cmo vdd vdd}
+    {mos xp2b pfet_01v8 3.85 3 outn cmc vdd vdd}
+    {mos xp1b pfet_01v8 3.85 3 outp cmc vdd vdd}
+  }
+  {
+    {mos xp1c pfet_01v8 3.85 3 outp cmc vdd vdd}
+    {mos xp3 pfet_01v8 3.85 3 outp cmo vdd vdd}
+    {mos xp4 pfet_01v8 3.85 3 outn cmo vdd vdd}
+    {mos xp2c pfet_01v8 3.85 3 outn cmc vdd vdd}
+    {mos xen2 pfet_01v8 0.84 0.15 enb en vdd vdd}
+    {mos xoff1 pfet_01v8 0.42 0.15 cmc en vdd vdd}
+    {mos xoff2 pfet_01v8 0.42 0.15 cmo en vdd vdd}
+  }
+  {
+    {mos xm1a nfet_01v8_lvt 8 2 outn inp sa vss}
+    {mos xm2a nfet_01v8_lvt 8 2 outp inn sb vss}
+    {mos xs1 nfet_01v8 4 1 cmo outp ct vss}
+    {mos xs3 nfet_01v8 4 1 cmc vcm ct vss}
+    {mos xs4 nfet_01v8 4 1 cmc vcm ct vss}
+    {mos xs2 nfet_01v8 4 1 cmo outn ct vss}
+    {mos xen4 nfet_01v8 2 0.15 nbias en ng vss}
+    {mos xen1 nfet_01v8 0.42 0.15 enb en vss vss}
+    {mos xen3 nfet_01v8 0.42 0.15 ng enb vss vss}
+    {mos xoff3 nfet_01v8 0.42 0.15 outp enb vss vss}
+    {mos xoff4 nfet_01v8 0.42 0.15 outn enb vss vss}
+  }
+  {
+    {mos xm2b nfet_01v8_lvt 8 2 outp inn sb vss}
+    {mos xm1b nfet_01v8_lvt 8 2 outn inp sa vss}
+    {mos xt1a nfet_01v8 10 4 sa ng vss vss}
+    {mos xt2a nfet_01v8 10 4 sb ng vss vss}
+    {mos xt3 nfet_01v8 10 4 ct ng vss vss}
+    {mos xt2b nfet_01v8 10 4 sb ng vss vss}
+    {mos xt1b nfet_01v8 10 4 sa ng vss vss}
+  }
+  {
+    {res dummy1 35.9 vss vss}
+    {res xr1 35.9 sa rm}
+    {res xr2 35.9 sb rm}
+    {res dummy2 35.9 vss vss}
+    {mim xc1 comp outp cmc}
+    {mim xc2 comp outn cmc}
+  }
+}
+set ports(ota) {vdd vss en inp inn outp outn nbias vcm}
+
+set cells(pfota) {
+  {
+    {mos xldp pfet_01v8 8.75 2 outp pgate vdd vdd}
+    {mos xldd pfet_01v8 8.75 2 pgate pgate vdd vdd}
+    {mos xldn pfet_01v8 8.75 2 outn pgate vdd vdd}
+    {mos xoff pfet_01v8 1 0.15 pgate en vdd vdd}
+  }
+  {
+    {mos xcsp nfet_01v8_lvt 1.5 1 vdd outp cp vss}
+    {mos xcrp nfet_01v8_lvt 1.5 1 pgate vcm cp vss}
+    {mos xinp nfet_01v8_lvt 3.5 1 outn inp src vss}
+    {mos xinn nfet_01v8_lvt 3.5 1 outp inn src vss}
+    {mos xcrn nfet_01v8_lvt 1.5 1 pgate vcm cn vss}
+    {mos xcsn nfet_01v8_lvt 1.5 1 vdd outn cn vss}
+  }
+  {
+    {mos xtcp nfet_01v8 10 4 cp nbias tcp vss}
+    {mos xta nfet_01v8 10 4 src nbias ta vss}
+    {mos xtb nfet_01v8 10 4 src nbias tb vss}
+    {mos xtcn nfet_01v8 10 4 cn nbias tcn vss}
+  }
+  {
+    {mos xencp nfet_01v8 4 0.15 tcp en vss vss}
+    {mos xena nfet_01v8 4 0.15 ta en vss vss}
+    {mos xenb nfet_01v8 4 0.15 tb en vss vss}
+    {mos xencn nfet_01v8 4 0.15 tcn en vss vss}
+  }
+}
+set ports(pfota) {vdd vss en inp inn outp outn nbias vcm}
+
+set cells(pfmux) {
+  {
+    {mos xtg1p_p pfet_01v8_lvt 1 0.35 sensep sn1b n1p vdd}
+    {mos xtg1n_p pfet_01v8_lvt 1 0.35 sensen sn1b n1n vdd}
+    {mos xtg4p_p pfet_01v8_lvt 1 0.35 sensep sn4b n4p vdd}
+    {mos xtg4n_p pfet_01v8_lvt 1 0.35 sensen sn4b n4n vdd}
+  }
+  {
+    {mos xtg1p_n nfet_01v8_lvt 2.2 0.5 sensep sn1 n1p vss}
+    {mos xtg1n_n nfet_01v8_lvt 2.2 0.5 sensen sn1 n1n vss}
+    {mos xtg4p_n nfet_01v8_lvt 2.2 0.5 sensep sn4 n4p vss}
+    {mos xtg4n_n nfet_01v8_lvt 2.2 0.5 sensen sn4 n4n vss}
+    {mos xtsensep nfet_01v8_lvt 0.42 0.15 sensep entb vcm vss}
+    {mos xtsensen nfet_01v8_lvt 0.42 0.15 sensen entb vcm vss}
+  }
+  {
+    {mos xsn1p nfet_03v3_nvt 1 0.5 n1p sn1 fbp vss}
+    {mos xsn1n nfet_03v3_nvt 1 0.5 n1n sn1 fbn vss}
+    {mos xsn4p nfet_03v3_nvt 1 0.5 n4p sn4 fbp vss}
+    {mos xsn4n nfet_03v3_nvt 1 0.5 n4n sn4 fbn vss}
+  }
+  {
+    {mim xk1p kick kp1 n1p}
+    {mim xk4p kick kp4 n4p}
+    {mim xk4n kick kn4 n4n}
+    {mim xk1n kick kn1 n1n}
+  }
+}
+set ports(pfmux) {vdd vss vcm entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 n1p n1n n4p n4n sensep sensen fbp fbn}
+
+set cells(splitsw) {
+  {
+    {mos xsip pfet_01v8_lvt 20 0.35 ginp cut inp vdd}
+    {mos xsin pfet_01v8_lvt 20 0.35 ginn cut inn vdd}
+    {mos xs23p pfet_01v8_lvt 20 0.35 a23p cut n2p vdd}
+    {mos xs23n pfet_01v8_lvt 20 0.35 a23n cut n2n vdd}
+    {mos xs32p pfet_01v8_lvt 20 0.35 a32p cut n3p vdd}
+    {mos xs32n pfet_01v8_lvt 20 0.35 a32n cut n3n vdd}
+  }
+  {
+    {mos xtginp nfet_01v8_lvt 0.42 0.15 ginp cut vcm vss}
+    {mos xtginn nfet_01v8_lvt 0.42 0.15 ginn cut vcm vss}
+    {mos xta23p nfet_01v8_lvt 0.42 0.15 a23p cut vcm vss}
+    {mos xta23n nfet_01v8_lvt 0.42 0.15 a23n cut vcm vss}
+    {mos xta32p nfet_01v8_lvt 0.42 0.15 a32p cut vcm vss}
+    {mos xta32n nfet_01v8_lvt 0.42 0.15 a32n cut vcm vss}
+  }
+}
+set ports(splitsw) {vdd vss cut vcm inp inn ginp ginn n2p n2n a23p a23n n3p n3n a32p a32n}
+
+# node capacitors with a ring of dummy units; the grounded n2 units sit on the diagonals
+set cells(caps) {
+  {
+    {mim dummy_a1 c2g vss vss} {mim dummy_a2 c2g vss vss} {mim dummy_a3 c2g vss vss}
+    {mim dummy_a4 c2g vss vss} {mim dummy_a5 c2g vss vss} {mim dummy_a6 c2g vss vss}
+  }
+  {
+    {mim dummy_b1 c2g vss vss}
+    {mim xcgn2p_1 c2g n2p vss} {mim xcfn2_1 c2f n2p n2n} {mim xcfn2_2 c2f n2n n2p} {mim xcgn2n_1 c2g n2n vss}
+    {mim dummy_b6 c2g vss vss}
+  }
+  {
+    {mim dummy_c1 c2g vss vss}
+    {mim xcgn2n_2 c2g n2n vss} {mim xcfn1_1 c1 n1p n1n} {mim xcfn2_3 c2f n2p n2n} {mim xcgn2p_2 c2g n2p vss}
+    {mim dummy_c6 c2g vss vss}
+  }
+  {
+    {mim dummy_d1 c2g vss vss} {mim dummy_d2 c2g vss vss} {mim dummy_d3 c2g vss vss}
+    {mim dummy_d4 c2g vss vss} {mim dummy_d5 c2g vss vss} {mim dummy_d6 c2g vss vss}
+  }
+}
+set ports(caps) {vss n1p n1n n2p n2n}
+
+# device offsets from the kit generators: ring x beyond the drain strip, ring tap x,
+# gate contact bar and ring metal above the channel, well edge above the channel
+array set ring_out {nfet 0.655 pfet 0.655 nvt 0.815}
+array set ring_tap {nfet 0.57 pfet 0.57 nvt 0.67}
+array set gate_bar {nfet {0.16 0.39} pfet {0.205 0.435} nvt {0.16 0.39}}
+array set ring_bar {nfet {0.67 0.90} pfet {0.715 0.945} nvt {0.85 1.08}}
+array set well_edge {nfet 1.05 pfet 1.095 nvt 1.29}
+
+proc family {type} {
+  if {[string match *nvt* $type]} {return nvt}
+  if {[string match pfet* $type]} {return pfet}
+  return nfet
+}
+
+# device cells, all made before the unit change
+proc resistor_cell {l} {
+  set name sky130_fd_pr__res_high_po_0p69_W1L[string map {. P} $l]
+  if {1} {
+    # the 0p69 generator clamps w to 0.69, so its drawing routine is called with w 1 itself
+    set params [magic::gencell_defaults sky130_fd_pr__res_high_po_0p69 sky130 [dict create l $l]]
+    dict set params w 1
+    cellname create $name
+    pushstack $name
+    sky130::sky130_fd_pr__res_high_po_0p69_draw $params
+    popstack
+  }
+  return $name
+}
+
+foreach cell {ota pfota pfmux splitsw caps} {
+  foreach row $cells($cell) {
+    foreach item $row {
+      set kind [lindex $item 0]
+      if {$kind eq "mos"} {
+        lassign $item kind name type w l
+        set key $type/$w/$l
+        if {![info exists generated($key)]} {
+          set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l viagt 100]
+        }
+      } elseif {$kind eq "res"} {
+        set l [lindex $item 2]
+        if {![info exists generated(res/$l)]} {set generated(res/$l) [resistor_cell $l]}
+      } else {
+        set s $side([lindex $item 2])
+        if {![info exists generated(mim/$s)]} {
+          set generated(mim/$s) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $s l $s]
+        }
+      }
+    }
+  }
+}
+
+units microns
+snap internal
+
+proc snap {v} {return [expr {round($v / 0.005) * 0.005}]}
+
+proc rect {layer x1 y1 x2 y2} {
+  box values [snap [expr {min($x1,$x2)}]] [snap [expr {min($y1,$y2)}]] \
+      [snap [expr {max($x1,$x2)}]] [snap [expr {max($y1,$y2)}]]
+  paint $layer
+}
+
+proc via1 {x y} {
+  rect metal1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+  rect metal2 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+  rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+proc via2 {x y} {
+  rect metal2 [expr {$x-0.14}] [expr {$y-0.19}] [expr {$x+0.14}] [expr {$y+0.19}]
+  rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+
+proc via3 {x y} {
+  rect metal4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+  rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+proc place {cell x y} {
+  box values 0 0 0 0
+  getcell $cell child 0 0 parent [snap $x] [snap $y]
+}
+
+# half width, height above and below the centre line, and pins {net x y layer}
+proc footprint {item} {
+  global side ring_out ring_tap gate_bar ring_bar well_edge
+  set kind [lindex $item 0]
+  if {$kind eq "mos"} {
+    lassign $item kind name type w l d g s b
+    set f [family $type]
+    set sd [expr {$l / 2.0 + 0.145}]
+    set half [expr {$sd + $ring_out($f)}]
+    set tap [expr {$sd + $ring_tap($f)}]
+    set up [expr {$w / 2.0 + $well_edge($f)}]
+    set gy [expr {$w / 2.0 + ([lindex $gate_bar($f) 0] + [lindex $gate_bar($f) 1]) / 2.0}]
+    set by [expr {$w / 2.0 + ([lindex $ring_bar($f) 0] + [lindex $ring_bar($f) 1]) / 2.0}]
+    set pins [list [list $s [expr {-$sd}] 0 m1] [list $d $sd 0 m1] \
+        [list $g $tap $gy gate] [list $b [expr {-$tap}] $by m1]]
+    return [list $half $up $up $pins]
+  } elseif {$kind eq "res"} {
+    lassign $item kind name l a b
+    set end [expr {$l / 2.0 + 1.0}]
+    set pins [list [list $a -0.21 $end m1] [list $b 0.21 [expr {-$end}] m1]]
+    return [list 1.33 [expr {$l / 2.0 + 2.91}] [expr {$l / 2.0 + 2.91}] $pins]
+  } else {
+    lassign $item kind name size top bottom
+    set s $side($size)
+    set pins [list [list $top -0.73 0 m4top] [list $bottom [expr {$s / 2.0 + 0.67}] [expr {-$s / 2.0 - 0.14}] m4]]
+    return [list [expr {$s / 2.0 + 0.93}] [expr {$s / 2.0 + 0.2}] [expr {$s / 2.0 + 0.2}] $pins]
+  }
+}
+
+proc device_cell {item} {
+  global generated side
+  set kind [lindex $item 0]
+  if {$kind eq "mos"} {return $generated([lindex $item 2]/[lindex $item 3]/[lindex $item 4])}
+  if {$kind eq "res"} {return $generated(res/[lindex $item 2])}
+  return $generated(mim/$side([lindex $item 2]))
+}
+
+# draw one cell: rows of devices, each over a band of metal3 tracks, joined by metal2
+# risers on the left; ports leave through the bottom edge on their risers
+proc draw_cell {cell} {
+  global cells ports track_pitch track_width riser_pitch device_gap gate_bar
+  upvar #0 pinout($cell) pinout
+  set rows $cells($cell)
+
+  set bands {}
+  foreach row $rows {
+    set nets {}
+    foreach item $row {
+      foreach pin [lindex [footprint $item] 3] {
+        set net [lindex $pin 0]
+        if {[lsearch $nets $net] < 0} {lappend nets $net}
+      }
+    }
+    lappend bands $nets
+  }
+  set risers {}
+  foreach net $ports($cell) {lappend risers $net}
+  foreach nets $bands {
+    foreach net $nets {
+      set count 0
+      foreach other $bands {if {[lsearch $other $net] >= 0} {incr count}}
+      if {$count > 1 && [lsearch $risers $net] < 0} {lappend risers $net}
+    }
+  }
+  set left [expr {[llength $risers] * $riser_pitch + 1.0}]
+
+  load $cell
+  set top 0.0
+  set right $left
+  set track_y [dict create]
+  set index 0
+  foreach row $rows nets $bands {
+    set x $left
+    set bottom $top
+    set pins {}
+    set pwell_row 0
+    set nwell_x {}
+    set nwell_y {}
+    set gap $device_gap
+    foreach item $row {
+      lassign [footprint $item] half up down itempins
+      # metal3 keeps 1.34 um from an unrelated mim plate
+      if {[lindex $item 0] eq "mim"} {set gap 1.5}
+      set cx [expr {$x + $half}]
+      set cy [expr {$top - $up}]
+      place [device_cell $item] $cx $cy
+      set bottom [expr {min($bottom, $cy - $down)}]
+      if {[lindex $item 0] eq "mos" && [family [lindex $item 2]] eq "pfet"} {
+        lappend nwell_x [expr {$cx - $half - 0.2}] [expr {$cx + $half + 0.2}]
+        lappend nwell_y [expr {$cy - $down}] [expr {$cy + $up}]
+      }
+      foreach pin $itempins {
+        lassign $pin net px py layer
+        set px [expr {$cx + $px}]
+        set py [expr {$cy + $py}]
+        if {$layer eq "gate"} {
+          set f [family [lindex $item 2]]
+          set w [lindex $item 3]
+          set y1 [expr {$cy + $w / 2.0 + [lindex $gate_bar($f) 0]}]
+          set y2 [expr {$cy + $w / 2.0 + [lindex $gate_bar($f) 1]}]
+          rect metal1 $cx $y1 [expr {$px + 0.13}] $y2
+          # the lower gate contact alone is under the metal1 minimum area on short gates
+          rect metal1 [expr {$cx - 0.2}] [expr {2 * $cy - $y2}] [expr {$cx + 0.2}] [expr {2 * $cy - $y1}]
+          set layer m1
+        }
+        lappend pins [list $net $px $py $layer]
+      }
+      set x [expr {$cx + $half + $gap}]
+    }
+    if {[llength $nwell_x] > 0} {
+      set xs [lsort -real $nwell_x]
+      set ys [lsort -real $nwell_y]
+      rect nwell [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]
+    }
+    set right [expr {max($right, $x)}]
+
+    set y [expr {$bottom - 0.5 - $gap - $track_width / 2.0}]
+    foreach net $nets {
+      dict set track_y $index $net $y
+      set y [expr {$y - $track_pitch}]
+    }
+    foreach pin $pins {
+      lassign $pin net px py layer
+      set ty [dict get $track_y $index $net]
+      if {$layer eq "m1"} {
+        via1 $px $py
+        rect metal2 [expr {$px - 0.13}] $ty [expr {$px + 0.13}] $py
+        via2 $px $ty
+      } else {
+        set width [expr {$layer eq "m4top" ? 1.0 : 0.48}]
+        rect metal4 [expr {$px - $width / 2}] $ty [expr {$px + $width / 2}] $py
+        via3 $px $ty
+      }
+    }
+    set top [expr {$y + $track_pitch - $track_width / 2.0 - 1.5}]
+    incr index
+  }
+  set cell_bottom $top
+
+  # tracks across the cell, risers on the left
+  dict for {band nets} $track_y {
+    dict for {net y} $nets {
+      rect metal3 [expr {[lsearch $risers $net] >= 0 ? 0.3 : $left}] [expr {$y - $track_width / 2}] \
+          $right [expr {$y + $track_width / 2}]
+    }
+  }
+  set pinout {}
+  set i 0
+  foreach net $risers {
+    set rx [expr {0.5 + $i * $riser_pitch}]
+    set ys {}
+    dict for {band nets} $track_y {
+      if {[dict exists $nets $net]} {
+        set y [dict get $nets $net]
+        lappend ys $y
+        via2 $rx $y
+      }
+    }
+    set ys [lsort -real $ys]
+    if {[lsearch $ports($cell) $net] >= 0} {
+      rect metal2 [expr {$rx - 0.13}] $cell_bottom [expr {$rx + 0.13}] [lindex $ys end]
+      lappend pinout $net $rx
+    } else {
+      rect metal2 [expr {$rx - 0.13}] [lindex $ys 0] [expr {$rx + 0.13}] [lindex $ys end]
+    }
+    incr i
+  }
+  upvar #0 size($cell) size
+  set size [list $right [expr {-$cell_bottom}]]
+}
+
+foreach cell {ota pfota pfmux splitsw caps} {draw_cell $cell}
+
+# top cell: transconductors above a channel of metal3 tracks, the rest flipped below it
+set upper {
+  xgin1 {vdd vss en ginp ginn n1p n1n nbias vcm}
+  xgin2 {vdd vss en ginp ginn n1p n1n nbias vcm}
+  xgt1 {vdd vss en n1p n1n n1n n1p nbias vcm}
+  xg21 {vdd vss en n2p n2n n1n n1p nbias vcm}
+  xg12 {vdd vss en n1p n1n n2p n2n nbias vcm}
+  xg32 {vdd vss en a32p a32n n2n n2p nbias vcm}
+}
+set lower {
+  pfmux {vdd vss vcm entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 n1p n1n n4p n4n sensep sensen fbp fbn}
+  pfota {vdd vss ent sensep sensen fbp fbn nbias vcm}
+  caps {vss n1p n1n n2p n2n}
+  splitsw {vdd vss cut vcm inp inn ginp ginn n2p n2n a23p a23n n3p n3n a32p a32n}
+}
+set core_ports {vdd vss en cut ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn
+  n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn}
+set channel_nets {vdd en nbias vcm ginp ginn inp inn cut vss n1p n1n n2p n2n vss2
+  a32p a32n a23p a23n n3p n3n entb ent sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 n4p n4n sensep sensen fbp fbn}
+set channel_nets [lsearch -all -inline -not $channel_nets vss2]
+
+load core
+set cell_gap 3.0
+set channel_top 0.0
+set channel_bottom [expr {-([llength $channel_nets] * $track_pitch + 2.0)}]
+set y [expr {$channel_top - 1.0 - $track_width / 2.0}]
+foreach net $channel_nets {
+  set channel_y($net) $y
+  set y [expr {$y - $track_pitch}]
+}
+
+set drops {}
+set x 0.0
+set upper_x {}
+foreach {instance nets} $upper {
+  lassign $size(ota) width height
+  place ota $x [expr {$channel_top + 1.0 + $height}]
+  foreach {port rx} $pinout(ota) {
+    set net [lindex $nets [lsearch $ports(ota) $port]]
+    lappend drops [list $net [expr {$x + $rx}] [expr {$channel_top + 1.0}]]
+    lappend upper_x [expr {$x + $rx}]
+  }
+  set x [expr {$x + $width + $cell_gap}]
+}
+set right $x
+
+set x 0.0
+foreach {cell nets} $lower {
+  lassign $size($cell) width height
+  if {$cell eq "caps"} {set x [expr {max($x, 150.0)}]}
+  # keep every riser clear of the risers coming down from above
+  while 1 {
+    set clear 1
+    foreach {port rx} $pinout($cell) {
+      foreach ux $upper_x {if {abs($ux - $x - $rx) < 0.6} {set clear 0}}
+    }
+    if {$clear} break
+    set x [expr {$x + 0.35}]
+  }
+  box values 0 0 0 0
+  getcell $cell v child 0 0 parent [snap $x] [snap [expr {$channel_bottom - 1.0 - $height}]]
+  foreach {port rx} $pinout($cell) {
+    set net [lindex $nets [lsearch $ports($cell) $port]]
+    lappend drops [list $net [expr {$x + $rx}] [expr {$channel_bottom - 1.0}]]
+  }
+  set x [expr {$x + $width + $cell_gap}]
+}
+
+foreach drop $drops {
+  lassign $drop net dx dy
+  set ty $channel_y($net)
+  rect metal2 [expr {$dx - 0.13}] $dy [expr {$dx + 0.13}] $ty
+  via2 $dx $ty
+  lappend span($net) $dx
+}
+foreach net $channel_nets {
+  set xs [lsort -real $span($net)]
+  set y $channel_y($net)
+  rect metal3 [expr {[lindex $xs 0] - 0.5}] [expr {$y - $track_width / 2}] \
+      [expr {[lindex $xs end] + 0.5}] [expr {$y + $track_width / 2}]
+  if {[lsearch $core_ports $net] >= 0} {
+    box values [snap [expr {[lindex $xs 0] - 0.3}]] [snap $y] [snap [expr {[lindex $xs 0] - 0.3}]] [snap $y]
+    label $net c metal3
+  }
+}
+
+select top cell
+puts "core bbox [box values]"
+writeall force
+gds write core.gds
+
+# the gds is written first, because after a full drc check magic wrote no resistor implant
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "drc core [drc listall count total]"
+foreach {why boxes} [drc listall why] {puts "  $why: [llength $boxes] [lrange $boxes 0 3]"}
+quit -noprompt
