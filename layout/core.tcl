@@ -10,6 +10,15 @@ set track_width 0.5
 set riser_pitch 0.7
 set device_gap 0.6
 
+# track order in every band: inputs first, the filter nodes last between the supplies
+set track_order {inp inn ginp ginn sensep sensen en ent entb cut sn1 sn1b sn4 sn4b nbias ng vcm enb
+  tcp tcn ta tb src cp cn ct sa rm sb cmo pgate kp1 kn1 kp4 kn4 fbp fbn a23p a23n a32p a32n n3p n3n
+  n4p n4n cmc vss n1p n1n n2p n2n outp outn vdd}
+proc by_order {a b} {
+  global track_order
+  return [expr {[lsearch $track_order $a] - [lsearch $track_order $b]}]
+}
+
 # cells as rows of devices, top to bottom
 # mos: name type w l d g s b   res: name l a b   mim: name side top bottom
 set cells(ota) {
@@ -303,7 +312,7 @@ proc draw_cell {cell} {
         if {[lsearch $nets $net] < 0} {lappend nets $net}
       }
     }
-    lappend bands $nets
+    lappend bands [lsort -command by_order $nets]
   }
   set risers {}
   foreach net $ports($cell) {lappend risers $net}
@@ -314,6 +323,7 @@ proc draw_cell {cell} {
       if {$count > 1 && [lsearch $risers $net] < 0} {lappend risers $net}
     }
   }
+  set risers [lsort -command by_order $risers]
   set left [expr {[llength $risers] * $riser_pitch + 1.0}]
 
   load $cell
@@ -374,6 +384,7 @@ proc draw_cell {cell} {
     foreach pin $pins {
       lassign $pin net px py layer
       set ty [dict get $track_y $index $net]
+      lappend reach($index,$net) $px
       if {$layer eq "m1"} {
         via1 $px $py
         rect metal2 [expr {$px - 0.13}] $ty [expr {$px + 0.13}] $py
@@ -389,13 +400,6 @@ proc draw_cell {cell} {
   }
   set cell_bottom $top
 
-  # tracks across the cell, risers on the left
-  dict for {band nets} $track_y {
-    dict for {net y} $nets {
-      rect metal3 [expr {[lsearch $risers $net] >= 0 ? 0.3 : $left}] [expr {$y - $track_width / 2}] \
-          $right [expr {$y + $track_width / 2}]
-    }
-  }
   set pinout {}
   set i 0
   foreach net $risers {
@@ -405,6 +409,7 @@ proc draw_cell {cell} {
       if {[dict exists $nets $net]} {
         set y [dict get $nets $net]
         lappend ys $y
+        lappend reach($band,$net) $rx
         via2 $rx $y
       }
     }
@@ -416,6 +421,15 @@ proc draw_cell {cell} {
       rect metal2 [expr {$rx - 0.13}] [lindex $ys 0] [expr {$rx + 0.13}] [lindex $ys end]
     }
     incr i
+  }
+
+  # each track runs only as far as its own pins
+  dict for {band nets} $track_y {
+    dict for {net y} $nets {
+      set xs [lsort -real $reach($band,$net)]
+      rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $track_width / 2}] \
+          [expr {[lindex $xs end] + 0.3}] [expr {$y + $track_width / 2}]
+    }
   }
   upvar #0 size($cell) size
   set size [list $right [expr {-$cell_bottom}]]
@@ -440,9 +454,8 @@ set lower {
 }
 set core_ports {vdd vss en cut ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn
   n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn}
-set channel_nets {vdd en nbias vcm ginp ginn inp inn cut vss n1p n1n n2p n2n vss2
-  a32p a32n a23p a23n n3p n3n entb ent sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 n4p n4n sensep sensen fbp fbn}
-set channel_nets [lsearch -all -inline -not $channel_nets vss2]
+set channel_nets {inp inn ginp ginn a23p a23n n3p n3n a32p a32n n4p n4n sensep sensen fbp fbn
+  kp1 kn1 kp4 kn4 sn1 sn1b sn4 sn4b ent entb cut nbias vcm en vdd n1p n1n vss n2p n2n}
 
 load core
 set cell_gap 3.0
