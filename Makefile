@@ -32,6 +32,9 @@ layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
 
+layout-png: layout
+	klayout -zz -r layout/png.py
+
 clean:
 	rm -rf build
 
