@@ -10,10 +10,10 @@ set track_width 0.5
 set riser_pitch 0.7
 set device_gap 0.6
 
-# track order in every band: inputs first, the filter nodes last between the supplies
-set track_order {inp inn ginp ginn sensep sensen en ent entb cut sn1 sn1b sn4 sn4b nbias ng vcm enb
+# track order in every band: inputs first, and each filter node between static nets
+set track_order {ginp ginn sensep sensen inp en inn ent entb cut sn1 sn1b sn4 sn4b nbias ng vcm enb
   tcp tcn ta tb src cp cn ct sa rm sb cmo pgate kp1 kn1 kp4 kn4 fbp fbn a23p a23n a32p a32n n3p n3n
-  n4p n4n cmc vss n1p n1n n2p n2n outp outn vdd}
+  n4p n4n cmc n1p outp vdd n1n outn vss n2p n2n}
 proc by_order {a b} {
   global track_order
   return [expr {[lsearch $track_order $a] - [lsearch $track_order $b]}]
@@ -455,7 +455,7 @@ set lower {
 set core_ports {vdd vss en cut ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn
   n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn}
 set channel_nets {inp inn ginp ginn a23p a23n n3p n3n a32p a32n n4p n4n sensep sensen fbp fbn
-  kp1 kn1 kp4 kn4 sn1 sn1b sn4 sn4b ent entb cut nbias vcm en vdd n1p n1n vss n2p n2n}
+  kp1 kn1 kp4 kn4 sn1 sn1b sn4 sn4b ent entb nbias vcm en n1p vdd n1n vss n2p cut n2n}
 
 load core
 set cell_gap 3.0
