@@ -1,8 +1,8 @@
 # capacitor sides in um
-set side(c1) 20.43
+set side(c1) 23.57
 set side(c2g) 20
-set side(c2f) 20.54
-set side(comp) 11.5
+set side(c2f) 21.1
+set side(comp) 8
 set side(kick) 2
 
 set track_pitch 1.0
@@ -20,7 +20,7 @@ proc by_order {a b} {
 }
 
 # cells as rows of devices, top to bottom
-# mos: name type w l d g s b   res: name l a b   mim: name side top bottom
+# mos: name type w l d g s b   res: name w l a b   hairpin: name w l a b   mim: name side top bottom
 set cells(ota) {
   {
     {mos xp1a pfet_01v8 3.85 3 outp cmc vdd vdd}
@@ -35,17 +35,19 @@ set cells(ota) {
     {mos xp3 pfet_01v8 3.85 3 outp cmo vdd vdd}
     {mos xp4 pfet_01v8 3.85 3 outn cmo vdd vdd}
     {mos xp2c pfet_01v8 3.85 3 outn cmc vdd vdd}
-    {mos xen2 pfet_01v8 0.84 0.15 enb en vdd vdd}
-    {mos xoff1 pfet_01v8 0.42 0.15 cmc en vdd vdd}
-    {mos xoff2 pfet_01v8 0.42 0.15 cmo en vdd vdd}
+    {mos xen2 pfet_01v8 0.84 0.5 enb en vdd vdd}
+    {mos xoff1 pfet_01v8 0.42 0.5 cmc en vdd vdd}
+    {mos xoff2 pfet_01v8 0.42 0.5 cmo en vdd vdd}
+    {mim xc1 comp outp cmc}
+    {mim xc2 comp outn cmc}
   }
   {
     {mos xm1a nfet_01v8_lvt 8 2 outn inp sa vss}
     {mos xm2a nfet_01v8_lvt 8 2 outp inn sb vss}
-    {mos xs1 nfet_01v8 4 1 cmo outp ct vss}
-    {mos xs3 nfet_01v8 4 1 cmc vcm ct vss}
-    {mos xs4 nfet_01v8 4 1 cmc vcm ct vss}
-    {mos xs2 nfet_01v8 4 1 cmo outn ct vss}
+    {mos xs1 nfet_01v8_lvt 4 1 cmo outp s1 vss}
+    {mos xs3 nfet_01v8_lvt 4 1 cmc vcm s3 vss}
+    {mos xs4 nfet_01v8_lvt 4 1 cmc vcm s4 vss}
+    {mos xs2 nfet_01v8_lvt 4 1 cmo outn s2 vss}
     {mos xen4 nfet_01v8 2 0.15 nbias en ng vss}
     {mos xen1 nfet_01v8 0.42 0.15 enb en vss vss}
     {mos xen3 nfet_01v8 0.42 0.15 ng enb vss vss}
@@ -62,12 +64,20 @@ set cells(ota) {
     {mos xt1b nfet_01v8 10 4 sa ng vss vss}
   }
   {
-    {res dummy1 35.9 vss vss}
-    {res xr1 35.9 sa rm}
-    {res xr2 35.9 sb rm}
-    {res dummy2 35.9 vss vss}
-    {mim xc1 comp outp cmc}
-    {mim xc2 comp outn cmc}
+    {res dummy1 1 35.9 vss vss}
+    {res xr1 1 35.9 sa rm}
+    {res xr2 1 35.9 sb rm}
+    {res dummy2 1 35.9 vss vss}
+    {res dummy3 0.35 25 vss vss}
+    {hairpin xrs1a 0.35 25 s1 r1}
+    {hairpin xrs2a 0.35 25 s2 r2}
+    {hairpin xrs3a 0.35 22.5 s3 r3}
+    {hairpin xrs4a 0.35 22.5 s4 r4}
+    {hairpin xrs4b 0.35 22.5 r4 ct}
+    {hairpin xrs3b 0.35 22.5 r3 ct}
+    {hairpin xrs2b 0.35 25 r2 ct}
+    {hairpin xrs1b 0.35 25 r1 ct}
+    {res dummy4 0.35 25 vss vss}
   }
 }
 set ports(ota) {vdd vss en inp inn outp outn nbias vcm}
@@ -77,15 +87,15 @@ set cells(pfota) {
     {mos xldp pfet_01v8 8.75 2 outp pgate vdd vdd}
     {mos xldd pfet_01v8 8.75 2 pgate pgate vdd vdd}
     {mos xldn pfet_01v8 8.75 2 outn pgate vdd vdd}
-    {mos xoff pfet_01v8 1 0.15 pgate en vdd vdd}
+    {mos xoff pfet_01v8 1 0.5 pgate en vdd vdd}
   }
   {
-    {mos xcsp nfet_01v8_lvt 1.5 1 vdd outp cp vss}
-    {mos xcrp nfet_01v8_lvt 1.5 1 pgate vcm cp vss}
+    {mos xcsp nfet_01v8_lvt 1.5 4 vdd outp cp vss}
+    {mos xcrp nfet_01v8_lvt 1.5 4 pgate vcm cp vss}
     {mos xinp nfet_01v8_lvt 3.5 1 outn inp src vss}
     {mos xinn nfet_01v8_lvt 3.5 1 outp inn src vss}
-    {mos xcrn nfet_01v8_lvt 1.5 1 pgate vcm cn vss}
-    {mos xcsn nfet_01v8_lvt 1.5 1 vdd outn cn vss}
+    {mos xcrn nfet_01v8_lvt 1.5 4 pgate vcm cn vss}
+    {mos xcsn nfet_01v8_lvt 1.5 4 vdd outn cn vss}
   }
   {
     {mos xtcp nfet_01v8 10 4 cp nbias tcp vss}
@@ -190,7 +200,10 @@ proc family {type} {
 }
 
 # device cells, all made before the unit change
-proc resistor_cell {l} {
+proc resistor_cell {w l} {
+  if {$w != 1} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $w l $l]
+  }
   set name sky130_fd_pr__res_high_po_0p69_W1L[string map {. P} $l]
   if {1} {
     # the 0p69 generator clamps w to 0.69, so its drawing routine is called with w 1 itself
@@ -214,9 +227,9 @@ foreach cell {ota pfota pfmux splitsw caps} {
         if {![info exists generated($key)]} {
           set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l viagt 100]
         }
-      } elseif {$kind eq "res"} {
-        set l [lindex $item 2]
-        if {![info exists generated(res/$l)]} {set generated(res/$l) [resistor_cell $l]}
+      } elseif {$kind eq "res" || $kind eq "hairpin"} {
+        lassign $item kind name w l
+        if {![info exists generated(res/$w/$l)]} {set generated(res/$w/$l) [resistor_cell $w $l]}
       } else {
         set s $side([lindex $item 2])
         if {![info exists generated(mim/$s)]} {
@@ -276,10 +289,18 @@ proc footprint {item} {
         [list $g $tap $gy gate] [list $b [expr {-$tap}] $by m1]]
     return [list $half $up $up $pins]
   } elseif {$kind eq "res"} {
-    lassign $item kind name l a b
+    lassign $item kind name w l a b
     set end [expr {$l / 2.0 + 1.0}]
-    set pins [list [list $a -0.21 $end m1] [list $b 0.21 [expr {-$end}] m1]]
-    return [list 1.33 [expr {$l / 2.0 + 2.91}] [expr {$l / 2.0 + 2.91}] $pins]
+    set offset [expr {$a eq $b ? 0.0 : 0.21}]
+    set pins [list [list $a [expr {-$offset}] $end m1] [list $b $offset [expr {-$end}] m1]]
+    return [list [expr {$w / 2.0 + 0.83}] [expr {$l / 2.0 + 2.91}] [expr {$l / 2.0 + 2.91}] $pins]
+  } elseif {$kind eq "hairpin"} {
+    # two segments in series, joined at the top by the caller
+    lassign $item kind name w l a b
+    set step [expr {$w + 1.9}]
+    set end [expr {-$l / 2.0 - 1.0}]
+    set pins [list [list $a [expr {-$step / 2}] $end m1] [list $b [expr {$step / 2}] $end m1]]
+    return [list [expr {$step / 2 + $w / 2.0 + 0.83}] [expr {$l / 2.0 + 2.91}] [expr {$l / 2.0 + 2.91}] $pins]
   } else {
     lassign $item kind name size top bottom
     set s $side($size)
@@ -292,7 +313,7 @@ proc device_cell {item} {
   global generated side
   set kind [lindex $item 0]
   if {$kind eq "mos"} {return $generated([lindex $item 2]/[lindex $item 3]/[lindex $item 4])}
-  if {$kind eq "res"} {return $generated(res/[lindex $item 2])}
+  if {$kind eq "res" || $kind eq "hairpin"} {return $generated(res/[lindex $item 2]/[lindex $item 3])}
   return $generated(mim/$side([lindex $item 2]))
 }
 
@@ -345,7 +366,16 @@ proc draw_cell {cell} {
       if {[lindex $item 0] eq "mim"} {set gap 1.5}
       set cx [expr {$x + $half}]
       set cy [expr {$top - $up}]
-      place [device_cell $item] $cx $cy
+      if {[lindex $item 0] eq "hairpin"} {
+        set step [expr {[lindex $item 2] + 1.9}]
+        set top_end [expr {$cy + [lindex $item 3] / 2.0 + 1.0}]
+        place [device_cell $item] [expr {$cx - $step / 2}] $cy
+        place [device_cell $item] [expr {$cx + $step / 2}] $cy
+        rect metal1 [expr {$cx - $step / 2 - 0.125}] [expr {$top_end - 0.2}] \
+            [expr {$cx + $step / 2 + 0.125}] [expr {$top_end + 0.2}]
+      } else {
+        place [device_cell $item] $cx $cy
+      }
       set bottom [expr {min($bottom, $cy - $down)}]
       if {[lindex $item 0] eq "mos" && [family [lindex $item 2]] eq "pfet"} {
         lappend nwell_x [expr {$cx - $half - 0.2}] [expr {$cx + $half + 0.2}]
