@@ -347,6 +347,12 @@ proc draw_cell {cell} {
   set risers [lsort -command by_order $risers]
   set left [expr {[llength $risers] * $riser_pitch + 1.0}]
 
+  # capacitor units sit on one grid whatever their sides
+  set grid 0.0
+  if {$cell eq "caps"} {
+    foreach row $rows {foreach item $row {set grid [expr {max($grid, [lindex [footprint $item] 0])}]}}
+  }
+
   load $cell
   set top 0.0
   set right $left
@@ -360,12 +366,15 @@ proc draw_cell {cell} {
     set nwell_x {}
     set nwell_y {}
     set gap $device_gap
+    set row_up 0.0
+    foreach item $row {set row_up [expr {max($row_up, [lindex [footprint $item] 1])}]}
     foreach item $row {
       lassign [footprint $item] half up down itempins
+      set half [expr {max($half, $grid)}]
       # metal3 keeps 1.34 um from an unrelated mim plate
       if {[lindex $item 0] eq "mim"} {set gap 1.5}
       set cx [expr {$x + $half}]
-      set cy [expr {$top - $up}]
+      set cy [expr {$top - $row_up}]
       if {[lindex $item 0] eq "hairpin"} {
         set step [expr {[lindex $item 2] + 1.9}]
         set top_end [expr {$cy + [lindex $item 3] / 2.0 + 1.0}]
