@@ -204,16 +204,14 @@ proc resistor_cell {w l} {
   if {$w != 1} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $w l $l]
   }
+  # the 0p69 generator clamps w to 0.69, so its drawing routine is called with w 1 itself
   set name sky130_fd_pr__res_high_po_0p69_W1L[string map {. P} $l]
-  if {1} {
-    # the 0p69 generator clamps w to 0.69, so its drawing routine is called with w 1 itself
-    set params [magic::gencell_defaults sky130_fd_pr__res_high_po_0p69 sky130 [dict create l $l]]
-    dict set params w 1
-    cellname create $name
-    pushstack $name
-    sky130::sky130_fd_pr__res_high_po_0p69_draw $params
-    popstack
-  }
+  set params [magic::gencell_defaults sky130_fd_pr__res_high_po_0p69 sky130 [dict create l $l]]
+  dict set params w 1
+  cellname create $name
+  pushstack $name
+  sky130::sky130_fd_pr__res_high_po_0p69_draw $params
+  popstack
   return $name
 }
 
@@ -317,8 +315,8 @@ proc device_cell {item} {
   return $generated(mim/$side([lindex $item 2]))
 }
 
-# draw one cell: rows of devices, each over a band of metal3 tracks, joined by metal2
-# risers on the left; ports leave through the bottom edge on their risers
+# rows of devices, each above a band of metal3 tracks, with metal2 risers on the left that join
+# the bands and carry the ports out through the bottom edge
 proc draw_cell {cell} {
   global cells ports track_pitch track_width riser_pitch device_gap gate_bar
   upvar #0 pinout($cell) pinout
@@ -362,7 +360,6 @@ proc draw_cell {cell} {
     set x $left
     set bottom $top
     set pins {}
-    set pwell_row 0
     set nwell_x {}
     set nwell_y {}
     set gap $device_gap
@@ -519,12 +516,11 @@ foreach {instance nets} $upper {
   }
   set x [expr {$x + $width + $cell_gap}]
 }
-set right $x
-
 set x 0.0
 foreach {cell nets} $lower {
   lassign $size($cell) width height
-  if {$cell eq "caps"} {set x [expr {max($x, 150.0)}]}
+  # node capacitors under xg21, where the tracks of n1 end and those of n2 begin
+  if {$cell eq "caps"} {set x [expr {max($x, 3 * ([lindex $size(ota) 0] + $cell_gap))}]}
   # keep every riser clear of the risers coming down from above
   while 1 {
     set clear 1
