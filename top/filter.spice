@@ -30,43 +30,65 @@ xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
 * comparator
 xcmp vdd vss clkc sensep sensen cmp strongarm
 
-* wire estimates of section 2, on its node rails and inside its cells
-cwn3p n3p vss 10f
-cwn3n n3n vss 10f
-cwn4p outp vss 10f
-cwn4n outn vss 10f
+* wire estimates of section 2, taken from the extracted core: n3 as n2, n4 as n1, each cell as xg12
+cwn3p n3p vss 336f
+cwn3n n3n vss 325f
+cwn3 n3p n3n 162f
+cwn4p outp vss 443f
+cwn4n outn vss 464f
+cwn4 outp outn 79f
 cwa23p a23p vss 5f
 cwa23n a23n vss 5f
 cwnb nbias vss 50f
 cwvcm vcm vss 30f
 cwsense1 sensep vss 10f
 cwsense2 sensen vss 10f
-cwg23sa xg23.sa vss 5f
-cwg23sb xg23.sb vss 5f
-cwg23rm xg23.rm vss 2f
-cwg23ct xg23.ct vss 3f
-cwg23cmc xg23.cmc vss 5f
-cwg23cmo xg23.cmo vss 3f
-cwg23ng xg23.ng vss 5f
-cwg43sa xg43.sa vss 5f
-cwg43sb xg43.sb vss 5f
-cwg43rm xg43.rm vss 2f
-cwg43ct xg43.ct vss 3f
-cwg43cmc xg43.cmc vss 5f
-cwg43cmo xg43.cmo vss 3f
-cwg43ng xg43.ng vss 5f
-cwg34sa xg34.sa vss 5f
-cwg34sb xg34.sb vss 5f
-cwg34rm xg34.rm vss 2f
-cwg34ct xg34.ct vss 3f
-cwg34cmc xg34.cmc vss 5f
-cwg34cmo xg34.cmo vss 3f
-cwg34ng xg34.ng vss 5f
-cwgt4sa xgt4.sa vss 5f
-cwgt4sb xgt4.sb vss 5f
-cwgt4rm xgt4.rm vss 2f
-cwgt4ct xgt4.ct vss 3f
-cwgt4cmc xgt4.cmc vss 5f
-cwgt4cmo xgt4.cmo vss 3f
-cwgt4ng xgt4.ng vss 5f
+cwg23sa xg23.sa vss 45f
+cwg23sb xg23.sb vss 43f
+cwg23rm xg23.rm vss 7f
+cwg23ct xg23.ct vss 33f
+cwg23cmc xg23.cmc vss 85f
+cwg23cmo xg23.cmo vss 44f
+cwg23ng xg23.ng vss 59f
+cwg23enb xg23.enb vss 30f
+cwg23s1 xg23.s1 vss 21f
+cwg23s2 xg23.s2 vss 27f
+cwg23s3 xg23.s3 vss 21f
+cwg23s4 xg23.s4 vss 27f
+cwg43sa xg43.sa vss 45f
+cwg43sb xg43.sb vss 43f
+cwg43rm xg43.rm vss 7f
+cwg43ct xg43.ct vss 33f
+cwg43cmc xg43.cmc vss 85f
+cwg43cmo xg43.cmo vss 44f
+cwg43ng xg43.ng vss 59f
+cwg43enb xg43.enb vss 30f
+cwg43s1 xg43.s1 vss 21f
+cwg43s2 xg43.s2 vss 27f
+cwg43s3 xg43.s3 vss 21f
+cwg43s4 xg43.s4 vss 27f
+cwg34sa xg34.sa vss 45f
+cwg34sb xg34.sb vss 43f
+cwg34rm xg34.rm vss 7f
+cwg34ct xg34.ct vss 33f
+cwg34cmc xg34.cmc vss 85f
+cwg34cmo xg34.cmo vss 44f
+cwg34ng xg34.ng vss 59f
+cwg34enb xg34.enb vss 30f
+cwg34s1 xg34.s1 vss 21f
+cwg34s2 xg34.s2 vss 27f
+cwg34s3 xg34.s3 vss 21f
+cwg34s4 xg34.s4 vss 27f
+cwgt4sa xgt4.sa vss 45f
+cwgt4sb xgt4.sb vss 43f
+cwgt4rm xgt4.rm vss 7f
+cwgt4ct xgt4.ct vss 33f
+cwgt4cmc xgt4.cmc vss 85f
+cwgt4cmo xgt4.cmo vss 44f
+cwgt4ng xgt4.ng vss 59f
+cwgt4enb xgt4.enb vss 30f
+cwgt4s1 xgt4.s1 vss 21f
+cwgt4s2 xgt4.s2 vss 27f
+cwgt4s3 xgt4.s3 vss 21f
+cwgt4s4 xgt4.s4 vss 27f
 .ends
