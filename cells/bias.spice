@@ -1,7 +1,7 @@
 .subckt bias vdd vss en nbias vcm
 
 * enable inverter
-xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only, minimum length
+xinvp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off across the supply while enabled, long against leakage
 xinvn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic only, minimum size
 
 * constant-gm core
@@ -14,7 +14,7 @@ xr1 src vss vss sky130_fd_pr__res_high_po w=1 l=39.34 $ 13.2 kohm from the vgs d
 xm3 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=2 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ gm/id 12 at 5 ua, long for mirror accuracy
 xm4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=2 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ gm/id 12 at 5 ua, long for mirror accuracy
 xsw1 pbias en d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blocks the lvt branch when off, small drop
-xsw2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirror off, no speed needed
+xsw2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirror off, long against leakage
 xsw3 ngate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the core off, no speed needed
 cw1 ngate vss 8f $ wire estimate
 cw2 pbias vss 15f $ wire estimate, runs to the boost mirror
@@ -42,7 +42,7 @@ xnorp1 norm en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xnorp2 window en_d norm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its series partner
 xnorn1 window en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 xnorn2 window en_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-xbinvp boost_b window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharpens the slow window edge
+xbinvp boost_b window vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharpens the slow window edge
 xbinvn boost_b window vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sharpens the slow window edge
 xbbufp boost boost_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off across the supply, long against leakage
 xbbufn boost boost_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the boost switches
@@ -58,8 +58,8 @@ cw12 en_d vss 2f $ wire estimate
 * the boost diode takes the added current at the unit's density, so nbias heads for its final value while boosted
 xbp bd gbp vdd vdd sky130_fd_pr__pfet_01v8 w=116 l=2 ad=33.64 as=33.64 pd=232.58 ps=232.58 $ 8 mirror units
 xbtn pbias boost gbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, no current
-xbtp pbias boost_b gbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, passes pbias near vdd at start
-xbpu gbp boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost mirror off
+xbtp pbias boost_b gbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch, passes pbias near vdd at start
+xbpu gbp boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the boost mirror off
 xbsw1 bd boost nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries 40 ua with a small drop
 xbsw2 nbias boost db vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries 40 ua with a small drop
 xbn db gb vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 8 tail units

@@ -13,7 +13,7 @@ xenb tb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xldp outp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=2.0 ad=2.537 as=2.537 pd=18.08 ps=18.08 $ gm/id 10 at 5 ua for headroom
 xldn outn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=2.0 ad=2.537 as=2.537 pd=18.08 ps=18.08 $ matched to xldp
 xldd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=2.0 ad=2.537 as=2.537 pd=18.08 ps=18.08 $ 1:1 with each load
-xoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the loads off
+xoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the loads off, long against leakage
 
 * common-mode sense pairs against vcm
 xcsp vdd outp cp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/id 15 at 2.5 ua

@@ -25,7 +25,9 @@ RESISTOR_WIDTH = 1.0
 RESISTOR_PIECES = 2
 SWITCH = {"w": 0.42, "l": 0.15}
 PASS = {"w": 2.0, "l": 0.15}
-INVERTER_P = {"w": 0.84, "l": 0.15}
+# pmos that sit off with most of the supply across them while enabled
+INVERTER_P = {"w": 0.84, "l": 0.5}
+OFF_P = {"w": 0.42, "l": 0.5}
 
 
 def pair():
@@ -114,8 +116,10 @@ def sizes():
         result[name] = {"w": unit, "l": length}
     for name in ("xs1", "xs2", "xs3", "xs4"):
         result[name] = dict(SENSE)
-    for name in ("xen1", "xen3", "xoff1", "xoff2", "xoff3", "xoff4"):
+    for name in ("xen1", "xen3", "xoff3", "xoff4"):
         result[name] = dict(SWITCH)
+    for name in ("xoff1", "xoff2"):
+        result[name] = dict(OFF_P)
     result["xen2"] = dict(INVERTER_P)
     result["xen4"] = dict(PASS)
     return result
