@@ -64,6 +64,15 @@ def check_final(values, expected, share):
         raise MeasureError(f"final value {values[-1]:.4g} is not within {share:.0%} of {expected:.4g}")
 
 
+def settled_mean(times, values, tail=0.1):
+    """Mean over the last share (tail) of the record."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("settled_mean needs matching series of two or more points")
+    begin = times[-1] - tail * (times[-1] - times[0])
+    inside = [value for time, value in zip(times, values) if time >= begin]
+    return sum(inside) / len(inside)
+
+
 def tone(times, values, frequency, begin, end):
     """Amplitude of one frequency over [begin, end] by the trapezoid rule on a nonuniform grid."""
     if end <= begin:
@@ -179,13 +188,18 @@ def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     kind = arguments[0]
     if kind == "wake":
-        time, outp, outn = read_columns(folder / "wake.txt", 3)
+        time, outp, outn, vcm = read_columns(folder / "wake.txt", 4)
         differential = [p - n for p, n in zip(outp, outn)]
         if len(arguments) != 3:
             raise MeasureError("wake needs the enable time and the expected output")
         start, expected = float(arguments[1]), float(arguments[2])
         check_final(differential, expected, 0.25)
         print(f"settle_us = {settle_time(time, differential, 2e-3, start) * 1e6:.4f}")
+        common = settled_mean(time, [(p + n) / 2 for p, n in zip(outp, outn)])
+        reference = settled_mean(time, vcm)
+        print(f"cm_mv = {common * 1e3:.2f}")
+        print(f"vcm_mv = {reference * 1e3:.2f}")
+        print(f"cm_err_mv = {abs(common - reference) * 1e3:.2f}")
     elif kind == "hd3":
         time, outp, outn = read_columns(folder / "hd3.txt", 3)
         differential = [p - n for p, n in zip(outp, outn)]

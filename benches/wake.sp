@@ -13,8 +13,8 @@ vclkx clkx 0 0
 .control
 set num_threads=1
 set wr_singlescale
-save outp outn
+save outp outn xdut.vcm
 tran 2n 8u 0 5n
-wrdata wake.txt v(outp) v(outn)
+wrdata wake.txt v(outp) v(outn) v(xdut.vcm)
 .endc
 .end

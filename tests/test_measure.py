@@ -193,17 +193,54 @@ def test_check_final_accepts_a_near_value():
     measure.check_final([0.0, 0.19], 0.2, 0.25)
 
 
-def test_wake_command_reads_a_record(tmp_path, monkeypatch, capsys):
-    times = grid(8e-6, 4000)
+def write_wake_record(path, common, reference=0.9):
     rows = []
-    for time in times:
+    for time in grid(8e-6, 4000):
         level = 0.0 if time < 1e-7 else 0.19 * (1 - math.exp(-(time - 1e-7) / 0.3e-6))
-        rows.append(f"{time:.6e} {0.9 + level / 2:.9e} {0.9 - level / 2:.9e}")
-    (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
+        rows.append(f"{time:.6e} {common + level / 2:.9e} {common - level / 2:.9e} {reference:.9e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def wake_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     measure.main(["wake", "100e-9", "0.2"])
-    value = float(capsys.readouterr().out.split("=")[1])
-    assert value == pytest.approx(0.3 * math.log(95), rel=0.01)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_wake_command_reads_a_record(tmp_path, monkeypatch, capsys):
+    write_wake_record(tmp_path / "wake.txt", 0.9)
+    figures = wake_figures(tmp_path, monkeypatch, capsys)
+    assert figures["settle_us"] == pytest.approx(0.3 * math.log(95), rel=0.01)
+    assert figures["cm_mv"] == pytest.approx(900, abs=0.01)
+    assert figures["cm_err_mv"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("common, reference", [(0.84, 0.9), (0.9, 0.84)])
+def test_wake_command_gives_the_common_mode_distance_either_side(tmp_path, monkeypatch, capsys, common, reference):
+    write_wake_record(tmp_path / "wake.txt", common, reference)
+    figures = wake_figures(tmp_path, monkeypatch, capsys)
+    assert figures["cm_mv"] == pytest.approx(common * 1e3, abs=0.01)
+    assert figures["vcm_mv"] == pytest.approx(reference * 1e3, abs=0.01)
+    assert figures["cm_err_mv"] == pytest.approx(60, abs=0.01)
+
+
+def test_wake_command_takes_the_settled_common_mode(tmp_path, monkeypatch, capsys):
+    times = grid(8e-6, 4000)
+    rows = [f"{time:.6e} {0.92 - 0.3 * math.exp(-time / 0.2e-6):.9e} {0.72 - 0.3 * math.exp(-time / 0.2e-6):.9e} 0.85"
+            for time in times]
+    (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
+    figures = wake_figures(tmp_path, monkeypatch, capsys)
+    assert figures["cm_mv"] == pytest.approx(820, abs=0.1)
+    assert figures["cm_err_mv"] == pytest.approx(30, abs=0.1)
+
+
+def test_wake_command_refuses_a_record_without_vcm(tmp_path, monkeypatch):
+    rows = [f"{time:.6e} 0.95 0.85" for time in grid(8e-6, 400)]
+    (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["wake", "100e-9", "0.2"])
 
 
 def thevenin_ratios(gain, driver, load):
