@@ -35,17 +35,24 @@ xp4 outn cmo vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8
 * common-mode feedback
 * The load takes three units from cmc and one from cmo, and the two diodes always share one
 * tail unit, so half of each load is fixed and the other half is steered by the loop.
-xs1 cmo outp ct vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular vt keeps ct low for the diode headroom
-xs2 cmo outn ct vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
-xs3 cmc vcm ct vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
-xs4 cmc vcm ct vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
+* Each sense device is degenerated so that the output common mode does not sag with the square
+* of the differential swing. The reference side runs 10% less resistance, because the diodes sit
+* at a larger drain voltage than the loads and draw that much more current.
+xs1 cmo outp s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves ct headroom for the degeneration drop
+xs2 cmo outn s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
+xs3 cmc vcm s3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
+xs4 cmc vcm s4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
+xrs1 s1 ct vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, gm times r near 4
+xrs2 s2 ct vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches xrs1
+xrs3 s3 ct vss sky130_fd_pr__res_high_po w=0.35 l=90 $ reference side, 10% less
+xrs4 s4 ct vss sky130_fd_pr__res_high_po w=0.35 l=90 $ matches xrs3
 xt3 ct ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bias unit, 5 ua
 xp5 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit as diode
 xp6 cmo cmo vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit as diode
 
 * common-mode compensation
-xc1 outp cmc sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ 270 ff, two-cell nodes hold 45 deg at fast_hot
-xc2 outn cmc sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ matches xc1
+xc1 outp cmc sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 ff, the degenerated sense leaves the loop slow enough for a small one
+xc2 outn cmc sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches xc1
 
 * power-down
 xoff1 cmc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate node only, long against leakage

@@ -16,10 +16,10 @@ xldd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8.75 l=2.0 ad=2.537 as=2.537 
 xoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the loads off, long against leakage
 
 * common-mode sense pairs against vcm
-xcsp vdd outp cp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/id 15 at 2.5 ua
-xcrp pgate vcm cp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xcsp
-xcsn vdd outn cn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xcsp
-xcrn pgate vcm cn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xcsp
+xcsp vdd outp cp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/id 8 at 2.5 ua, so the cells' loops lead on the node
+xcrp pgate vcm cp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xcsp
+xcsn vdd outn cn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xcsp
+xcrn pgate vcm cn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xcsp
 xtcp cp nbias tcp vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail unit
 xtcn cn nbias tcn vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail unit
 xencp tcp en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable

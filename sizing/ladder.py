@@ -1,5 +1,10 @@
 """Node capacitors of the leapfrog ladder from the Butterworth prototype."""
 import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from ota import COMPENSATION_SIDE
 
 UNIT_GM = 25e-6
 # a 1.90 MHz centre at typical, raised by the ratio that the ac testbench measured against this model
@@ -10,8 +15,8 @@ MIM_EDGE = 0.15
 MINIMUM_SIDE = 20.0
 
 # differential share of each cell port (schematic ac runs of the ota at typical):
-# an output carries its 270 fF compensation pair in series, about 156 fF, an input 38 fF
-CELL_OUTPUT = 156e-15
+# an output carries its compensation pair in series plus about 20 fF, an input 38 fF
+CELL_OUTPUT = 20e-15 + MIM_DENSITY * (COMPENSATION_SIDE + MIM_EDGE) ** 2 / 2
 CELL_INPUT = 38e-15
 ADC_LOAD = 125e-15
 OUTPUTS = {"n1": 4, "n2": 2, "n3": 2, "n4": 2}
@@ -19,7 +24,7 @@ INPUTS = {"n1": 2, "n2": 2, "n3": 2, "n4": 2}
 # switches, kick capacitors and wires, recentred from the ac testbench
 OTHER = {"n1": 20e-15, "n2": 15e-15, "n3": 15e-15, "n4": 20e-15}
 # n1 has four compensated cells and n4 the adc load, so only n2 and n3 need grounded units,
-# two 20 um units a side to hold their two-cell common-mode loops near 60 degrees
+# two 20 um units a side to give their two-cell common-mode loops a dominant pole
 GROUNDED_SIDE = 20.0
 GROUNDED_UNITS = {"n1": 0, "n2": 2, "n3": 2, "n4": 0}
 FLOATING_UNITS = {"n1": 1, "n2": 3, "n3": 3, "n4": 1}

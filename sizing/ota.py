@@ -21,6 +21,10 @@ LOAD_LENGTHS = (2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
 LOAD_UNITS = 4
 
 SENSE = {"w": 4.0, "l": 1.0}
+# sense degeneration near 4 over gm, with the reference side 10% lower for the diodes' larger drain voltage
+SENSE_RESISTOR = {"w": 0.35, "l": 100.0}
+REFERENCE_RESISTOR = {"w": 0.35, "l": 90.0}
+COMPENSATION_SIDE = 8.0
 RESISTOR_WIDTH = 1.0
 RESISTOR_PIECES = 2
 SWITCH = {"w": 0.42, "l": 0.15}
@@ -116,6 +120,12 @@ def sizes():
         result[name] = {"w": unit, "l": length}
     for name in ("xs1", "xs2", "xs3", "xs4"):
         result[name] = dict(SENSE)
+    for name in ("xrs1", "xrs2"):
+        result[name] = dict(SENSE_RESISTOR)
+    for name in ("xrs3", "xrs4"):
+        result[name] = dict(REFERENCE_RESISTOR)
+    for name in ("xc1", "xc2"):
+        result[name] = {"w": COMPENSATION_SIDE, "l": COMPENSATION_SIDE}
     for name in ("xen1", "xen3", "xoff3", "xoff4"):
         result[name] = dict(SWITCH)
     for name in ("xoff1", "xoff2"):

@@ -13,7 +13,9 @@ PAIR_LENGTH = 1.0
 LOAD_LENGTH = 2.0
 LOAD_GM_ID = 10.0
 SENSE_CURRENT = 2.5e-6
-SENSE_GM_ID = 15.0
+# low gm/id, so that the cells' own common-mode loops still lead on the node the pfota drives
+SENSE_GM_ID = 8.0
+SENSE_LENGTH = 4.0
 
 
 def width(device, length, gm_id, current, vds=0.45):
@@ -26,7 +28,7 @@ def sizes():
     pair_gm_id = 2 * g_ext / SIDE_CURRENT
     pair = {"w": width("nfet_01v8_lvt", PAIR_LENGTH, pair_gm_id, SIDE_CURRENT), "l": PAIR_LENGTH}
     load = {"w": width("pfet_01v8", LOAD_LENGTH, LOAD_GM_ID, SIDE_CURRENT), "l": LOAD_LENGTH}
-    sense = {"w": width("nfet_01v8_lvt", PAIR_LENGTH, SENSE_GM_ID, SENSE_CURRENT), "l": PAIR_LENGTH}
+    sense = {"w": width("nfet_01v8_lvt", SENSE_LENGTH, SENSE_GM_ID, SENSE_CURRENT), "l": SENSE_LENGTH}
     result = {"xinp": pair, "xinn": pair, "xldp": load, "xldn": load, "xldd": load}
     for name in ("xcsp", "xcrp", "xcsn", "xcrn"):
         result[name] = sense
