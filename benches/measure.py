@@ -91,6 +91,39 @@ def tone(times, values, frequency, begin, end):
     return 2 * abs(total) / (end - begin)
 
 
+def coefficient(times, values, frequency, begin, end):
+    """Complex Fourier coefficient of one frequency over [begin, end] on a nonuniform grid."""
+    if end <= begin:
+        raise MeasureError("the analysis window is empty")
+    if times[0] > begin + 1e-15 or times[-1] < end - 1e-15:
+        raise MeasureError("the record does not cover the analysis window")
+    total = 0j
+    previous = None
+    for time, value in zip(times, values):
+        if time < begin or time > end:
+            continue
+        point = value * cmath.exp(-2j * math.pi * frequency * time)
+        if previous is not None:
+            total += 0.5 * (point + previous[1]) * (time - previous[0])
+        previous = (time, point)
+    return total / (end - begin)
+
+
+def spike(times, values, frequency, begin, end, harmonics=6):
+    """Largest deviation from the smooth oscillation over [begin, end], which spans whole periods.
+
+    The smooth oscillation is its mean and first harmonics, so a fast periodic disturbance
+    counts in full except for its own mean."""
+    terms = [coefficient(times, values, index * frequency, begin, end) for index in range(harmonics + 1)]
+    worst = 0.0
+    for time, value in zip(times, values):
+        if begin <= time <= end:
+            smooth = terms[0].real + sum(2 * (term * cmath.exp(2j * math.pi * index * frequency * time)).real
+                                         for index, term in enumerate(terms[1:], 1))
+            worst = max(worst, abs(value - smooth))
+    return worst
+
+
 def hd3_dbc(times, values, frequency, periods):
     """Third harmonic against the fundamental over the last whole periods of the record."""
     end = times[-1]
@@ -217,11 +250,18 @@ def main(arguments):
             raise MeasureError("osc needs the threshold and two begin/end pairs")
         time, sensep, sensen = read_columns(folder / "osc.txt", 3)
         differential = [p - n for p, n in zip(sensep, sensen)]
+        common = [(p + n) / 2 for p, n in zip(sensep, sensen)]
+        spikes, common_spikes = [], []
         for section, (begin, end) in enumerate(zip(spans[0::2], spans[1::2]), 1):
             start, frequency, amplitude = oscillation(time, differential, begin, end, threshold)
             print(f"s{section}_start_us = {start * 1e6:.4f}")
             print(f"s{section}_freq_mhz = {frequency * 1e-6:.5f}")
             print(f"s{section}_amp_mv = {amplitude * 1e3:.2f}")
+            window = (end - 8 / frequency, end)
+            spikes.append(spike(time, differential, frequency, *window))
+            common_spikes.append(spike(time, common, frequency, *window))
+        print(f"spike_mv = {max(spikes) * 1e3:.2f}")
+        print(f"spike_cm_mv = {max(common_spikes) * 1e3:.2f}")
     elif kind == "start":
         if len(arguments) != 5:
             raise MeasureError("start needs the record, the threshold and one begin/end pair")

@@ -337,3 +337,51 @@ def test_start_command_refuses_a_dead_section(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError):
         measure.main(["start", "section1.txt", "0.05", "2e-6", "16e-6"])
+
+
+def spike_train(times, height, width=3e-9, period=25e-9, offset=7e-9):
+    return [height if (time - offset) % period < width - 1e-13 else 0.0 for time in times]
+
+
+def test_spike_of_a_clean_oscillation_is_small():
+    times = grid(8e-6, 16000)
+    values = [0.15 * math.sin(2 * math.pi * 1.25e6 * t) + 0.02 * math.sin(6 * math.pi * 1.25e6 * t) for t in times]
+    assert measure.spike(times, values, 1.25e6, 1.6e-6, 8e-6) < 1e-3
+
+
+@pytest.mark.parametrize("height", [0.1, -0.05])
+def test_spike_finds_a_clock_rate_disturbance(height):
+    times = grid(8e-6, 16000)
+    kicks = spike_train(times, height)
+    values = [0.15 * math.sin(2 * math.pi * 1.25e6 * t) + kick for t, kick in zip(times, kicks)]
+    # the smooth fit takes up the train's own mean, 3/25 of its height
+    assert measure.spike(times, values, 1.25e6, 1.6e-6, 8e-6) == pytest.approx(abs(height) * 22 / 25, rel=0.05)
+
+
+def write_osc_record(path, first, second, common):
+    times = grid(14e-6, 28000)
+    rows = []
+    for time, kick_first, kick_second, kick_common in zip(times, spike_train(times, first), spike_train(times, second),
+                                                           spike_train(times, common)):
+        kick = kick_first if time < 8e-6 else kick_second
+        envelope = 0.0 if time < 2.5e-6 or 8e-6 <= time < 8.5e-6 else 0.3
+        value = envelope * math.sin(2 * math.pi * 2e6 * time) + kick
+        rows.append(f"{time:.6e} {0.9 + value / 2 + kick_common:.9e} {0.9 - value / 2 + kick_common:.9e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.01), (0.01, 0.04)])
+def test_osc_command_prints_the_larger_spike_of_the_two_sections(tmp_path, monkeypatch, capsys, first, second):
+    write_osc_record(tmp_path / "osc.txt", first, second, 0.03)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["osc", "0.05", "2e-6", "8e-6", "8e-6", "14e-6"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["spike_mv"]) == pytest.approx(40 * 22 / 25, rel=0.05)
+    assert float(figures["spike_cm_mv"]) == pytest.approx(30 * 22 / 25, rel=0.05)
+    assert float(figures["s1_freq_mhz"]) == pytest.approx(2.0, rel=2e-3)
+
+
+def test_osc_command_refuses_a_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["osc", "0.05", "2e-6", "8e-6", "8e-6", "14e-6"])
