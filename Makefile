@@ -26,7 +26,7 @@ signoff: cosim
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 sizes:
-	for block in ota bias pfota logic ladder; do $(PYTHON) sizing/$$block.py || exit 1; done
+	for block in ota bias pfota preamp logic ladder; do $(PYTHON) sizing/$$block.py || exit 1; done
 
 clean:
 	rm -rf build

@@ -27,8 +27,9 @@ xcfn3_2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
 xcfn3_3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
 xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
 
-* comparator
-xcmp vdd vss clkc sensep sensen cmp strongarm
+* comparator behind its preamplifier
+xpre vdd vss ent nbias sensep sensen cmpp cmpn preamp
+xcmp vdd vss clkc cmpp cmpn cmp strongarm
 
 * wire estimates of section 2, on its node rails and inside its cells
 cwn3p n3p vss 10f
@@ -41,6 +42,8 @@ cwnb nbias vss 50f
 cwvcm vcm vss 30f
 cwsense1 sensep vss 10f
 cwsense2 sensen vss 10f
+cwcmpp cmpp vss 5f
+cwcmpn cmpn vss 5f
 cwg23sa xg23.sa vss 5f
 cwg23sb xg23.sb vss 5f
 cwg23rm xg23.rm vss 2f
