@@ -4,10 +4,10 @@ xtail src nbias ta vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 p
 xen ta en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable, under 10 mv drop
 
 * input pair
-* The latch kicks only these drains, and only the small gate-drain overlap carries
-* that kick back to the sense bus.
-xinp outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/id 16 at 2.5 ua, 8 um2 for offset
-xinn outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xinp
+* The latch kicks only these drains. Its kick returns to the sense bus through the pair's
+* gate capacitance, unevenly once the pair is steered, so the pair is kept small.
+xinp outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 16 at 2.5 ua, small gates against the kick
+xinn outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xinp
 
 * diode loads
 xldp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ gm/id 10, gain about 1.6

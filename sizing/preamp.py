@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pfota import width
 
 SIDE_CURRENT = 2.5e-6
-PAIR_LENGTH = 2.0
+PAIR_LENGTH = 1.0
 PAIR_GM_ID = 16.0
 LOAD_LENGTH = 1.0
 # a low load gm/id keeps a gain of about 1.6 and a load impedance that soaks up the latch kick
