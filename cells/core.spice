@@ -15,14 +15,13 @@ xg32 vdd vss en a32p a32n n2n n2p nbias vcm ota
 
 * node capacitors
 * n1 needs no grounded units, because its four compensated cells set its common-mode pole
-xcfn1_1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=23.57 l=23.57
+xcfn1_1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=20.11 l=20.11
 xcgn2p_1 n2p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcgn2n_1 n2n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcgn2p_2 n2p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcgn2n_2 n2n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcfn2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
-xcfn2_2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
-xcfn2_3 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
+xcfn2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
+xcfn2_2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
 
 * oscillation test path
 xmux vdd vss vcm entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 n1p n1n n4p n4n sensep sensen fbp fbn pfmux

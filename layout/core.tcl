@@ -1,7 +1,7 @@
 # capacitor sides in um
-set side(c1) 23.57
+set side(c1) 20.11
 set side(c2g) 20
-set side(c2f) 21.1
+set side(c2f) 24.25
 set side(comp) 8
 set side(kick) 2
 
@@ -162,7 +162,7 @@ set cells(splitsw) {
 }
 set ports(splitsw) {vdd vss cut vcm inp inn ginp ginn n2p n2n a23p a23n n3p n3n a32p a32n}
 
-# node capacitors with a ring of dummy units; the grounded n2 units sit on the diagonals
+# node capacitors with a ring of dummy units; the grounded n2 units and the two floating n2 units sit on the diagonals
 set cells(caps) {
   {
     {mim dummy_a1 c2g vss vss} {mim dummy_a2 c2g vss vss} {mim dummy_a3 c2g vss vss}
@@ -170,12 +170,12 @@ set cells(caps) {
   }
   {
     {mim dummy_b1 c2g vss vss}
-    {mim xcgn2p_1 c2g n2p vss} {mim xcfn2_1 c2f n2p n2n} {mim xcfn2_2 c2f n2n n2p} {mim xcgn2n_1 c2g n2n vss}
+    {mim xcgn2p_1 c2g n2p vss} {mim xcfn2_1 c2f n2p n2n} {mim xcfn1_1 c1 n1p n1n} {mim xcgn2n_1 c2g n2n vss}
     {mim dummy_b6 c2g vss vss}
   }
   {
     {mim dummy_c1 c2g vss vss}
-    {mim xcgn2n_2 c2g n2n vss} {mim xcfn1_1 c1 n1p n1n} {mim xcfn2_3 c2f n2p n2n} {mim xcgn2p_2 c2g n2p vss}
+    {mim xcgn2n_2 c2g n2n vss} {mim dummy_c2 c2f vss vss} {mim xcfn2_2 c2f n2n n2p} {mim xcgn2p_2 c2g n2p vss}
     {mim dummy_c6 c2g vss vss}
   }
   {

@@ -21,13 +21,16 @@ CELL_INPUT = 38e-15
 ADC_LOAD = 125e-15
 OUTPUTS = {"n1": 4, "n2": 2, "n3": 2, "n4": 2}
 INPUTS = {"n1": 2, "n2": 2, "n3": 2, "n4": 2}
-# switches, kick capacitors and wires, recentred from the ac testbench
+# switches and kick capacitors, recentred from the ac testbench
 OTHER = {"n1": 20e-15, "n2": 15e-15, "n3": 15e-15, "n4": 20e-15}
+# differential share of the wiring (between the rails plus half of each rail to ground) in the
+# extracted core; section 2 is drawn alike, so n3 takes n2's and n4 takes n1's
+WIRING = {"n1": 305e-15, "n2": 327e-15, "n3": 327e-15, "n4": 305e-15}
 # n1 has four compensated cells and n4 the adc load, so only n2 and n3 need grounded units,
 # two 20 um units a side to give their two-cell common-mode loops a dominant pole
 GROUNDED_SIDE = 20.0
 GROUNDED_UNITS = {"n1": 0, "n2": 2, "n3": 2, "n4": 0}
-FLOATING_UNITS = {"n1": 1, "n2": 3, "n3": 3, "n4": 1}
+FLOATING_UNITS = {"n1": 1, "n2": 2, "n3": 2, "n4": 1}
 
 
 def mim(side):
@@ -40,7 +43,7 @@ def side_for(capacitance):
 
 def parasitic(node):
     extra = ADC_LOAD if node == "n4" else 0.0
-    return OUTPUTS[node] * CELL_OUTPUT + INPUTS[node] * CELL_INPUT + OTHER[node] + extra
+    return OUTPUTS[node] * CELL_OUTPUT + INPUTS[node] * CELL_INPUT + OTHER[node] + WIRING[node] + extra
 
 
 def node_values():

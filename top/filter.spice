@@ -22,10 +22,9 @@ xcgn3p_1 n3p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcgn3n_1 n3n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcgn3p_2 n3p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcgn3n_2 n3n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcfn3_1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
-xcfn3_2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
-xcfn3_3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
-xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=24.07 l=24.07
+xcfn3_1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
+xcfn3_2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
+xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=20.69 l=20.69
 
 * comparator behind its preamplifier
 xpre vdd vss ent nbias sensep sensen cmpp cmpn preamp
