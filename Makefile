@@ -51,10 +51,10 @@ selftest-dead: cosim
 # each prints its table and keeps the exit status of signoff, which fails on any missed row
 CROSSING_BENCHES := ac wake osc startup cmfb cmfb_break pdown powerup
 
-crossings:
+crossings: layout
 	signoff sim runs/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/signoff/crossings; status=$$?; cat build/signoff/crossings/spec/table.md; exit $$status
 
-osc-mismatch:
+osc-mismatch: layout
 	signoff sim runs/mismatch.toml osc --corner typical --samples 30 -j 3 --out build/signoff/mismatch; status=$$?; cat build/signoff/mismatch/spec/table.md; exit $$status
 
 # the injected common-mode margin against the loop broken at the sense devices, on the schematic

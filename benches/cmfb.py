@@ -79,16 +79,20 @@ def broken_cell(text):
 def broken_level(text, node):
     """A subcircuit with every ota on the node sensing through the injection point."""
     positive, negative = NODES[node]
-    lines, moved = [], 0
+    lines, moved, moved_here = [], 0, 0
     for line in text.splitlines():
         fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            moved_here = 0
         if fields and fields[0].lower().startswith("x") and fields[-1] == "ota":
             if fields[CELL_OUTPUTS[0]] in (positive, negative):
                 sense = ("sensep", "sensen") if fields[CELL_OUTPUTS[0]] == positive else ("sensen", "sensep")
                 fields = fields[:-1] + [f"{node}_{sense[0]}", f"{node}_{sense[1]}", "ota_break"]
                 moved += 1
+                moved_here += 1
             line = " ".join(fields)
-        if line.strip().lower().startswith(".ends"):
+        # the injection goes only into the subcircuit that holds the node's cells
+        if line.strip().lower().startswith(".ends") and moved_here:
             lines += [f"vzp {node}_sensep {positive} dc 0 ac {{av}}", f"vzn {node}_sensen {negative} dc 0 ac {{av}}",
                       f"izp 0 {node}_sensep dc 0 ac {{ai}}", f"izn 0 {node}_sensen dc 0 ac {{ai}}"]
         lines.append(line)

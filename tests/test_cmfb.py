@@ -58,3 +58,17 @@ def test_broken_netlists_move_every_cell_on_the_node(node, scope):
     assert netlist.count("ota_break") >= 2
     assert f"vzp {node}_sensep" in netlist
     assert ("core_break" in netlist) == (scope == "xdut.xcore.")
+
+
+def test_broken_level_injects_only_where_the_cells_are():
+    text = """.subckt top vdd vss
+xa vdd vss en a b n3n n3p nbias vcm ota
+xb vdd vss en c d n3p n3n nbias vcm ota
+.ends
+.subckt extra n3p vss
+c1 n3p vss 1f
+.ends extra
+"""
+    broken = cmfb.broken_level(text, "n3")
+    assert broken.count("vzp n3_sensep") == 1
+    assert broken.index("vzp n3_sensep") < broken.index(".ends\n")

@@ -31,3 +31,63 @@ The first offset estimate left out the kit's geometry factor on the nfet_01v8 th
 ## Logic leakage at fast_hot
 
 A pfet_01v8 of 0.15 um length leaks about 45 nA per um at fast_hot when it is off with the supply across it. The first control gates drew 327 nA and the comparator up to 382 nA with en low. Every logic PMOS is now 0.25 um long (about 2.5 pA per um), and the bias block draws its off-state PMOS at 0.5 um.
+
+## Core testbench collapsed through section 2's stand-in
+
+The first section1 testbench held n3 and n4 at vcm through 40 kOhm. At enable the native Sn switches, with their gates low and n1 still near vss, connected n4 to n1, and the 40 kOhm loads pulled vcm down to 0.26 V. The CMFB references followed it and n1 stayed collapsed. In the filter, n4 is held by section 2's own cells and not by vcm, so the testbench now holds n3 and n4 through 40 kOhm from a source of their own.
+
+## Output common mode fell with the signal
+
+With 200 mV differential at the output the common mode settled 56 to 67 mV under vcm, because the CMFB sense devices ran near weak inversion and their summed current rose with the square of the swing. Each sense device now has its own res_high_po of about 100 kOhm to the shared tail, which holds the common mode within 6 mV of vcm at every corner.
+
+## Static offset from the sense degeneration
+
+With equal sense resistors the output common mode sat about 10 mV low at zero input. The CMFB diodes run at a higher drain voltage than the loads and draw about 5% more current, and the degeneration multiplies the input difference that this needs. The resistors on the vcm side are 10% shorter.
+
+## Slow wake with the degenerated sense pairs
+
+With the first 270 fF compensation capacitors the degenerated loop settled in 2.40 us at slow_cold, with a 114 mV common-mode overshoot. The compensation capacitors were reduced to 133 fF (8 um MIM), which gave 1.84 us and more than 85 deg of common-mode margin at every node.
+
+## Split-tail sense pairs
+
+Separate half tails for the two sense pairs were tried before the resistors. The half tails left their saturation at slow_cold and the common mode fell 49 mV. Rejected.
+
+## pfota common-mode loop held n4 in section 2
+
+With the degenerated cells, the pfota's own common-mode loop held n4 in section 2 mode, and the cell loop gain at n4 fell to 0.74 at 10 kHz. The pfota sense devices now run at gm/ID 8 (1.5/4 um). A 0.75 um wide version left only 79 mV of headroom on its tail at slow_cold.
+
+## Comparator kickback on the sense bus
+
+Every comparator clock edge put up to 166 mV differential and 198 mV common-mode spikes on the sense bus at slow_cold, as large as the oscillation, and the pfota senses the same bus. A preamplifier with an lvt pair and diode loads, biased only in test mode, now isolates the latch. A first 4/2 um pair still passed 9 mV through its gate capacitance at fast_hot. The 2/1 um pair passes at most 3.3 mV differential and 5.2 mV common mode.
+
+## Short PMOS across the supply
+
+xinvp in the bias block and xen2 in every ota were 0.15 um pfet_01v8 devices with the full supply across them while enabled, 48 nA and 32 nA each at fast_hot. They and the other off-state PMOS of bias, ota and pfota are now 0.5 um long. Removing the leakage of xsw2 and xbtp into pbias raised every cell current by about 0.4%.
+
+## Loop-breaking cmfb testbench lost n1 and n2
+
+Once n1 and n2 moved into the core, the cmfb testbench found no cells on n1, because it rewrote only the filter top. It now drives a common-mode current into each node and reads the loop from the node's admittance, which reaches the extracted core through its ports. The loop-breaking measure remains behind `--break` and rewrites the core too.
+
+## Oscillation start read at a stray crossing
+
+A mismatch sample read a start of 1.5 ns, because a zero crossing left by the change of section and a slow swell counted as one long period above the threshold. Every counted period must now last at most 1.5 times the final one.
+
+## Layout drawn twice
+
+A second layout run loaded the .mag files of the first and drew every device twice, with thousands of DRC errors. `make layout` empties build/layout first.
+
+## Resistors extracted as generic poly
+
+The res_high_po devices extracted as res_generic_po, because the full DRC check before `gds write` dropped the RPM layer. The GDS is now written before the DRC check.
+
+## Layout rule errors on the first draw
+
+The generators' lower gate contact on short gates is under the metal1 minimum area, so a wider metal1 patch is painted over it. The n-well fill over a PMOS row took its height from the last device only and now spans the row. Metal3 tracks within 1.34 um of a MIM plate broke capm.11, so MIM rows keep 1.5 um gaps.
+
+## Node wiring on the first layout
+
+Full-width tracks gave n1p 38 fF of coupling to ginn and 679 fF in all. Each track now runs only to its own pins between static nets, and n1p carries 522 fF.
+
+## Cutoff low with the core extracted
+
+The extracted core lowered the cutoff to 1.733, 1.415 and 2.185 MHz at typical, slow_cold and fast_hot, because the node wiring adds about 0.3 pF of differential capacitance to each of n1 and n2, and section 2 takes the same wire loads. The ladder script now subtracts the extracted wiring. n2's three floating units would then have fallen below the 20 um minimum, so n2 and n3 have two floating units each, and the cutoff reads 1.889, 1.541 and 2.378 MHz. n1's single unit sits at 20.1 um, so a higher centre would break the minimum side.
