@@ -73,24 +73,6 @@ def settled_mean(times, values, tail=0.1):
     return sum(inside) / len(inside)
 
 
-def tone(times, values, frequency, begin, end):
-    """Amplitude of one frequency over [begin, end] by the trapezoid rule on a nonuniform grid."""
-    if end <= begin:
-        raise MeasureError("the analysis window is empty")
-    if times[0] > begin + 1e-15 or times[-1] < end - 1e-15:
-        raise MeasureError("the record does not cover the analysis window")
-    total = 0j
-    previous = None
-    for time, value in zip(times, values):
-        if time < begin or time > end:
-            continue
-        point = value * cmath.exp(-2j * math.pi * frequency * time)
-        if previous is not None:
-            total += 0.5 * (point + previous[1]) * (time - previous[0])
-        previous = (time, point)
-    return 2 * abs(total) / (end - begin)
-
-
 def coefficient(times, values, frequency, begin, end):
     """Complex Fourier coefficient of one frequency over [begin, end] on a nonuniform grid."""
     if end <= begin:
@@ -107,6 +89,11 @@ def coefficient(times, values, frequency, begin, end):
             total += 0.5 * (point + previous[1]) * (time - previous[0])
         previous = (time, point)
     return total / (end - begin)
+
+
+def tone(times, values, frequency, begin, end):
+    """Amplitude of one frequency over [begin, end] by the trapezoid rule on a nonuniform grid."""
+    return 2 * abs(coefficient(times, values, frequency, begin, end))
 
 
 def spike(times, values, frequency, begin, end, harmonics=6):
