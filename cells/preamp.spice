@@ -10,8 +10,8 @@ xinp outn inp src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xinn outp inn src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xinp
 
 * diode loads
-xldp outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ gm/id 10, gain about 1.6
-xldn outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ matched to xldp
+xldp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/id 10, lvt so that the latch sees 0.9 V or more at slow_cold
+xldn outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xldp
 
 * wire estimates
 cwsrc src vss 2f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had the requirements and the plan only. Each case below was shown with a failing example and the plan was changed. Status gives what the project's own runs show now (schematic, first cut).
+The plan was reviewed before any design work by reviewers who had the requirements and the plan only. Each case below was shown with a failing example and the plan was changed. Status gives what the project's own runs show now, with section 1 drawn and extracted and the rest of the filter as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +59,8 @@ The plan was reviewed before any design work by reviewers who had the requiremen
      - MIM edge term and junction capacitance left out of the cutoff budget
      - degrades cutoff
      - 20 um units, node values recentred from the ac testbench
-     - ac at three corners; extracted section not drawn yet
-     - schematic run, extracted pending
+     - ac at three corners with the core extracted
+     - run, 1.889, 1.541 and 2.378 MHz
    * - 9
      - a free-running sequencer clock breaks the power-down budget
      - blocks powerdown
@@ -113,5 +113,48 @@ The plan was reviewed before any design work by reviewers who had the requiremen
      - the cutoff row can be met on the schematic while the drawn section extracted misses it
      - blocks cutoff at slow_cold once drawn
      - the cutoff row is judged on the schematic until the drawn section exists; the ac testbench is to run around the extracted core at every corner and be held to the same limits
-     - ac around the extracted section
-     - pending (drawn core)
+     - ac around the extracted core at three corners, node capacitors recentred from its wiring
+     - run, 1.889, 1.541 and 2.378 MHz
+
+The first cut was reviewed again by reading its cells and testbenches and the waveforms of osc, wake and hd3 at slow_cold, and by running a few decks outside the project. Each case below was then mended and has its own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 18 12
+
+   * - #
+     - failing case
+     - severity
+     - fix taken
+     - test or run
+     - status
+   * - 18
+     - every comparator clock edge put up to 166 mV differential and 198 mV common-mode spikes on the sense bus at slow_cold, as large as the oscillation, and the pfota senses the same bus
+     - degrades osc and the count
+     - preamplifier (lvt pair, diode loads, one tail unit enabled in test mode) between the sense bus and the latch
+     - osc testbench prints spike_mv and spike_cm_mv at three corners
+     - run, SPIKE_FIGURES
+   * - 19
+     - with the 200 mV input of the settling row the output common mode settled 56 to 67 mV under vcm, because the square-law CMFB sense pairs lose current with the swing
+     - degrades headroom at larger swings
+     - a res_high_po of about 100 kOhm in the source of each sense device
+     - wake testbench prints cm_err_mv at three corners; crossings
+     - run, CM_FIGURES
+   * - 20
+     - ac, noise, hd3 and cmfb start from .nodeset because a DC solution exists with the ladder collapsed, and no testbench showed that the filter leaves it
+     - blocks every row if the filter stays collapsed
+     - none needed in the circuit; a whole-filter testbench powers up from a 20 us supply ramp with en high and from en at a 1.7 V supply, without .nodeset
+     - powerup testbench, three corners in sign-off and the five crossings
+     - run, never collapsed; POWERUP_FIGURES
+   * - 21
+     - n2 and n3 held 47.8 deg of common-mode margin at fast_hot (50.4 deg at fast_hot and 1.7 V)
+     - degrades cmfb_phase_margin
+     - degenerated sense devices and 133 fF compensation capacitors; the margin is taken by common-mode current injection, which reaches the extracted core
+     - cmfb testbench, every node and mode, three corners and the crossings; make cmfb-check against the broken loop
+     - run, CMFB_FIGURES
+   * - 22
+     - 0.15 um pfet_01v8 devices leak about 45 nA per um at fast_hot when off across the supply; xinvp and every xen2 sat so while enabled
+     - degrades power and bias accuracy
+     - every off-state pfet_01v8 of bias, ota and pfota drawn at 0.5 um
+     - device currents at fast_hot in normal and both test modes; pdown and power testbenches
+     - run, 48 nA and 32 nA per device before, under 0.1 pA after
