@@ -91,3 +91,7 @@ Full-width tracks gave n1p 38 fF of coupling to ginn and 679 fF in all. Each tra
 ## Cutoff low with the core extracted
 
 The extracted core lowered the cutoff to 1.733, 1.415 and 2.185 MHz at typical, slow_cold and fast_hot, because the node wiring adds about 0.3 pF of differential capacitance to each of n1 and n2, and section 2 takes the same wire loads. The ladder script now subtracts the extracted wiring. n2's three floating units would then have fallen below the 20 um minimum, so n2 and n3 have two floating units each, and the cutoff reads 1.889, 1.541 and 2.378 MHz. n1's single unit sits at 20.1 um, so a higher centre would break the minimum side.
+
+## Comparator dead at slow_cold behind the preamplifier
+
+The first whole-circuit run with the preamplifier read no toggle at slow_cold, and the sequencer failed both sections with counts of 0. The preamplifier's pfet_01v8 diode loads held its outputs at 0.45 V at slow_cold, below the threshold of the latch's input pair. The loads are now pfet_01v8_lvt, which hold 0.90, 1.20 and 1.47 V at slow_cold, typical and fast_hot, and the self-test reads 127 and 127 at slow_cold.
