@@ -133,25 +133,25 @@ The first cut was reviewed again by reading its cells and testbenches and the wa
      - degrades osc and the count
      - preamplifier (lvt pair, diode loads, one tail unit enabled in test mode) between the sense bus and the latch
      - osc testbench prints spike_mv and spike_cm_mv at three corners
-     - run, SPIKE_FIGURES
+     - run, 2.7 and 11.0 mV at typical, 2.6 and 10.8 at slow_cold, 2.4 and 7.4 at fast_hot (was 166 and 198 mV at slow_cold)
    * - 19
      - with the 200 mV input of the settling row the output common mode settled 56 to 67 mV under vcm, because the square-law CMFB sense pairs lose current with the swing
      - degrades headroom at larger swings
      - a res_high_po of about 100 kOhm in the source of each sense device
      - wake testbench prints cm_err_mv at three corners; crossings
-     - run, CM_FIGURES
+     - run, 0.2, 5.9 and 3.5 mV from vcm at typical, slow_cold and fast_hot
    * - 20
      - ac, noise, hd3 and cmfb start from .nodeset because a DC solution exists with the ladder collapsed, and no testbench showed that the filter leaves it
      - blocks every row if the filter stays collapsed
      - none needed in the circuit; a whole-filter testbench powers up from a 20 us supply ramp with en high and from en at a 1.7 V supply, without .nodeset
      - powerup testbench, three corners in sign-off and the five crossings
-     - run, never collapsed; POWERUP_FIGURES
+     - run, never collapsed; 188 to 190 mV differential and within 8 mV of vcm at every corner and crossing
    * - 21
      - n2 and n3 held 47.8 deg of common-mode margin at fast_hot (50.4 deg at fast_hot and 1.7 V)
      - degrades cmfb_phase_margin
      - degenerated sense devices and 133 fF compensation capacitors; the margin is taken by common-mode current injection, which reaches the extracted core
      - cmfb testbench, every node and mode, three corners and the crossings; make cmfb-check against the broken loop
-     - run, CMFB_FIGURES
+     - run, 90.3, 94.3 and 86.9 deg at typical, slow_cold and fast_hot, at least 85 deg at the crossings
    * - 22
      - 0.15 um pfet_01v8 devices leak about 45 nA per um at fast_hot when off across the supply; xinvp and every xen2 sat so while enabled
      - degrades power and bias accuracy

@@ -18,26 +18,29 @@ Section 1 (Gin x2, Gt1, G12, G21, G32, C1 and C2) is drawn in Magic together wit
 
 ## Results at typical
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads) at the typical corner (tt, 1.8 V, 27 C). Each comes from the testbench named in the table (`signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one), which `signoff run` also runs at slow_cold and fast_hot.
+Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 2450676. The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low).
 
-| figure | typical | limit | testbench |
-| --- | --- | --- | --- |
-| -3 dB cutoff | 1.904 MHz | 1.5 to 2.5 MHz (1.537 at slow_cold, 2.424 at fast_hot) | ac |
-| settling to 2 mV after enable, 200 mV input | 1.24 us | at most 3 us (1.63 at slow_cold) | wake |
-| HD3 at 200 mVpp, 500 kHz | -51.0 dBc | at most -35 dBc (-43.7 at slow_cold) | hd3 |
-| output noise, 0.1 to 2 MHz | 147 uV rms | at most 300 uV rms | noise (.noise) |
-| output offset sigma, 30 fixed-seed samples | 3.65 mV | at most 8 mV | offset |
-| enabled power | 476 uW | at most 600 uW | power |
-| power-down current at fast_hot | 4.3 nA | at most 2 uA | pdown |
-| section 1 and 2 start after selection | 0.41 and 0.54 us | at most 5 us (0.55 and 1.05 at slow_cold) | osc |
-| section 1 and 2 frequency | 1.562 and 1.561 MHz | within 15% of the model (model not built) | osc |
-| sequencer verdict, whole circuit | both pass, counts 103 and 102 | both pass | selftest |
-| common-mode phase margin, worst node and mode | 55.3 deg | at least 45 deg (47.8 at fast_hot) | cmfb |
-| bias current after a slow ramp against a fast enable | 1.000 | 0.95 to 1.05 | startup |
+| figure | typical | worst corner | limit | testbench |
+| --- | --- | --- | --- | --- |
+| -3 dB cutoff | 1.889 MHz | 1.541 at slow_cold (2.378 at fast_hot) | 1.5 to 2.5 MHz | ac |
+| settling to 2 mV after enable, 200 mV input | 1.58 us | 1.90 us at slow_cold | at most 3 us | wake |
+| output common mode less vcm with that input | 0.2 mV | 5.9 mV at slow_cold | | wake |
+| HD3 at 200 mVpp, 500 kHz | -52.2 dBc | -44.5 dBc at slow_cold | at most -35 dBc | hd3 |
+| output noise, 0.1 to 2 MHz | 146 uV rms | typical only | at most 300 uV rms | noise (.noise) |
+| output offset sigma, 30 fixed-seed samples | 3.61 mV | typical only | at most 8 mV | offset |
+| enabled power | 476 uW | typical only | at most 600 uW | power |
+| power-down current | | 4.6 nA at fast_hot | at most 2 uA | pdown |
+| section 1 start after selection | 0.42 us | 0.60 us at slow_cold | at most 5 us | osc |
+| section 2 start after selection | 1.20 us | 1.20 us at typical | at most 5 us | osc |
+| section 1 and 2 frequency | 1.554 and 1.529 MHz | 1.258 and 1.256 at slow_cold, 1.941 and 1.905 at fast_hot | within 15% of the model (model not built) | osc |
+| section 2 over section 1 frequency | 0.984 | 0.981 at fast_hot | 0.9375 to 1.0667 (the sequencer's window) | osc |
+| largest comparator spike on the sense bus, differential and common mode | 2.7 and 11.0 mV | 2.7 and 11.0 mV at typical | | osc |
+| sequencer verdict, whole circuit | both pass, counts 102 and 104 | both pass at every corner (127 and 127 at slow_cold, 82 and 84 at fast_hot) | both pass | selftest |
+| common-mode phase margin, worst node and mode | 90.3 deg | 86.9 deg at fast_hot | at least 45 deg | cmfb |
+| bias current after a slow ramp against a fast enable | 1.000 | 1.000 at every corner | 0.95 to 1.05 | startup |
+| differential output after power-up, 200 mV input | 189.4 mV | 188.5 mV at fast_hot | 150 to 250 mV | powerup |
 
-The whole-circuit self-test also passes at slow_cold (counts 127 and 127) and fast_hot (81 and 81). With the pfota unbiased (`make selftest-dead`, typical) both sections fail on the start time-out and the counts read 0 and 0. The figures were taken from one `signoff run` of this revision, and the corner figures in parentheses come from the same run.
-
-Figures still unmet, and parts not built yet, are listed in signoff/pending, which CI prints.
+The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 1 extracted, in test mode with bench-given bias and drives, starts within 0.41, 0.58 and 0.37 us of selection at typical, slow_cold and fast_hot (section1 testbench, SIGNOFF PASS in the same CI run). The core measures 447 by 290 um. The crossings outside the sign-off corners, the section ratio under mismatch and the common-mode measures are recorded in doc/crossings.md. Figures still unmet, and parts not built yet, are listed in signoff/pending, which CI prints.
 
 ## Use
 

@@ -1,6 +1,6 @@
 # Crossings, section ratio and common-mode margin
 
-The sign-off corners pair slow devices with high resistance and capacitance at the cold end, and fast devices with low resistance and capacitance at the hot end. The specification's ranges (supply 1.7 to 1.9 V, -40 to 85 C, every process and passive corner of the PDK) also allow the crossings below, where transistors, passives, supply and temperature move apart. Each block's shortest testbench was run once at every crossing on the schematic, with wire estimates, by `make crossings`. Its configuration, runs/crossings.toml, holds the crossings as corners of its own and the specification's limits for each figure, and includes no locked file. The run prints its table and exits non-zero while any row is missed.
+The sign-off corners pair slow devices with high resistance and capacitance at the cold end, and fast devices with low resistance and capacitance at the hot end. The specification's ranges (supply 1.7 to 1.9 V, -40 to 85 C, every process and passive corner of the PDK) also allow the crossings below, where transistors, passives, supply and temperature move apart. Each block's shortest testbench was run once at every crossing by `make crossings`, with the core extracted and the rest of the filter as a schematic with wire estimates. Its configuration, runs/crossings.toml, holds the crossings as corners of its own and the specification's limits for each figure, and includes no locked file. The run prints its table and exits non-zero while any row is missed.
 
 ## Crossings
 
@@ -16,42 +16,42 @@ slow_cold is the sign-off corner of that name, repeated as the reference at the 
 
 ## Figures
 
-Every figure below is schematic. The typical column comes from `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` on the same revision.
+The crossing columns come from `make crossings` on revision 2450676 and the typical column from the CI run of the same revision (`signoff run signoff/pavetestfilter.toml`). Every figure has the core extracted and the rest of the filter as a schematic.
 
 | figure | limit | typical | slow_cold | fast_hot_1v7 | fast_hot_rc_high | slow_cold_rc_low | slow_hot_rc_high | testbench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| -3 dB cutoff (MHz) | 1.5 to 2.5 | 1.907 | 1.538 | 2.402 | **1.429** | **2.635** | **1.454** | ac |
-| settling after enable (us) | at most 3 | 1.239 | 1.618 | 0.956 | 1.599 | 0.777 | 1.574 | wake |
-| section 1 start (us) | at most 5 | 0.413 | 0.552 | 0.320 | 0.538 | 0.312 | 0.543 | osc |
-| section 2 start (us) | at most 5 | 0.544 | 1.002 | 0.426 | 1.151 | 0.851 | 1.539 | osc |
-| section 1 frequency (MHz) | model not built | 1.569 | 1.259 | 1.995 | 1.184 | 2.146 | 1.208 | osc |
-| section 2 frequency (MHz) | model not built | 1.561 | 1.263 | 1.988 | 1.177 | 2.148 | 1.205 | osc |
-| section ratio, s2 over s1 | 0.9375 to 1.0667 | 0.9950 | 1.0026 | 0.9968 | 0.9948 | 1.0008 | 0.9976 | osc |
-| common-mode margin, injected (deg) | at least 45 | 56.0 | 65.7 | 50.8 | 62.1 | 51.8 | 60.7 | cmfb |
-| common-mode margin, loop broken (deg) | at least 45 | 55.3 | 64.9 | 50.5 | 61.3 | not measured | 60.3 | cmfb_break |
+| -3 dB cutoff (MHz) | 1.5 to 2.5 | 1.889 | 1.541 | 2.349 | **1.433** | **2.574** | **1.456** | ac |
+| settling after enable (us) | at most 3 | 1.585 | 1.899 | 1.989 | 2.199 | 1.016 | 2.456 | wake |
+| section 1 start (us) | at most 5 | 0.422 | 0.604 | 0.335 | 0.542 | 0.330 | 0.563 | osc |
+| section 2 start (us) | at most 5 | 1.200 | 1.046 | 0.441 | 1.587 | 1.404 | 0.703 | osc |
+| section 1 frequency (MHz) | model not built | 1.554 | 1.258 | 1.924 | 1.193 | 2.086 | 1.205 | osc |
+| section 2 frequency (MHz) | model not built | 1.529 | 1.256 | 1.892 | 1.172 | 2.059 | 1.193 | osc |
+| section ratio, s2 over s1 | 0.9375 to 1.0667 | 0.9838 | 0.9986 | 0.9832 | 0.9826 | 0.9871 | 0.9901 | osc |
+| comparator spike on the sense bus, differential (mV) | none | 2.74 | 2.64 | 4.20 | 2.19 | 1.93 | 3.47 | osc |
+| comparator spike on the sense bus, common mode (mV) | none | 11.04 | 10.76 | 15.07 | 4.18 | 17.84 | 10.38 | osc |
+| common-mode margin, injected (deg) | at least 45 | 90.3 | 94.3 | 90.7 | 94.7 | 85.0 | 96.2 | cmfb |
+| common-mode margin, loop broken (deg) | at least 45 | not run | 94.3 | 90.0 | 95.8 | 84.5 | 95.1 | cmfb_break |
 | bias current, slow ramp over fast enable | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | startup |
-| bias reference current (uA) | none | 4.94 | 3.46 | 6.63 | 4.53 | 5.18 | 4.68 | startup |
-| power-down current (nA) | at most 2000 | not run | not run | 1.7 | 1.7 | not run | 2.8 | pdown |
-| power-up after a supply ramp, differential output (mV) | 150 to 250 | 189.8 | 189.8 | 187.6 | 188.9 | 190.4 | 188.5 | powerup |
-| power-up after a supply ramp, output common mode less vcm (mV) | -150 to 150 | -61.4 | -67.0 | -54.9 | -58.1 | -65.7 | -56.7 | powerup |
-| power-up at 1.7 V after enable, differential output (mV) | 150 to 250 | 189.1 | 189.8 | 187.6 | 188.9 | 188.9 | 188.5 | powerup |
-| power-up at 1.7 V after enable, output common mode less vcm (mV) | -150 to 150 | -61.0 | -67.0 | -54.9 | -58.1 | -64.6 | -56.7 | powerup |
+| bias reference current (uA) | none | 4.94 | 3.46 | 6.67 | 4.57 | 5.18 | 4.68 | startup |
+| power-down current (nA) | at most 2000 | not run | not run | 2.0 | 2.0 | not run | 2.9 | pdown |
+| power-up after a supply ramp, differential output (mV) | 150 to 250 | 189.4 | 189.3 | 188.5 | 188.8 | 189.7 | 189.1 | powerup |
+| power-up after a supply ramp, output common mode less vcm (mV) | -150 to 150 | -0.2 | -5.9 | -7.8 | 0.2 | -2.3 | -5.2 | powerup |
+| power-up at 1.7 V after enable, differential output (mV) | 150 to 250 | 189.2 | 189.3 | 188.5 | 188.8 | 189.5 | 189.1 | powerup |
+| power-up at 1.7 V after enable, output common mode less vcm (mV) | -150 to 150 | -2.9 | -5.9 | -7.8 | 0.2 | -7.4 | -5.2 | powerup |
 
-Figures in bold miss their limit. Power-down current is taken only at the hot crossings, where leakage bears on it. At a 1.7 V crossing the two power-up runs end in the same state and read alike.
+Figures in bold miss their limit. Power-down current is taken only at the hot crossings, where leakage bears on it. At a 1.7 V crossing the two power-up runs end in the same state and read alike. The filter never stayed collapsed in a power-up run.
 
 ## Misses
 
-The cutoff misses at the three passive crossings, as the budget of the architecture expects. Gm of every cell tracks 1/R of res_high_po and the node capacitors are MIM, so the cutoff follows 1/(RC), and at these crossings R and C move together away from the temperature that would offset them. The 25% window spans 0.787 to 1.311 of the typical cutoff of 1.907 MHz.
+The cutoff misses at the three passive crossings, as the budget of the architecture expects. Gm of every cell tracks 1/R of res_high_po and the node capacitors are MIM, so the cutoff follows 1/(RC), and at these crossings R and C move together away from the temperature that would offset them. The 25% window spans 0.794 to 1.323 of the typical cutoff of 1.889 MHz.
 
 | crossing | cutoff (MHz) | over typical | RC budget factor | limit |
 | --- | --- | --- | --- | --- |
-| fast_hot_rc_high | 1.429 | 0.750 | 0.757 | at least 1.5 |
-| slow_hot_rc_high | 1.454 | 0.763 | 0.757 | at least 1.5 |
-| slow_cold_rc_low | 2.635 | 1.382 | 1.366 | at most 2.5 |
+| fast_hot_rc_high | 1.433 | 0.759 | 0.757 | at least 1.5 |
+| slow_hot_rc_high | 1.456 | 0.771 | 0.757 | at least 1.5 |
+| slow_cold_rc_low | 2.574 | 1.363 | 1.366 | at most 2.5 |
 
-The measured factors lie within 1.5% of the RC budget. The remainder moves with the transistor corner, since fast_hot_rc_high reads 1.7% below slow_hot_rc_high at the same passives, supply and temperature. No untrimmed centre frequency holds a spread of 0.75 to 1.38 within 25%, because the ratio of the two ends (1.84) exceeds that of the window (1.67). These crossings close only with the cutoff tuning loop. Every other figure meets its limit at every crossing.
-
-The loop-breaking common-mode measure gives no figure at slow_cold_rc_low. With the sense devices of n2 moved to the injection point, its loop gain in normal mode reads -416 at 100 Hz, so the ladder with that node's feedback removed is itself unstable through the common-mode paths of the neighbouring nodes, and the margin of the broken loop is undefined. The injected measure needs no broken circuit and reads 51.8 deg there (n3, section 1).
+The measured factors lie within 2% of the RC budget. The remainder moves with the transistor corner, since fast_hot_rc_high reads 1.6% below slow_hot_rc_high at the same passives, supply and temperature. No untrimmed centre frequency holds a spread of 0.76 to 1.36 within 25%, because the ratio of the two ends (1.80) exceeds that of the window (1.67). These crossings close only with the cutoff tuning loop. Every other figure meets its limit at every crossing. The settling time reaches 2.46 us at slow_hot_rc_high, the closest to its limit of any crossing.
 
 ## Section ratio under mismatch
 
@@ -59,14 +59,14 @@ The sequencer passes a part whose two counts lie within one sixteenth of the lar
 
 | figure | value |
 | --- | --- |
-| ratio without mismatch | 0.9950 |
-| mean of 30 samples | 0.9965 |
-| sigma | 0.0018 |
-| lowest and highest sample | 0.9928 (sample 26) and 0.9997 |
-| lowest sample to the window's lower edge | 0.0553, 30 sigma |
-| mean to the nearer edge (0.9375) | 0.0590, 32 sigma |
+| ratio without mismatch | 0.9838 |
+| mean of 30 samples | 0.9842 |
+| sigma | 0.0014 |
+| lowest and highest sample | 0.9811 (sample 24) and 0.9866 |
+| lowest sample to the window's lower edge | 0.0436, 31 sigma |
+| mean to the nearer edge (0.9375) | 0.0467, 33 sigma |
 
-Without mismatch the ratio lies within 0.6% of 1 at every corner and crossing, and its sign changes with the corner (0.9948 at fast_hot_rc_high, 1.0026 at slow_cold), so the two sections are not exactly alike in their loads. Mismatch spreads it by 0.18% sigma, so the window passes good parts with a wide margin and leaves its width to the faults that it must catch. In the same run section 1 starts within 0.40 to 0.42 us and section 2 within 0.05 to 1.43 us of selection. The early starts of section 2 come from samples in which the change of section leaves section 2 ringing at a countable amplitude before its kick.
+These figures come from `make osc-mismatch` on revision ed18a80, with the core extracted. That revision differs from 2450676 only in the comparator preamplifier's loads, which sit behind the sense bus. Without mismatch the ratio lies 0.1 to 1.8% below 1 at every corner and crossing. Section 1 is the extracted layout and section 2 a schematic with wire loads taken from it, and section 2 runs slightly slower, so the two sections are not exactly alike in their loads. Mismatch spreads the ratio by 0.14% sigma, so the window passes good parts with a wide margin and leaves its width to the faults that it must catch. In the same run section 1 starts within 0.41 to 0.44 us and section 2 within 0.21 to 1.17 us of selection. The early starts of section 2 come from samples in which the change of section leaves section 2 ringing at a countable amplitude before its kick.
 
 ## Common-mode margin
 
@@ -76,18 +76,18 @@ The earlier measure (`python3 benches/cmfb.py --break`) rewrites the filter top,
 
 | node and mode | typical, injected | typical, broken | fast_hot, injected | fast_hot, broken |
 | --- | --- | --- | --- | --- |
-| n1 normal | 104.8 | 93.0 | 106.4 | 91.2 |
-| n1 section 1 | 96.0 | 101.7 | 95.8 | 103.5 |
-| n1 section 2 | 105.9 | 91.7 | 107.6 | 90.5 |
-| n2 normal | 58.6 | 58.9 | 51.5 | 51.9 |
-| n2 section 1 | 56.3 | 55.5 | 48.8 | 48.0 |
-| n2 section 2 | 56.4 | 55.6 | 48.9 | 48.1 |
-| n3 normal | 58.3 | 58.7 | 51.3 | 51.7 |
-| n3 section 1 | 56.0 | 55.3 | 48.5 | 47.9 |
-| n3 section 2 | 56.1 | 55.3 | 48.6 | 47.9 |
-| n4 normal | 78.4 | 73.3 | 65.9 | 63.3 |
-| n4 section 1 | 72.6 | 69.3 | 59.5 | 58.0 |
-| n4 section 2 | 86.2 | 117.3 | 82.6 | 110.5 |
-| worst | 56.0 | 55.3 | 48.5 | 47.9 |
+| n1 normal | 99.7 | 97.2 | 99.8 | 97.1 |
+| n1 section 1 | 93.3 | 105.9 | 92.9 | 106.8 |
+| n1 section 2 | 100.0 | 96.8 | 100.0 | 96.9 |
+| n2 normal | 100.4 | 99.6 | 96.0 | 95.7 |
+| n2 section 1 | 100.3 | 98.4 | 96.7 | 95.0 |
+| n2 section 2 | 100.3 | 98.4 | 96.7 | 95.0 |
+| n3 normal | 92.1 | 91.9 | 87.5 | 87.8 |
+| n3 section 1 | 90.8 | 90.5 | 86.8 | 86.7 |
+| n3 section 2 | 90.9 | 90.5 | 86.8 | 86.8 |
+| n4 normal | 96.8 | 96.7 | 90.2 | 90.6 |
+| n4 section 1 | 94.3 | 94.6 | 88.7 | 89.5 |
+| n4 section 2 | 89.5 | 140.8 | 86.3 | 134.5 |
+| worst | 89.5 | 90.5 | 86.3 | 86.7 |
 
-At n2 and n3, whose common-mode pole is set by grounded node capacitors, the two measures agree within 1 deg, and both place the worst case at n3 in section 1. The injected figure there reads 0.6 to 0.9 deg higher. At n1 and n4 they differ by up to 31 deg, because the two measures divide the node differently between loop and load. The broken loop counts the compensation capacitors (output to CMFB node) on the sense side, so its loop gain tends to about -0.2 above 100 MHz instead of zero. n1 has no grounded capacitor and its common-mode capacitance is mostly those compensation capacitors. At n4 in test mode the pfota and its own CMFB hang on the node through Sn, and the broken loop keeps them in the load. Both measures see the same closed loop, and the margins at n1 and n4 stay above 58 deg in either.
+These figures come from `make cmfb-check` on revision 0180b9e, on the schematic. At n2, n3 and n4 in normal mode and section 1 the two measures agree within 2 deg. At n1 in section 1 and at n4 in section 2 they differ by up to 50 deg, because the two measures divide the node differently between loop and load. The broken loop counts the compensation capacitors (output to CMFB node) on the sense side, so its loop gain tends to a small negative value above 100 MHz instead of zero. At n4 in section 2 the pfota and its own CMFB hang on the node through Sn, and the broken loop keeps them in the load. Both measures see the same closed loop, and every margin lies above 86 deg in either. Before the sense devices were degenerated and the compensation capacitors halved, the worst node was n3 in section 1 at fast_hot, with 48.5 deg injected and 47.9 deg broken.
