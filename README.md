@@ -18,7 +18,7 @@ Section 1 (Gin x2, Gt1, G12, G21, G32, C1 and C2) is drawn in Magic together wit
 
 ## Results at typical
 
-Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 2450676. The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low).
+Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 70d60b7 (an earlier run of 2450676, whose circuits are the same, gave the same figures). The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low).
 
 | figure | typical | worst corner | limit | testbench |
 | --- | --- | --- | --- | --- |
@@ -40,7 +40,7 @@ Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml m
 | bias current after a slow ramp against a fast enable | 1.000 | 1.000 at every corner | 0.95 to 1.05 | startup |
 | differential output after power-up, 200 mV input | 189.4 mV | 188.5 mV at fast_hot | 150 to 250 mV | powerup |
 
-The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 1 extracted, in test mode with bench-given bias and drives, starts within 0.41, 0.58 and 0.37 us of selection at typical, slow_cold and fast_hot (section1 testbench, SIGNOFF PASS in the same CI run). The core measures 447 by 290 um. The crossings outside the sign-off corners, the section ratio under mismatch and the common-mode measures are recorded in doc/crossings.md. Figures still unmet, and parts not built yet, are listed in signoff/pending, which CI prints.
+The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 1 extracted, in test mode with bench-given bias and drives, starts within 0.41, 0.58 and 0.37 us of selection at typical, slow_cold and fast_hot (section1 testbench, SIGNOFF PASS in the same CI run). The core measures 447 by 290 um. During wake-up the outputs dip about 70 mV below vss and the output common mode then overshoots vcm by up to 0.6 V (fast_hot) for about a microsecond before the settling row's 2 mV is reached, so an ADC must not sample them in that time. The crossings outside the sign-off corners, the section ratio under mismatch and the common-mode measures are recorded in doc/crossings.md. Figures still unmet, and parts not built yet, are listed in signoff/pending, which CI prints.
 
 ## Use
 
