@@ -49,9 +49,9 @@ selftest-dead: cosim
 
 # runs outside sign-off, three cores each
 # each prints its table and keeps the exit status of signoff, which fails on any missed row
-CROSSING_BENCHES := ac wake osc startup cmfb cmfb_break pdown powerup
+CROSSING_BENCHES := ac wake osc startup cmfb cmfb_break pdown powerup selftest
 
-crossings: layout
+crossings: layout cosim
 	signoff sim runs/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/signoff/crossings; status=$$?; cat build/signoff/crossings/spec/table.md; exit $$status
 
 osc-mismatch: layout

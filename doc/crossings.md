@@ -29,6 +29,7 @@ The crossing columns come from `make crossings` on revision 2450676 and the typi
 | section ratio, s2 over s1 | 0.9375 to 1.0667 | 0.9838 | 0.9986 | 0.9832 | 0.9826 | 0.9871 | 0.9901 | osc |
 | comparator spike on the sense bus, differential (mV) | none | 2.74 | 2.64 | 4.20 | 2.19 | 1.93 | 3.47 | osc |
 | comparator spike on the sense bus, common mode (mV) | none | 11.04 | 10.76 | 15.07 | 4.18 | 17.84 | 10.38 | osc |
+| self-test, sections passed and counts | both pass, counts 75 to 150 | 2, 102/104 | 2, 127/127 | 2, 84/84 | 2, 134/136 | 2, 77/77 | 2, 133/134 | selftest |
 | common-mode margin, injected (deg) | at least 45 | 90.3 | 94.3 | 90.7 | 94.7 | 85.0 | 96.2 | cmfb |
 | common-mode margin, loop broken (deg) | at least 45 | not run | 94.3 | 90.0 | 95.8 | 84.5 | 95.1 | cmfb_break |
 | bias current, slow ramp over fast enable | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | startup |
@@ -51,7 +52,7 @@ The cutoff misses at the three passive crossings, as the budget of the architect
 | slow_hot_rc_high | 1.456 | 0.771 | 0.757 | at least 1.5 |
 | slow_cold_rc_low | 2.574 | 1.363 | 1.366 | at most 2.5 |
 
-The measured factors lie within 2% of the RC budget. The remainder moves with the transistor corner, since fast_hot_rc_high reads 1.6% below slow_hot_rc_high at the same passives, supply and temperature. No untrimmed centre frequency holds a spread of 0.76 to 1.36 within 25%, because the ratio of the two ends (1.80) exceeds that of the window (1.67). These crossings close only with the cutoff tuning loop. Every other figure meets its limit at every crossing. The settling time reaches 2.46 us at slow_hot_rc_high, the closest to its limit of any crossing.
+The measured factors lie within 2% of the RC budget. The remainder moves with the transistor corner, since fast_hot_rc_high reads 1.6% below slow_hot_rc_high at the same passives, supply and temperature. No untrimmed centre frequency holds a spread of 0.76 to 1.36 within 25%, because the ratio of the two ends (1.80) exceeds that of the window (1.67). These crossings close only with the cutoff tuning loop. Every other figure meets its limit at every crossing. The settling time reaches 2.46 us at slow_hot_rc_high, the closest to its limit of any crossing. The self-test passes at every crossing, but its counts of 77 at slow_cold_rc_low and 136 at fast_hot_rc_high leave 2 and 14 counts to the edges of the absolute window, so the lower edge is the closer one. The self-test figures come from `signoff sim runs/crossings.toml selftest` on revision 70d60b7, which `make crossings` now includes.
 
 ## Section ratio under mismatch
 
