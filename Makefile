@@ -49,14 +49,15 @@ selftest-dead: cosim
 
 # runs outside sign-off, three cores each
 # each prints its table and keeps the exit status of signoff, which fails on any missed row
+run_table = signoff sim $(1) -j 3 --out build/signoff/$(2); status=$$?; cat build/signoff/$(2)/spec/table.md; exit $$status
 CROSSING_BENCHES := ac wake osc startup cmfb cmfb_break pdown powerup selftest
 
 crossings: layout cosim
-	signoff sim runs/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/signoff/crossings; status=$$?; cat build/signoff/crossings/spec/table.md; exit $$status
+	$(call run_table,runs/crossings.toml $(CROSSING_BENCHES),crossings)
 
 osc-mismatch: layout
-	signoff sim runs/mismatch.toml osc --corner typical --samples 30 -j 3 --out build/signoff/mismatch; status=$$?; cat build/signoff/mismatch/spec/table.md; exit $$status
+	$(call run_table,runs/mismatch.toml osc --corner typical --samples 30,mismatch)
 
 # the injected common-mode margin against the loop broken at the sense devices, on the schematic
 cmfb-check:
-	signoff sim runs/cmfb.toml cmfb cmfb_break --schematic -j 3 --out build/signoff/cmfb-check; status=$$?; cat build/signoff/cmfb-check/spec/table.md; exit $$status
+	$(call run_table,runs/cmfb.toml cmfb cmfb_break --schematic,cmfb-check)
