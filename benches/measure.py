@@ -73,6 +73,17 @@ def settled_mean(times, values, tail=0.1):
     return sum(inside) / len(inside)
 
 
+def excursion(supply, *series):
+    """Lowest voltage of any series, and the supply less the highest, both in volts."""
+    if not series or any(len(values) < 2 for values in series):
+        raise MeasureError("excursion needs at least one series of two or more points")
+    if supply <= 0:
+        raise MeasureError("excursion needs a positive supply")
+    lowest = min(min(values) for values in series)
+    highest = max(max(values) for values in series)
+    return lowest, supply - highest
+
+
 def coefficient(times, values, frequency, begin, end):
     """Complex Fourier coefficient of one frequency over [begin, end] on a nonuniform grid."""
     if end <= begin:
@@ -251,6 +262,13 @@ def main(arguments):
         print(f"cm_mv = {common * 1e3:.2f}")
         print(f"vcm_mv = {reference * 1e3:.2f}")
         print(f"cm_err_mv = {abs(common - reference) * 1e3:.2f}")
+        try:
+            supply = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise MeasureError("SIGNOFF_VDD is missing or not a number")
+        floor, headroom = excursion(supply, outp, outn)
+        print(f"floor_mv = {floor * 1e3:.2f}")
+        print(f"headroom_mv = {headroom * 1e3:.2f}")
     elif kind == "hd3":
         time, outp, outn = read_columns(folder / "hd3.txt", 3)
         differential = [p - n for p, n in zip(outp, outn)]

@@ -201,8 +201,9 @@ def write_wake_record(path, common, reference=0.9):
     path.write_text("\n".join(rows) + "\n")
 
 
-def wake_figures(tmp_path, monkeypatch, capsys):
+def wake_figures(tmp_path, monkeypatch, capsys, supply="1.8"):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", supply)
     measure.main(["wake", "100e-9", "0.2"])
     return {name: float(value) for name, value in
             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
@@ -497,3 +498,39 @@ def test_osc_command_refuses_a_missing_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(measure.MeasureError):
         measure.main(["osc", "0.05", "2e-6", "8e-6", "8e-6", "14e-6"])
+
+
+@pytest.mark.parametrize("first, second", [((0.1, -0.07, 0.9), (0.2, 1.55, 0.9)), ((0.2, 1.55, 0.9), (0.1, -0.07, 0.9))])
+def test_excursion_takes_the_extremes_of_either_output(first, second):
+    floor, headroom = measure.excursion(1.9, list(first), list(second))
+    assert floor == pytest.approx(-0.07)
+    assert headroom == pytest.approx(0.35)
+
+
+def test_excursion_refuses_an_empty_record():
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(1.8, [0.9])
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(0.0, [0.9, 0.9])
+
+
+def test_wake_command_gives_the_output_excursion(tmp_path, monkeypatch, capsys):
+    times = grid(8e-6, 4000)
+    rows = []
+    for time in times:
+        dip = -0.3 if 0.3e-6 <= time < 0.32e-6 else 0.0
+        peak = 0.5 if 0.6e-6 <= time < 0.62e-6 else 0.0
+        level = 0.0 if time < 1e-7 else 0.19
+        rows.append(f"{time:.6e} {0.9 + level / 2 + dip:.9e} {0.9 - level / 2 + peak:.9e} 0.9")
+    (tmp_path / "wake.txt").write_text("\n".join(rows) + "\n")
+    figures = wake_figures(tmp_path, monkeypatch, capsys, supply="1.9")
+    assert figures["floor_mv"] == pytest.approx(0.9e3 + 95 - 300, abs=0.01)
+    assert figures["headroom_mv"] == pytest.approx(1.9e3 - 1.305e3, abs=0.01)
+
+
+def test_wake_command_needs_the_supply(tmp_path, monkeypatch):
+    write_wake_record(tmp_path / "wake.txt", 0.9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(measure.MeasureError):
+        measure.main(["wake", "100e-9", "0.2"])
