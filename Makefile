@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png model
 
 all: selftest
 
@@ -22,11 +22,15 @@ logic:
 	vvp -n build/logic/sequencer_tb.vvp | tee build/logic/sequencer_tb.log
 	grep -qx 'failures = 0' build/logic/sequencer_tb.log
 
-signoff: cosim layout
+signoff: cosim layout model
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 sizes:
 	for block in ota bias pfota preamp logic ladder; do $(PYTHON) sizing/$$block.py || exit 1; done
+
+model:
+	mkdir -p build/model
+	openvaf model/filter.va -o build/model/filter.osdi
 
 layout:
 	rm -rf build/layout && mkdir -p build/layout

@@ -1,0 +1,439 @@
+"""Verilog-A model of the filter against the transistors, with its parameters from block runs."""
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ROOT / "build/model/filter.osdi"
+
+NODES = {"n1": ("xdut.n1p", "xdut.n1n"), "n2": ("xdut.n2p", "xdut.n2n"),
+         "n3": ("xdut.n3p", "xdut.n3n"), "n4": ("outp", "outn")}
+MODE_DRIVES = {0: (0, 0), 1: (1, 0), 2: (1, 1)}
+MODE_NODES = {0: ("n1", "n2", "n3", "n4"), 1: ("n1", "n2"), 2: ("n3", "n4")}
+ELEMENTS = ("gin", "gt1", "g12", "g21", "g23", "g32", "g34", "g43", "gt4", "pf", "c1", "c2", "c3", "c4")
+CELL_CARRIERS = {"n1": 4, "n2": 2, "n3": 2, "n4": 2}
+
+# the sweep over which node capacitance is read, and the frequency of a cell's lag
+SWEEP = (100e3, 10e6)
+LAG_FREQUENCY = 2e6
+
+# model transient: kick at the sequencer's entry delay, frequency over the last eight periods
+KICK_AT = 1e-6
+KICK_WIDTH = 200e-9
+MODEL_STOP = 14e-6
+THRESHOLD = 0.05
+
+# transistor osc testbench spans (selection to the next selection)
+OSC_SPANS = ((2e-6, 16e-6), (16e-6, 30e-6))
+
+
+class ModelError(Exception):
+    pass
+
+
+def simulate(folder, name, text):
+    """Run one deck in batch mode and return its output, failing on any ngspice error."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise ModelError(f"ngspice failed in {name}")
+    for line in output.splitlines():
+        if re.match(r"^\s*error\b", line, re.I) or "simulation(s) aborted" in line.lower():
+            raise ModelError(f"{name}: {line.strip()}")
+    return output
+
+
+def figures(output):
+    """Values printed as name = number."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return found
+
+
+def kit_includes():
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if variable not in os.environ:
+            raise ModelError(f"{variable} is not set")
+    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+
+
+def bench_body(name):
+    """A testbench deck of benches/ without its title line, with $ROOT resolved."""
+    path = ROOT / "benches" / f"{name}.sp"
+    if not path.exists():
+        raise ModelError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    return "\n".join(lines[1:]).replace("$ROOT", str(ROOT)) + "\n"
+
+
+# block characterisation
+
+def cell_deck(cell):
+    return f"""small-signal and large-signal transfer of one {cell}
+{kit_includes()}
+.param ai=1 ao=0
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias vdd 0 en nbias vcm bias
+ehold hold 0 vcm 0 1
+vdm dm 0 dc 0 ac {{ai}}
+einp inp hold dm 0 0.5
+einn inn hold dm 0 -0.5
+voutp outp hold dc 0 ac {{ao/2}}
+voutn outn hold dc 0 ac {{-ao/2}}
+xcell vdd 0 en inp inn outp outn nbias vcm {cell}
+.control
+set num_threads=1
+set wr_singlescale
+op
+let vcmv = v(vcm)
+echo "vcm = $&vcmv"
+ac dec 10 10k 20meg
+let gmre = real((i(voutp) - i(voutn)) / 2)
+let gmim = imag((i(voutp) - i(voutn)) / 2)
+let inre = real(-(einp#branch - einn#branch) / 2)
+let inim = imag(-(einp#branch - einn#branch) / 2)
+wrdata {cell}_gm.txt gmre gmim inre inim
+alterparam ai=0
+alterparam ao=1
+reset
+ac dec 10 10k 20meg
+let gore = real(-(i(voutp) - i(voutn)) / 2)
+let goim = imag(-(i(voutp) - i(voutn)) / 2)
+wrdata {cell}_go.txt gore goim
+dc vdm -0.5 0.5 0.01
+let idiff = (i(voutp) - i(voutn)) / 2
+wrdata {cell}_dc.txt idiff
+.endc
+.end
+"""
+
+
+def interpolate(xs, ys, x):
+    if not xs[0] <= x <= xs[-1]:
+        raise ModelError(f"{x:.4g} lies outside the sweep {xs[0]:.4g} to {xs[-1]:.4g}")
+    for index in range(1, len(xs)):
+        if xs[index] >= x:
+            share = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+            return ys[index - 1] + share * (ys[index] - ys[index - 1])
+    return ys[-1]
+
+
+def lag(frequencies, values, frequency):
+    """Time constant of a first-order lag with the sweep's phase at frequency."""
+    real = interpolate(frequencies, [value.real for value in values], frequency)
+    imaginary = interpolate(frequencies, [value.imag for value in values], frequency)
+    return max(0.0, -imaginary / real / (2 * math.pi * frequency))
+
+
+def fit_tanh(voltages, currents, slope):
+    """Saturation current of i = limit * tanh(slope * v / limit) that best fits the curve."""
+    if slope <= 0:
+        raise ModelError("the positive-feedback cell has no transconductance")
+    largest = max(abs(current) for current in currents)
+    if largest <= 0:
+        raise ModelError("the positive-feedback cell passes no current")
+
+    def error(limit):
+        return sum((limit * math.tanh(slope * voltage / limit) - current) ** 2
+                   for voltage, current in zip(voltages, currents))
+
+    low, high = 0.3 * largest, 3 * largest
+    for _ in range(80):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if error(first) < error(second):
+            high = second
+        else:
+            low = first
+    return (low + high) / 2
+
+
+def characterise_cell(folder, cell):
+    output = simulate(folder, f"cell_{cell}", cell_deck(cell))
+    frequency, gm_re, gm_im, in_re, in_im = measure.read_columns(Path(folder) / f"{cell}_gm.txt", 5)
+    go_frequency, go_re, _ = measure.read_columns(Path(folder) / f"{cell}_go.txt", 3)
+    voltage, current = measure.read_columns(Path(folder) / f"{cell}_dc.txt", 2)
+    transfer = [complex(re, im) for re, im in zip(gm_re, gm_im)]
+    result = {
+        "gm": gm_re[0],
+        "go": go_re[0],
+        "tau": lag(frequency, transfer, LAG_FREQUENCY),
+        "cin": interpolate(frequency, in_im, LAG_FREQUENCY) / (2 * math.pi * LAG_FREQUENCY),
+        "vcm": figures(output).get("vcm", float("nan")),
+    }
+    if not result["gm"] > 0 or math.isnan(result["vcm"]):
+        raise ModelError(f"the {cell} bench gave no transconductance or no vcm")
+    zero = interpolate(voltage, current, 0.0)
+    result["curve"] = (voltage, [value - zero for value in current])
+    return result
+
+
+def admittance_deck(mode):
+    test, sel = MODE_DRIVES[mode]
+    holds = []
+    for index, (positive, negative) in enumerate(NODES.values(), 1):
+        holds += [f"chp{index} {positive} hp{index} 1m", f"vhp{index} hp{index} 0 dc 0 ac {{a{index}/2}}",
+                  f"chn{index} {negative} hn{index} 1m", f"vhn{index} hn{index} 0 dc 0 ac {{-a{index}/2}}"]
+    runs = []
+    for index, node in enumerate(NODES, 1):
+        if node not in MODE_NODES[mode]:
+            continue
+        levels = "\n".join(f"alterparam a{other}={int(other == index)}" for other in range(1, 5))
+        runs.append(f"""{levels}
+reset
+ac dec 40 {SWEEP[0]:g} {SWEEP[1]:g}
+let yre = real(-(i(vhp{index}) - i(vhn{index})) / 2)
+let yim = imag(-(i(vhp{index}) - i(vhn{index})) / 2)
+wrdata admittance_{node}_{mode}.txt yre yim""")
+    return f"""node admittance with the other nodes held, mode {mode}
+{kit_includes()}.include {ROOT}/top/filter.spice
+.include {ROOT}/benches/fixture.spice
+.include {ROOT}/benches/nodeset.spice
+.param a1=0 a2=0 a3=0 a4=0
+vsp sp 0 {{vdd/2}}
+vsn sn 0 {{vdd/2}}
+venx enx 0 {{vdd}}
+vtestx testx 0 {{{test}*vdd}}
+vselx selx 0 {{{sel}*vdd}}
+vkickx kickx 0 0
+vclkx clkx 0 0
+{chr(10).join(holds)}
+.control
+set num_threads=1
+set wr_singlescale
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def element_admittance(parameters, node, mode, frequency):
+    """Admittance that the model's own elements put on a node with the other nodes held."""
+    omega = 2 * math.pi * frequency
+    cell = parameters["gm"] / (1 + 1j * omega * parameters["tau"])
+    admittance = CELL_CARRIERS[node] * parameters["go"]
+    if node in ("n1", "n4"):
+        admittance += cell
+    if (mode, node) in ((1, "n1"), (2, "n4")):
+        admittance += parameters["gopf"] - parameters["gpf"] / (1 + 1j * omega * parameters["taupf"])
+    return admittance
+
+
+def node_capacitance(folder, parameters, node, mode, frequency):
+    """Capacitance left on a node once the model's own elements are taken from its admittance."""
+    frequencies, real, imaginary = measure.read_columns(Path(folder) / f"admittance_{node}_{mode}.txt", 3)
+    measured = complex(interpolate(frequencies, real, frequency), interpolate(frequencies, imaginary, frequency))
+    residual = measured - element_admittance(parameters, node, mode, frequency)
+    capacitance = residual.imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise ModelError(f"{node} in mode {mode} is not capacitive at {frequency:.4g} Hz")
+    return capacitance, measured.real, element_admittance(parameters, node, mode, frequency).real
+
+
+def predicted_cutoff(parameters):
+    """Cutoff of the lossless prototype that the node values make."""
+    return parameters["gm"] / (2 * math.pi) * (0.7654 * 1.8478 * 1.8478 * 0.7654
+                                              / (parameters["c1"] * parameters["c2"] * parameters["c3"] * parameters["c4"])) ** 0.25
+
+
+def predicted_oscillation(parameters, section):
+    first, second = ("c1t", "c2t") if section == 1 else ("c3t", "c4t")
+    return parameters["gm"] / (2 * math.pi * math.sqrt(parameters[first] * parameters[second]))
+
+
+def characterise(folder):
+    """Model parameters at the corner in the environment, by name."""
+    folder = Path(folder)
+    ota = characterise_cell(folder, "ota")
+    pfota = characterise_cell(folder, "pfota")
+    voltages, currents = pfota["curve"]
+    parameters = {
+        "vcm": ota["vcm"], "gm": ota["gm"], "go": ota["go"], "tau": ota["tau"], "cin": 2 * ota["cin"],
+        "gpf": pfota["gm"], "ipf": fit_tanh(voltages, currents, pfota["gm"]), "gopf": pfota["go"],
+        "taupf": pfota["tau"], "ckick": 10e-15,
+    }
+
+    for mode in MODE_DRIVES:
+        simulate(folder, f"admittance_{mode}", admittance_deck(mode))
+
+    # read each node at the frequency that it works at, which the first pass estimates
+    design = {"c1": 1.6e-12, "c2": 3.87e-12, "c3": 3.87e-12, "c4": 1.6e-12}
+    parameters.update(design)
+    parameters.update({f"{name}t": value for name, value in design.items()})
+    losses = {}
+    for _ in range(3):
+        cutoff = predicted_cutoff(parameters)
+        oscillations = {1: predicted_oscillation(parameters, 1), 2: predicted_oscillation(parameters, 2)}
+        for index, node in enumerate(NODES, 1):
+            parameters[f"c{index}"], *losses[(node, 0)] = node_capacitance(folder, parameters, node, 0, cutoff)
+            mode = 1 if index <= 2 else 2
+            parameters[f"c{index}t"], *losses[(node, mode)] = node_capacitance(
+                folder, parameters, node, mode, oscillations[mode])
+    parameters["_losses"] = losses
+    return parameters
+
+
+# model
+
+CARD_ORDER = ("vcm", "gm", "go", "tau", "cin", "c1", "c2", "c3", "c4", "c1t", "c2t", "c3t", "c4t",
+              "gpf", "ipf", "gopf", "taupf", "ckick")
+
+
+def model_card(name, parameters, mode, deviations=None):
+    """The .model line of the filter model in one mode, with deviation factors by element."""
+    if mode not in MODE_DRIVES:
+        raise ModelError(f"mode {mode} is not 0, 1 or 2")
+    fields = [f".model {name} filter mode={mode}"]
+    for key in CARD_ORDER:
+        if key not in parameters:
+            raise ModelError(f"parameter {key} is missing")
+        fields.append(f"{key}={parameters[key]:.6g}")
+    for element, factor in (deviations or {}).items():
+        if element not in ELEMENTS:
+            raise ModelError(f"no element {element} in the model")
+        fields.append(f"dev_{element}={factor:.6g}")
+    return "\n+ ".join([" ".join(fields[:3])] + [" ".join(fields[index:index + 6]) for index in range(3, len(fields), 6)])
+
+
+def model_ac_deck(parameters):
+    return f"""model ac response in normal mode
+{model_card("fmodel", parameters, 0)}
+vsp sp 0 dc {parameters["vcm"]:.6g} ac 0.5
+vsn sn 0 dc {parameters["vcm"]:.6g} ac 0.5 180
+rsp sp inp 2k
+rsn sn inn 2k
+vkick kick 0 0
+nfilt inp inn outp outn sensep sensen kick 0 fmodel
+.control
+pre_osdi {OSDI}
+set num_threads=1
+set wr_singlescale
+ac dec 40 10k 20meg
+let gain = db(v(outp) - v(outn))
+wrdata model_ac.txt gain
+let g0 = -1000
+let f3 = -1
+meas ac g0 find gain at=10k
+let target = g0 - 3
+meas ac f3 when gain=target fall=1
+if f3 > 0
+  echo "f3 = $&f3"
+end
+.endc
+.end
+"""
+
+
+def model_oscillation_deck(parameters, mode, deviations, record):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    return f"""model oscillation in mode {mode}
+{model_card("fmodel", parameters, mode, deviations)}
+vsp inp 0 {parameters["vcm"]:.6g}
+vsn inn 0 {parameters["vcm"]:.6g}
+vkick kick 0 pwl(0 0 {KICK_AT:g} 0 {KICK_AT + 1e-9:g} {vdd:g} {KICK_AT + KICK_WIDTH:g} {vdd:g} {KICK_AT + KICK_WIDTH + 1e-9:g} 0)
+nfilt inp inn outp outn sensep sensen kick 0 fmodel
+.control
+pre_osdi {OSDI}
+set num_threads=1
+set wr_singlescale
+tran 2n {MODEL_STOP:g} 0 5n
+wrdata {record} v(sensep) v(sensen)
+.endc
+.end
+"""
+
+
+def model_cutoff(folder, parameters):
+    output = simulate(folder, "model_ac", model_ac_deck(parameters))
+    found = figures(output)
+    if "f3" not in found:
+        raise ModelError("the model's ac response has no -3 dB point")
+    frequency, gain = measure.read_columns(Path(folder) / "model_ac.txt", 2)
+    return found["f3"]
+
+
+def model_oscillation(folder, parameters, mode, deviations=None, name=None):
+    """Start after selection, frequency and amplitude of the model in one test mode.
+
+    Raises measure.MeasureError when the section does not oscillate."""
+    name = name or f"model_osc_s{mode}"
+    simulate(folder, name, model_oscillation_deck(parameters, mode, deviations, f"{name}.txt"))
+    time, positive, negative = measure.read_columns(Path(folder) / f"{name}.txt", 3)
+    differential = [p - n for p, n in zip(positive, negative)]
+    return measure.oscillation(time, differential, 0.0, MODEL_STOP, THRESHOLD)
+
+
+# transistors
+
+def transistor_cutoff(folder):
+    output = simulate(folder, "ac", f"ac response in normal mode\n{kit_includes()}{bench_body('ac')}")
+    found = figures(output)
+    if "f3db_mhz" not in found:
+        raise ModelError("the transistor ac response has no -3 dB point")
+    return found["f3db_mhz"] * 1e6
+
+
+def transistor_oscillation(folder):
+    simulate(folder, "osc", f"oscillation of each section\n{kit_includes()}{bench_body('osc')}")
+    time, positive, negative = measure.read_columns(Path(folder) / "osc.txt", 3)
+    differential = [p - n for p, n in zip(positive, negative)]
+    return [measure.oscillation(time, differential, begin, end, THRESHOLD) for begin, end in OSC_SPANS]
+
+
+def error_pct(transistor, model):
+    return (transistor - model) / model * 100
+
+
+def main(arguments):
+    if arguments:
+        raise ModelError("usage: model.py")
+    if not OSDI.exists():
+        raise ModelError(f"{OSDI} is missing (make model)")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    parameters = characterise(folder)
+    losses = parameters.pop("_losses")
+    for key in CARD_ORDER:
+        print(f"param_{key} = {parameters[key]:.6g}")
+    for (node, mode), (measured, model) in losses.items():
+        print(f"loss_{node}_m{mode}_us = {measured * 1e6:.4f}")
+        print(f"loss_{node}_m{mode}_model_us = {model * 1e6:.4f}")
+    (folder / "model_card.spice").write_text(model_card("fmodel", parameters, 0) + "\n")
+
+    fc_model = model_cutoff(folder, parameters)
+    sections_model = [model_oscillation(folder, parameters, mode) for mode in (1, 2)]
+    fc = transistor_cutoff(folder)
+    sections = transistor_oscillation(folder)
+
+    print(f"fc_model_mhz = {fc_model * 1e-6:.5f}")
+    print(f"fc_mhz = {fc * 1e-6:.5f}")
+    print(f"fc_err_pct = {error_pct(fc, fc_model):.3f}")
+    for section, ((_, f_model, a_model), (start, f_tran, a_tran)) in enumerate(zip(sections_model, sections), 1):
+        print(f"s{section}_model_mhz = {f_model * 1e-6:.5f}")
+        print(f"s{section}_mhz = {f_tran * 1e-6:.5f}")
+        print(f"s{section}_model_amp_mv = {a_model * 1e3:.2f}")
+        print(f"s{section}_amp_mv = {a_tran * 1e3:.2f}")
+        print(f"s{section}_ferr_pct = {error_pct(f_tran, f_model):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (ModelError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,110 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module filter(inp, inn, outp, outn, sensep, sensen, kick, vss);
+inout inp, inn, outp, outn, sensep, sensen, kick, vss;
+electrical inp, inn, outp, outn, sensep, sensen, kick, vss;
+
+// ladder nodes, each the differential voltage of its pair
+electrical n1, n2, n3, n4;
+
+// lagged copies of the cell inputs and of the sense path
+electrical d0, d1, d2, d3, d4, ds;
+
+parameter integer mode = 0 from [0:2];
+parameter real vcm = 0.9;
+
+// unit transconductor
+parameter real gm = 25e-6 from (0:inf);
+parameter real go = 0 from [0:inf);
+parameter real tau = 0 from [0:inf);
+parameter real cin = 0 from [0:inf);
+
+// node capacitance in normal mode and with the node's own section selected
+parameter real c1 = 1.6e-12 from (0:inf);
+parameter real c2 = 3.87e-12 from (0:inf);
+parameter real c3 = 3.87e-12 from (0:inf);
+parameter real c4 = 1.6e-12 from (0:inf);
+parameter real c1t = 1.6e-12 from (0:inf);
+parameter real c2t = 3.87e-12 from (0:inf);
+parameter real c3t = 3.87e-12 from (0:inf);
+parameter real c4t = 1.6e-12 from (0:inf);
+
+// positive-feedback cell: tanh curve, output conductance and lag of the sense path
+parameter real gpf = 0 from [0:inf);
+parameter real ipf = 5e-6 from (0:inf);
+parameter real gopf = 0 from [0:inf);
+parameter real taupf = 0 from [0:inf);
+parameter real ckick = 10e-15 from [0:inf);
+
+parameter real dev_gin = 1 from [0:inf);
+parameter real dev_gt1 = 1 from [0:inf);
+parameter real dev_g12 = 1 from [0:inf);
+parameter real dev_g21 = 1 from [0:inf);
+parameter real dev_g23 = 1 from [0:inf);
+parameter real dev_g32 = 1 from [0:inf);
+parameter real dev_g34 = 1 from [0:inf);
+parameter real dev_g43 = 1 from [0:inf);
+parameter real dev_gt4 = 1 from [0:inf);
+parameter real dev_pf = 1 from [0:inf);
+parameter real dev_c1 = 1 from (0:inf);
+parameter real dev_c2 = 1 from (0:inf);
+parameter real dev_c3 = 1 from (0:inf);
+parameter real dev_c4 = 1 from (0:inf);
+
+real gin, gt1, g12, g21, g23, g32, g34, g43, gt4;
+real cn1, cn2, cn3, cn4;
+real vsel, ipos;
+
+analog begin
+    // the splitting switches cut the input cells and the couplers between sections
+    gin = (mode == 0) ? 2 * gm * dev_gin : 0;
+    g23 = (mode == 0) ? gm * dev_g23 : 0;
+    g32 = (mode == 0) ? gm * dev_g32 : 0;
+    gt1 = gm * dev_gt1;
+    g12 = gm * dev_g12;
+    g21 = gm * dev_g21;
+    g34 = gm * dev_g34;
+    g43 = gm * dev_g43;
+    gt4 = gm * dev_gt4;
+
+    cn1 = ((mode == 1) ? c1t : c1) * dev_c1;
+    cn2 = ((mode == 1) ? c2t : c2) * dev_c2;
+    cn3 = ((mode == 2) ? c3t : c3) * dev_c3;
+    cn4 = ((mode == 2) ? c4t : c4) * dev_c4;
+
+    // cell lag
+    I(d0, vss) <+ gm * (V(d0, vss) - V(inp, inn) + tau * ddt(V(d0, vss)));
+    I(d1, vss) <+ gm * (V(d1, vss) - V(n1, vss) + tau * ddt(V(d1, vss)));
+    I(d2, vss) <+ gm * (V(d2, vss) - V(n2, vss) + tau * ddt(V(d2, vss)));
+    I(d3, vss) <+ gm * (V(d3, vss) - V(n3, vss) + tau * ddt(V(d3, vss)));
+    I(d4, vss) <+ gm * (V(d4, vss) - V(n4, vss) + tau * ddt(V(d4, vss)));
+
+    // ladder
+    I(n1, vss) <+ ddt(cn1 * V(n1, vss)) + 4 * go * V(n1, vss) - gin * V(d0, vss) + gt1 * V(d1, vss) + g21 * V(d2, vss);
+    I(n2, vss) <+ ddt(cn2 * V(n2, vss)) + 2 * go * V(n2, vss) - g12 * V(d1, vss) + g32 * V(d3, vss);
+    I(n3, vss) <+ ddt(cn3 * V(n3, vss)) + 2 * go * V(n3, vss) - g23 * V(d2, vss) + g43 * V(d4, vss);
+    I(n4, vss) <+ ddt(cn4 * V(n4, vss)) + 2 * go * V(n4, vss) - g34 * V(d3, vss) + gt4 * V(d4, vss);
+
+    // test path
+    vsel = (mode == 2) ? V(n4, vss) : V(n1, vss);
+    I(ds, vss) <+ gm * (V(ds, vss) - vsel + taupf * ddt(V(ds, vss)));
+    ipos = ipf * dev_pf * tanh(gpf * V(ds, vss) / ipf);
+    if (mode == 1) begin
+        I(n1, vss) <+ gopf * V(n1, vss) - ipos - ckick * ddt(V(kick, vss));
+    end else if (mode == 2) begin
+        I(n4, vss) <+ gopf * V(n4, vss) - ipos - ckick * ddt(V(kick, vss));
+    end
+
+    // pins
+    I(inp, inn) <+ cin * ddt(V(inp, inn));
+    I(inp, vss) <+ 1e-12 * V(inp, vss);
+    I(inn, vss) <+ 1e-12 * V(inn, vss);
+    I(kick, vss) <+ 1e-12 * V(kick, vss) + ckick * ddt(V(kick, vss));
+    V(outp, vss) <+ vcm + V(n4, vss) / 2;
+    V(outn, vss) <+ vcm - V(n4, vss) / 2;
+    V(sensep, vss) <+ vcm + vsel / 2;
+    V(sensen, vss) <+ vcm - vsel / 2;
+end
+
+endmodule
