@@ -1,0 +1,191 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import coverage
+import measure
+import model
+
+WINDOWS = {"COUNT_MIN": 75, "COUNT_MAX": 150, "RATIO_DIV": 16, "START_TIMEOUT": 100}
+
+
+# sequencer parameters
+
+def test_windows_of_the_sequencer():
+    assert coverage.sequencer_windows(ROOT / "rtl/sequencer.sv") == WINDOWS
+
+
+def test_garbled_windows_fail():
+    with pytest.raises(coverage.CoverageError):
+        coverage.sequencer_windows(ROOT / "tests/cases/sequencer_garbled.sv")
+
+
+def test_missing_sequencer_fails(tmp_path):
+    with pytest.raises(coverage.CoverageError):
+        coverage.sequencer_windows(tmp_path / "sequencer.sv")
+
+
+def test_repeated_default_fails(tmp_path):
+    text = (ROOT / "rtl/sequencer.sv").read_text()
+    copy = tmp_path / "sequencer.sv"
+    copy.write_text(text.replace("parameter int HALF_MAX", "parameter int COUNT_MIN = 80,\n  parameter int HALF_MAX"))
+    with pytest.raises(coverage.CoverageError):
+        coverage.sequencer_windows(copy)
+
+
+def test_inverted_window_fails(tmp_path):
+    text = (ROOT / "rtl/sequencer.sv").read_text()
+    copy = tmp_path / "sequencer.sv"
+    copy.write_text(text.replace("COUNT_MIN     = 75", "COUNT_MIN     = 160"))
+    with pytest.raises(coverage.CoverageError):
+        coverage.sequencer_windows(copy)
+
+
+# counts and verdict
+
+@pytest.mark.parametrize("frequency, count", [(1.6e6, 100), (2e6, 80), (1e6, 160), (1.23e6, 130)])
+def test_count_of_a_known_frequency(frequency, count):
+    assert coverage.section_count(frequency) == count
+
+
+def test_count_of_no_frequency_fails():
+    with pytest.raises(coverage.CoverageError):
+        coverage.section_count(0.0)
+
+
+def verdict(first, second, started=(True, True)):
+    return coverage.sequencer_verdict(first, second, started[0], started[1], WINDOWS)
+
+
+@pytest.mark.parametrize("inside, outside, other", [(75, 74, 76), (150, 151, 145)])
+def test_absolute_window_edges_in_both_orders(inside, outside, other):
+    assert verdict(inside, other) == (True, True)
+    assert verdict(other, inside) == (True, True)
+    low_edge = outside < 75
+    # a count beyond the top aborts the section, which voids the ratio for both
+    assert verdict(outside, other) == ((False, True) if low_edge else (False, False))
+    assert verdict(other, outside) == ((True, False) if low_edge else (False, False))
+
+
+def test_ratio_window_edges_in_both_orders():
+    # one sixteenth of 112 is 7
+    assert verdict(112, 105) == (True, True)
+    assert verdict(105, 112) == (True, True)
+    assert verdict(112, 104) == (False, False)
+    assert verdict(104, 112) == (False, False)
+
+
+def test_a_late_start_fails_both_sections():
+    assert verdict(100, 100, (False, True)) == (False, False)
+    assert verdict(100, 100, (True, False)) == (False, False)
+
+
+# characterisation arithmetic
+
+def test_tanh_fit_recovers_the_saturation():
+    voltages = [index / 100 for index in range(-50, 51)]
+    currents = [5e-6 * math.tanh(40e-6 * voltage / 5e-6) for voltage in voltages]
+    assert model.fit_tanh(voltages, currents, 40e-6) == pytest.approx(5e-6, rel=1e-3)
+
+
+def test_tanh_fit_of_a_dead_cell_fails():
+    with pytest.raises(model.ModelError):
+        model.fit_tanh([-0.1, 0.0, 0.1], [0.0, 0.0, 0.0], 40e-6)
+
+
+def test_lag_of_a_first_order_pole():
+    frequencies = [1e5 * 1.2 ** index for index in range(40)]
+    tau = 2e-9
+    values = [25e-6 / (1 + 2j * math.pi * frequency * tau) for frequency in frequencies]
+    assert model.lag(frequencies, values, 2e6) == pytest.approx(tau, rel=0.02)
+
+
+def test_interpolation_outside_the_sweep_fails():
+    with pytest.raises(model.ModelError):
+        model.interpolate([1.0, 2.0], [3.0, 4.0], 2.5)
+
+
+def test_node_capacitance_takes_out_the_termination(tmp_path):
+    parameters = {"gm": 25e-6, "go": 0.25e-6, "tau": 1e-9, "gpf": 0.0, "gopf": 0.0, "taupf": 0.0}
+    frequencies = [1e5 * 1.1 ** index for index in range(50)]
+    with open(tmp_path / "admittance_n1_0.txt", "w") as record:
+        for frequency in frequencies:
+            omega = 2 * math.pi * frequency
+            admittance = 1j * omega * 1.5e-12 + 4 * 0.25e-6 + 25e-6 / (1 + 1j * omega * 1e-9)
+            record.write(f"{frequency} {admittance.real} {admittance.imag}\n")
+    capacitance, measured, expected = model.node_capacitance(tmp_path, parameters, "n1", 0, 2e6)
+    assert capacitance == pytest.approx(1.5e-12, rel=1e-3)
+    assert measured == pytest.approx(expected, rel=1e-3)
+
+
+def test_missing_admittance_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model.node_capacitance(tmp_path, {}, "n2", 0, 2e6)
+
+
+# model card
+
+def card_parameters():
+    fc, gm = 2e6, 25e-6
+    first, second = 0.7654 * gm / (2 * math.pi * fc), 1.8478 * gm / (2 * math.pi * fc)
+    nodes = {"c1": first, "c2": second, "c3": second, "c4": first}
+    parameters = {"vcm": 0.9, "gm": gm, "go": 0.0, "tau": 0.0, "cin": 0.0, "gpf": 30e-6, "ipf": 5e-6,
+                  "gopf": 0.0, "taupf": 0.0, "ckick": 10e-15}
+    parameters.update(nodes)
+    parameters.update({f"{name}t": value for name, value in nodes.items()})
+    return parameters
+
+
+def test_card_carries_mode_and_deviation():
+    card = model.model_card("fmodel", card_parameters(), 2, {"g43": 1.2})
+    assert card.startswith(".model fmodel filter mode=2")
+    assert "dev_g43=1.2" in card and "c4t=" in card
+
+
+def test_card_refuses_an_unknown_element():
+    with pytest.raises(model.ModelError):
+        model.model_card("fmodel", card_parameters(), 0, {"g24": 1.2})
+
+
+def test_card_refuses_a_missing_parameter():
+    parameters = card_parameters()
+    del parameters["gm"]
+    with pytest.raises(model.ModelError):
+        model.model_card("fmodel", parameters, 0)
+
+
+# compiled model with textbook values
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    target = folder / "filter.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "model/filter.va"), "-o", str(target)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return target
+
+
+def test_textbook_ladder_cuts_off_at_the_design_frequency(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    assert model.model_cutoff(tmp_path, card_parameters()) == pytest.approx(2e6, rel=0.01)
+    frequency, gain = measure.read_columns(tmp_path / "model_ac.txt", 2)
+    assert gain[0] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("mode", [1, 2])
+def test_textbook_sections_oscillate_at_their_resonance(compiled, tmp_path, monkeypatch, mode):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    start, frequency, amplitude = model.model_oscillation(tmp_path, card_parameters(), mode)
+    assert frequency == pytest.approx(2e6 / math.sqrt(0.7654 * 1.8478), rel=0.03)
+    assert start < 5e-6 and amplitude > 0.05
+
+
+def test_lost_gain_stops_the_oscillation(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    with pytest.raises(measure.MeasureError):
+        model.model_oscillation(tmp_path, card_parameters(), 1, {"pf": 0.5})
