@@ -84,17 +84,34 @@ def excursion(supply, *series):
     return lowest, supply - highest
 
 
-def coefficient(times, values, frequency, begin, end):
-    """Complex Fourier coefficient of one frequency over [begin, end] on a nonuniform grid."""
+def window(times, values, begin, end):
+    """The record over [begin, end], linearly interpolated at both edges."""
     if end <= begin:
         raise MeasureError("the analysis window is empty")
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("the record needs matching series of two or more points")
     if times[0] > begin + 1e-15 or times[-1] < end - 1e-15:
         raise MeasureError("the record does not cover the analysis window")
+
+    def at(edge):
+        for index in range(1, len(times)):
+            if times[index] >= edge:
+                span = times[index] - times[index - 1]
+                share = 0.0 if span <= 0 else (edge - times[index - 1]) / span
+                return values[index - 1] + share * (values[index] - values[index - 1])
+        return values[-1]
+
+    points = [(begin, at(begin))]
+    points += [(time, value) for time, value in zip(times, values) if begin < time < end]
+    points.append((end, at(end)))
+    return points
+
+
+def coefficient(times, values, frequency, begin, end):
+    """Complex Fourier coefficient of one frequency over [begin, end] on a nonuniform grid."""
     total = 0j
     previous = None
-    for time, value in zip(times, values):
-        if time < begin or time > end:
-            continue
+    for time, value in window(times, values, begin, end):
         point = value * cmath.exp(-2j * math.pi * frequency * time)
         if previous is not None:
             total += 0.5 * (point + previous[1]) * (time - previous[0])

@@ -534,3 +534,21 @@ def test_wake_command_needs_the_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(measure.MeasureError):
         measure.main(["wake", "100e-9", "0.2"])
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, 1.5, 2.2])
+def test_hd3_window_between_samples(phase):
+    step = 9.3e-9
+    times = [index * step for index in range(int(24e-6 / step))]
+    values = [0.1 * math.sin(2 * math.pi * 500e3 * time + phase)
+              + 0.1 * 10 ** (-50 / 20) * math.sin(2 * math.pi * 1.5e6 * time + 1.1) for time in times]
+    assert measure.hd3_dbc(times, values, 500e3, 10) == pytest.approx(-50.0, abs=0.01)
+
+
+def test_window_interpolates_both_edges():
+    points = measure.window([0.0, 1.0, 2.0, 3.0], [0.0, 10.0, 20.0, 30.0], 0.25, 2.5)
+    assert points == [(0.25, 2.5), (1.0, 10.0), (2.0, 20.0), (2.5, 25.0)]
+    with pytest.raises(measure.MeasureError):
+        measure.window([0.0, 1.0], [0.0, 1.0], 0.5, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.window([0.0, 1.0], [0.0, 1.0], 0.8, 0.2)
