@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png plots datasheet-tables
 
 all: selftest
 
@@ -34,6 +34,17 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/png.py
+
+# datasheet curves and tables, from the whole sign-off run unless told otherwise
+PLOT_RUNS ?= build/signoff/pavetestfilter
+RUN ?= build/signoff/pavetestfilter
+
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_RUNS)
+
+datasheet-tables:
+	@test -n "$(LABEL)" || { echo 'name the run: make datasheet-tables LABEL="the CI run of revision ..."'; exit 1; }
+	$(PYTHON) doc/tables.py $(RUN) --label "$(LABEL)"
 
 clean:
 	rm -rf build

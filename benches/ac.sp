@@ -13,6 +13,7 @@ vclkx clkx 0 0
 
 .control
 set num_threads=1
+set wr_singlescale
 save outp outn
 ac dec 40 10k 20meg
 let gain = db(v(outp) - v(outn))
@@ -21,6 +22,7 @@ let f3 = -1
 meas ac g0 find gain at=10k
 let target = g0 - 3
 meas ac f3 when gain=target fall=1
+wrdata ac.txt v(outp) v(outn)
 if f3 > 0
   let f3m = f3 / 1e6
   echo "f3db_mhz = $&f3m"

@@ -13,8 +13,9 @@ vclkx clkx 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 .control
 set num_threads=1
 set wr_singlescale
-save xdut.sensep xdut.sensen
+save xdut.sensep xdut.sensen cmp
 tran 2n 30u 0 5n
 wrdata osc.txt v(xdut.sensep) v(xdut.sensen)
+wrdata osc_cmp.txt v(cmp)
 .endc
 .end
