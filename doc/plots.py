@@ -232,6 +232,7 @@ def main(arguments):
             raise PlotError(f"{run} is not a signoff run folder (no spec/)")
     model_required = model_bench_configured(options.config)
 
+    # matplotlib is loaded only here, so that the readers above can be tested where it is not installed
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -244,7 +245,7 @@ def main(arguments):
         "osc.png": plot_osc(runs, out / "osc.png", pyplot),
     }
     for name, sources in drawn.items():
-        print(f"{out / name}:")
+        print(f"{folder_name(out / name)}:")
         for source in sources:
             print(f"  {source}")
 
@@ -255,7 +256,7 @@ def main(arguments):
             path.write_text(replace_block(path.read_text(), "plots", body, "doc/plots.py"))
         except TableError as error:
             raise PlotError(str(error)) from error
-        print(f"{path}: plot sources written")
+        print(f"{folder_name(path)}: plot sources written")
 
 
 if __name__ == "__main__":

@@ -267,7 +267,7 @@ def replace_block(text, name, body, generator="doc/tables.py"):
 
 
 def folder_name(run):
-    """A run folder as the project sees it, build/signoff/NAME."""
+    """A path relative to the project, or the last three parts (build/signoff/NAME) of a run made elsewhere."""
     try:
         return str(Path(run).resolve().relative_to(ROOT))
     except ValueError:
