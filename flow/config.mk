@@ -1,0 +1,23 @@
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+SKY130_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = sequencer
+export PLATFORM    = sky130hd
+
+export VERILOG_FILES   = $(PROJECT_DIR)/rtl/clock_gate.sv $(PROJECT_DIR)/rtl/sequencer.sv
+export SDC_FILE        = $(FLOW_DIR)/constraint.sdc
+export VERILOG_DEFINES = -DSKY130_HD
+
+# floorplan
+# about 390 cells and 3560 um2 after synthesis, so a 90 um square core sits
+# near half full once taps, buffers and the clock tree are in
+export DIE_AREA      = 0 0 100 100
+export CORE_AREA     = 5.52 5.44 94.3 94.48
+export PLACE_DENSITY = 0.6
+
+# the stock flow repairs one corner, so give it both ends
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES    = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1

@@ -1,0 +1,20 @@
+set clk_period 50
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty 0.25 [get_clocks clk]
+
+# ports
+set inputs [get_ports {en start cmp}]
+set outputs [get_ports {test sel kick done pass1 pass2 count1[*] count2[*]}]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_load 0.01 $outputs
+
+set_input_delay -clock clk -max 10 $inputs
+set_input_delay -clock clk -min 0 $inputs
+set_output_delay -clock clk -max 10 $outputs
+set_output_delay -clock clk -min 0 $outputs
+
+# en clears the reset synchroniser and gates the clock, while start and cmp
+# each enter a two-stage synchroniser, so none of the three has a timed path
+set_false_path -from $inputs
