@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png flow
 
 all: selftest
 
@@ -34,6 +34,9 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/png.py
+
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build

@@ -10,8 +10,8 @@ export SDC_FILE        = $(FLOW_DIR)/constraint.sdc
 export VERILOG_DEFINES = -DSKY130_HD
 
 # floorplan
-# about 390 cells and 3560 um2 after synthesis, so a 90 um square core sits
-# near half full once taps, buffers and the clock tree are in
+# about 410 cells and 3550 um2 after synthesis, so a 90 um square core is
+# about half full once taps, port buffers and the clock tree are in
 export DIE_AREA      = 0 0 100 100
 export CORE_AREA     = 5.52 5.44 94.3 94.48
 export PLACE_DENSITY = 0.6
@@ -21,3 +21,10 @@ export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
+
+# leakage
+# the block idles with en low and its leakage adds to the power-down current,
+# so half adders and large clock and port buffers are kept out
+export ADDER_MAP_FILE    :=
+export CTS_BUF_LIST      = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_1

@@ -1,7 +1,8 @@
 set clk_period 50
 
 create_clock -name clk -period $clk_period [get_ports clk]
-set_clock_uncertainty 0.25 [get_clocks clk]
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # ports
 set inputs [get_ports {en start cmp}]
