@@ -7,6 +7,7 @@ STAGE = Path("sky130hd/sequencer/base")
 TIMING_CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 LEAKAGE_CORNERS = {"fast": "ff_100C_1v95", "slow": "ss_100C_1v60"}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+PERIOD_NS = 50
 
 
 class ReportError(Exception):
@@ -89,6 +90,10 @@ def figures(folder):
     setup, hold = {}, {}
     for corner, liberty in TIMING_CORNERS.items():
         slack = read_figures(folder / f"timing_{liberty}.rpt", ["setup_slack_ns", "hold_slack_ns"])
+        # OpenSTA answers with its infinity when no path is timed
+        for name, value in slack.items():
+            if abs(value) > PERIOD_NS:
+                raise ReportError(f"timing_{liberty}.rpt: {name} = {value}, no path timed")
         setup[corner] = slack["setup_slack_ns"]
         hold[corner] = slack["hold_slack_ns"]
         output[f"setup_slack_{corner}_ns"] = setup[corner]
@@ -99,6 +104,8 @@ def figures(folder):
     # leakage with en low
     for corner, liberty in LEAKAGE_CORNERS.items():
         power = read_figures(folder / f"leakage_{liberty}.rpt", ["leakage_nw"])
+        if power["leakage_nw"] <= 0:
+            raise ReportError(f"leakage_{liberty}.rpt: no leakage, so no cell was matched")
         name = "leakage_uw" if corner == "fast" else f"leakage_{corner}_uw"
         output[name] = power["leakage_nw"] / 1000
 

@@ -79,6 +79,8 @@ def test_missing_report_fails(folder, name):
     ("timing_ss_100C_1v60.rpt", "setup_slack_ns = 12.5000", "setup_slack_ns = nan"),
     ("timing_ss_100C_1v60.rpt", "hold_slack_ns = 0.4000", "hold slack 0.4000"),
     ("leakage_ff_100C_1v95.rpt", "leakage_nw = 3558.2000", "leakage_nw = 3558.2000\nleakage_nw = 10.0"),
+    ("timing_ss_100C_1v60.rpt", "setup_slack_ns = 12.5000", "setup_slack_ns = 1.0000e+39"),
+    ("leakage_ss_100C_1v60.rpt", "leakage_nw = 1860.8000", "leakage_nw = 0.0000"),
     ("check.rpt", "antenna_nets = 3", "antenna_nets ="),
     ("logs/sky130hd/sequencer/base/5_2_route.json", '"detailedroute__route__drc_errors": 2,', '"detailedroute__route__drc_errors": "2",'),
     ("logs/sky130hd/sequencer/base/5_2_route.json", '"detailedroute__route__net": 431,', '"detailedroute__route__net": 431'),
