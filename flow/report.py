@@ -1,6 +1,7 @@
 import json
 import re
 import sys
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 STAGE = Path("sky130hd/sequencer/base")
@@ -53,6 +54,24 @@ def read_route_errors(path):
     return errors
 
 
+def read_drc_database(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: missing")
+    try:
+        database = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise ReportError(f"{path}: {error}") from None
+    if database.findtext("top-cell") != "sequencer":
+        raise ReportError(f"{path}: not a check of the sequencer")
+    if not database.findall("categories/category"):
+        raise ReportError(f"{path}: no rule was run")
+    items = database.find("items")
+    if items is None:
+        raise ReportError(f"{path}: no item list")
+    return len(items.findall("item"))
+
+
 def count_cells(path, name):
     path = Path(path)
     if not path.is_file():
@@ -73,12 +92,12 @@ def figures(folder):
     output = {}
 
     # routing
-    drc = read_route_errors(folder / "logs" / STAGE / "5_2_route.json")
     check = read_figures(folder / "check.rpt", ["unrouted_nets", "antenna_nets"])
-    output["drc_errors"] = drc
+    output["drc_errors"] = read_route_errors(folder / "logs" / STAGE / "5_2_route.json")
+    output["gds_drc_errors"] = read_drc_database(folder / "reports" / STAGE / "6_drc.lyrdb")
     output["unrouted_nets"] = int(check["unrouted_nets"])
     output["antenna_nets"] = int(check["antenna_nets"])
-    output["violations"] = drc + output["unrouted_nets"] + output["antenna_nets"]
+    output["violations"] = sum(output[name] for name in ("drc_errors", "gds_drc_errors", "unrouted_nets", "antenna_nets"))
 
     # the clock gate must survive synthesis as the kit's cell
     gates = count_cells(results / "6_final.v", "sky130_fd_sc_hd__dlclkp_1")

@@ -23,8 +23,8 @@ step() {
 cd "$folder"
 rm -rf objects logs reports results flow.log check.rpt timing_*.rpt leakage_*.rpt
 
-# flow
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$folder" NUM_CORES=2 all > flow.log 2>&1; then
+# flow, then KLayout DRC on the final GDS
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$folder" NUM_CORES=2 all drc > flow.log 2>&1; then
   tail -n 40 flow.log
   echo "flow failed, see $folder/flow.log" >&2
   exit 1

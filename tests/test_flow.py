@@ -20,9 +20,10 @@ def folder(tmp_path):
 def test_figures_of_a_known_run():
     figures = report.figures(CASES)
     assert figures["drc_errors"] == 2
+    assert figures["gds_drc_errors"] == 4
     assert figures["unrouted_nets"] == 1
     assert figures["antenna_nets"] == 3
-    assert figures["violations"] == 6
+    assert figures["violations"] == 10
     assert figures["clock_gates"] == 1
     assert figures["setup_slack_slow_ns"] == pytest.approx(12.5)
     assert figures["hold_slack_fast_ns"] == pytest.approx(-0.031)
@@ -53,6 +54,15 @@ def test_worst_picks_the_lower_value():
         report.worst({})
 
 
+def test_drc_database_without_rules_fails(folder):
+    path = folder / "reports/sky130hd/sequencer/base/6_drc.lyrdb"
+    text = path.read_text()
+    start, end = text.index(" <categories>\n  <category>"), text.index(" <cells>")
+    path.write_text(text[:start] + " <categories>\n </categories>\n" + text[end:])
+    with pytest.raises(report.ReportError):
+        report.read_drc_database(path)
+
+
 def test_clock_gate_count_ignores_other_drive_strengths():
     netlist = CASES / "results/sky130hd/sequencer/base/6_final.v"
     assert report.count_cells(netlist, "sky130_fd_sc_hd__dlclkp_1") == 1
@@ -66,6 +76,7 @@ def test_clock_gate_count_ignores_other_drive_strengths():
     "leakage_ff_100C_1v95.rpt",
     "leakage_ss_100C_1v60.rpt",
     "logs/sky130hd/sequencer/base/5_2_route.json",
+    "reports/sky130hd/sequencer/base/6_drc.lyrdb",
     "results/sky130hd/sequencer/base/6_final.v",
 ])
 def test_missing_report_fails(folder, name):
@@ -85,6 +96,9 @@ def test_missing_report_fails(folder, name):
     ("logs/sky130hd/sequencer/base/5_2_route.json", '"detailedroute__route__drc_errors": 2,', '"detailedroute__route__drc_errors": "2",'),
     ("logs/sky130hd/sequencer/base/5_2_route.json", '"detailedroute__route__net": 431,', '"detailedroute__route__net": 431'),
     ("results/sky130hd/sequencer/base/6_final.v", "sky130_fd_sc_hd__dlclkp_1 ", "sky130_fd_sc_hd__buf_1 "),
+    ("reports/sky130hd/sequencer/base/6_drc.lyrdb", " </items>\n</report-database>", " </items>"),
+    ("reports/sky130hd/sequencer/base/6_drc.lyrdb", "<top-cell>sequencer</top-cell>", "<top-cell>gcd</top-cell>"),
+    ("reports/sky130hd/sequencer/base/6_drc.lyrdb", "<items>", "<list>"),
 ])
 def test_garbled_report_fails(folder, name, old, new):
     path = folder / name
@@ -98,4 +112,4 @@ def test_garbled_report_fails(folder, name, old, new):
 def test_main_exits_non_zero_on_a_missing_run(tmp_path, capsys):
     assert report.main(["report.py", str(tmp_path)]) == 1
     assert report.main(["report.py", str(CASES)]) == 0
-    assert "violations = 6" in capsys.readouterr().out.splitlines()
+    assert "violations = 10" in capsys.readouterr().out.splitlines()
