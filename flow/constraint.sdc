@@ -17,5 +17,7 @@ set_output_delay -clock clk -max 10 $outputs
 set_output_delay -clock clk -min 0 $outputs
 
 # en clears the reset synchroniser and gates the clock, while start and cmp
-# each enter a two-stage synchroniser, so none of the three has a timed path
-set_false_path -from $inputs
+# each enter a two-stage synchroniser. None of the three is timed against clk,
+# and their wires are held to one period instead.
+set_max_delay $clk_period -ignore_clock_latency -from $inputs
+set_false_path -hold -from $inputs
