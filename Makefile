@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png model plots datasheet-tables
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png model plots datasheet-tables flow
 
 all: selftest
 
@@ -49,6 +49,9 @@ plots:
 datasheet-tables:
 	@test -n "$(LABEL)" || { echo 'name the run: make datasheet-tables LABEL="the CI run of revision ..."'; exit 1; }
 	$(PYTHON) doc/tables.py $(RUN) --label "$(LABEL)"
+
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build
