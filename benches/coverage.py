@@ -63,8 +63,9 @@ def sequencer_verdict(count1, count2, started1, started2, windows):
 
 def section_reading(folder, parameters, mode, deviations, name, windows):
     """Count and start of one section, or a count of zero when it never qualifies."""
+    time, differential = model.model_record(folder, parameters, mode, deviations, name)
     try:
-        start, frequency, _ = model.model_oscillation(folder, parameters, mode, deviations, name)
+        start, frequency, _ = measure.oscillation(time, differential, 0.0, model.MODEL_STOP, model.THRESHOLD)
     except measure.MeasureError:
         return 0, False, None
     timeout = windows["START_TIMEOUT"] / CLOCK
@@ -97,11 +98,11 @@ def main(arguments):
         lines.append(f"{name} {frequencies[0]} {frequencies[1]} {readings[0][0]} {readings[1][0]} "
                      f"{int(readings[0][1])} {int(readings[1][1])} {int(verdict[0])} {int(verdict[1])}")
 
-    readings, verdict = judge(folder, parameters, None, "nominal", windows)
-    record("nominal", readings, verdict)
+    nominal, verdict = judge(folder, parameters, None, "nominal", windows)
+    record("nominal", nominal, verdict)
     if not all(verdict):
         (folder / "coverage.txt").write_text("\n".join(lines) + "\n")
-        raise CoverageError(f"the fault-free model fails the sequencer's rule: counts {readings[0][0]} and {readings[1][0]}")
+        raise CoverageError(f"the fault-free model fails the sequencer's rule: counts {nominal[0][0]} and {nominal[1][0]}")
 
     misses, cases = [], 0
     for element in ELEMENTS:
@@ -114,8 +115,8 @@ def main(arguments):
                 misses.append(name)
     (folder / "coverage.txt").write_text("\n".join(lines) + "\n")
 
-    print(f"count1_nominal = {int(lines[1].split()[3])}")
-    print(f"count2_nominal = {int(lines[1].split()[4])}")
+    print(f"count1_nominal = {nominal[0][0]}")
+    print(f"count2_nominal = {nominal[1][0]}")
     print(f"cases = {cases}")
     print(f"covered = {cases - len(misses)}")
     print(f"coverage_pct = {(cases - len(misses)) / cases * 100:.2f}")

@@ -30,6 +30,9 @@ KICK_WIDTH = 200e-9
 MODEL_STOP = 14e-6
 THRESHOLD = 0.05
 
+# only starts the model's oscillator, so the nominal value of the multiplexer's 2 um kick capacitors will do
+KICK_CAPACITANCE = 10e-15
+
 # transistor osc testbench spans (selection to the next selection)
 OSC_SPANS = ((2e-6, 16e-6), (16e-6, 30e-6))
 
@@ -266,7 +269,7 @@ def characterise(folder):
     parameters = {
         "vcm": ota["vcm"], "gm": ota["gm"], "go": ota["go"], "tau": ota["tau"], "cin": 2 * ota["cin"],
         "gpf": pfota["gm"], "ipf": fit_tanh(voltages, currents, pfota["gm"]), "gopf": pfota["go"],
-        "taupf": pfota["tau"], "ckick": 10e-15,
+        "taupf": pfota["tau"], "ckick": KICK_CAPACITANCE,
     }
 
     for mode in MODE_DRIVES:
@@ -364,18 +367,24 @@ def model_cutoff(folder, parameters):
     found = figures(output)
     if "f3" not in found:
         raise ModelError("the model's ac response has no -3 dB point")
-    frequency, gain = measure.read_columns(Path(folder) / "model_ac.txt", 2)
+    # the datasheet plots this record, so it must read back as frequency and gain
+    measure.read_columns(Path(folder) / "model_ac.txt", 2)
     return found["f3"]
+
+
+def model_record(folder, parameters, mode, deviations=None, name=None):
+    """Time and differential sense voltage of the model in one test mode."""
+    name = name or f"model_osc_s{mode}"
+    simulate(folder, name, model_oscillation_deck(parameters, mode, deviations, f"{name}.txt"))
+    time, positive, negative = measure.read_columns(Path(folder) / f"{name}.txt", 3)
+    return time, [p - n for p, n in zip(positive, negative)]
 
 
 def model_oscillation(folder, parameters, mode, deviations=None, name=None):
     """Start after selection, frequency and amplitude of the model in one test mode.
 
     Raises measure.MeasureError when the section does not oscillate."""
-    name = name or f"model_osc_s{mode}"
-    simulate(folder, name, model_oscillation_deck(parameters, mode, deviations, f"{name}.txt"))
-    time, positive, negative = measure.read_columns(Path(folder) / f"{name}.txt", 3)
-    differential = [p - n for p, n in zip(positive, negative)]
+    time, differential = model_record(folder, parameters, mode, deviations, name)
     return measure.oscillation(time, differential, 0.0, MODEL_STOP, THRESHOLD)
 
 

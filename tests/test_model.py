@@ -189,3 +189,11 @@ def test_lost_gain_stops_the_oscillation(compiled, tmp_path, monkeypatch):
     monkeypatch.setattr(model, "OSDI", compiled)
     with pytest.raises(measure.MeasureError):
         model.model_oscillation(tmp_path, card_parameters(), 1, {"pf": 0.5})
+
+
+def test_a_dead_section_reads_as_not_started(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    assert coverage.section_reading(tmp_path, card_parameters(), 2, {"pf": 0.5}, "dead", WINDOWS) == (0, False, None)
+    count, started, frequency = coverage.section_reading(tmp_path, card_parameters(), 2, None, "alive", WINDOWS)
+    assert started and count == coverage.section_count(frequency)
+    assert count == pytest.approx(8 * 20e6 * math.sqrt(0.7654 * 1.8478) / 2e6, abs=4)
