@@ -89,7 +89,6 @@ def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     windows = sequencer_windows(SEQUENCER)
     parameters = model.characterise(folder)
-    parameters.pop("_losses")
 
     lines = ["case f1_mhz f2_mhz count1 count2 started1 started2 pass1 pass2"]
 

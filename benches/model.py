@@ -275,21 +275,32 @@ def characterise(folder):
     for mode in MODE_DRIVES:
         simulate(folder, f"admittance_{mode}", admittance_deck(mode))
 
-    # read each node at the frequency that it works at, which the first pass estimates
+    # read each node at the frequency that it works at, which the previous pass estimates
     design = {"c1": 1.6e-12, "c2": 3.87e-12, "c3": 3.87e-12, "c4": 1.6e-12}
     parameters.update(design)
     parameters.update({f"{name}t": value for name, value in design.items()})
-    losses = {}
     for _ in range(3):
-        cutoff = predicted_cutoff(parameters)
-        oscillations = {1: predicted_oscillation(parameters, 1), 2: predicted_oscillation(parameters, 2)}
-        for index, node in enumerate(NODES, 1):
-            parameters[f"c{index}"], *losses[(node, 0)] = node_capacitance(folder, parameters, node, 0, cutoff)
-            mode = 1 if index <= 2 else 2
-            parameters[f"c{index}t"], *losses[(node, mode)] = node_capacitance(
-                folder, parameters, node, mode, oscillations[mode])
-    parameters["_losses"] = losses
+        for (node, mode), (name, frequency) in working_points(parameters).items():
+            parameters[name] = node_capacitance(folder, parameters, node, mode, frequency)[0]
     return parameters
+
+
+def working_points(parameters):
+    """Parameter name and working frequency of each node in normal mode and in its own test mode."""
+    cutoff = predicted_cutoff(parameters)
+    oscillations = {1: predicted_oscillation(parameters, 1), 2: predicted_oscillation(parameters, 2)}
+    points = {}
+    for index, node in enumerate(NODES, 1):
+        mode = 1 if index <= 2 else 2
+        points[(node, 0)] = (f"c{index}", cutoff)
+        points[(node, mode)] = (f"c{index}t", oscillations[mode])
+    return points
+
+
+def node_losses(folder, parameters):
+    """Measured against modelled conductance of each node at its working point."""
+    return {key: node_capacitance(folder, parameters, *key, frequency)[1:]
+            for key, (_, frequency) in working_points(parameters).items()}
 
 
 # model
@@ -416,7 +427,7 @@ def main(arguments):
         raise ModelError(f"{OSDI} is missing (make model)")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     parameters = characterise(folder)
-    losses = parameters.pop("_losses")
+    losses = node_losses(folder, parameters)
     for key in CARD_ORDER:
         print(f"param_{key} = {parameters[key]:.6g}")
     for (node, mode), (measured, model) in losses.items():
