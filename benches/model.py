@@ -1,5 +1,4 @@
 """Verilog-A model of the filter against the transistors, with its parameters from block runs."""
-import cmath
 import math
 import os
 import re
