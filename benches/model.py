@@ -1,5 +1,4 @@
 """Verilog-A model of the filter against the transistors, with its parameters from block runs."""
-import cmath
 import math
 import os
 import re
@@ -29,6 +28,9 @@ KICK_AT = 1e-6
 KICK_WIDTH = 200e-9
 MODEL_STOP = 14e-6
 THRESHOLD = 0.05
+
+# only starts the model's oscillator, so the nominal value of the multiplexer's 2 um kick capacitors will do
+KICK_CAPACITANCE = 10e-15
 
 # transistor osc testbench spans (selection to the next selection)
 OSC_SPANS = ((2e-6, 16e-6), (16e-6, 30e-6))
@@ -266,27 +268,38 @@ def characterise(folder):
     parameters = {
         "vcm": ota["vcm"], "gm": ota["gm"], "go": ota["go"], "tau": ota["tau"], "cin": 2 * ota["cin"],
         "gpf": pfota["gm"], "ipf": fit_tanh(voltages, currents, pfota["gm"]), "gopf": pfota["go"],
-        "taupf": pfota["tau"], "ckick": 10e-15,
+        "taupf": pfota["tau"], "ckick": KICK_CAPACITANCE,
     }
 
     for mode in MODE_DRIVES:
         simulate(folder, f"admittance_{mode}", admittance_deck(mode))
 
-    # read each node at the frequency that it works at, which the first pass estimates
+    # read each node at the frequency that it works at, which the previous pass estimates
     design = {"c1": 1.6e-12, "c2": 3.87e-12, "c3": 3.87e-12, "c4": 1.6e-12}
     parameters.update(design)
     parameters.update({f"{name}t": value for name, value in design.items()})
-    losses = {}
     for _ in range(3):
-        cutoff = predicted_cutoff(parameters)
-        oscillations = {1: predicted_oscillation(parameters, 1), 2: predicted_oscillation(parameters, 2)}
-        for index, node in enumerate(NODES, 1):
-            parameters[f"c{index}"], *losses[(node, 0)] = node_capacitance(folder, parameters, node, 0, cutoff)
-            mode = 1 if index <= 2 else 2
-            parameters[f"c{index}t"], *losses[(node, mode)] = node_capacitance(
-                folder, parameters, node, mode, oscillations[mode])
-    parameters["_losses"] = losses
+        for (node, mode), (name, frequency) in working_points(parameters).items():
+            parameters[name] = node_capacitance(folder, parameters, node, mode, frequency)[0]
     return parameters
+
+
+def working_points(parameters):
+    """Parameter name and working frequency of each node in normal mode and in its own test mode."""
+    cutoff = predicted_cutoff(parameters)
+    oscillations = {1: predicted_oscillation(parameters, 1), 2: predicted_oscillation(parameters, 2)}
+    points = {}
+    for index, node in enumerate(NODES, 1):
+        mode = 1 if index <= 2 else 2
+        points[(node, 0)] = (f"c{index}", cutoff)
+        points[(node, mode)] = (f"c{index}t", oscillations[mode])
+    return points
+
+
+def node_losses(folder, parameters):
+    """Measured against modelled conductance of each node at its working point."""
+    return {key: node_capacitance(folder, parameters, *key, frequency)[1:]
+            for key, (_, frequency) in working_points(parameters).items()}
 
 
 # model
@@ -364,18 +377,24 @@ def model_cutoff(folder, parameters):
     found = figures(output)
     if "f3" not in found:
         raise ModelError("the model's ac response has no -3 dB point")
-    frequency, gain = measure.read_columns(Path(folder) / "model_ac.txt", 2)
+    # the datasheet plots this record, so it must read back as frequency and gain
+    measure.read_columns(Path(folder) / "model_ac.txt", 2)
     return found["f3"]
+
+
+def model_record(folder, parameters, mode, deviations=None, name=None):
+    """Time and differential sense voltage of the model in one test mode."""
+    name = name or f"model_osc_s{mode}"
+    simulate(folder, name, model_oscillation_deck(parameters, mode, deviations, f"{name}.txt"))
+    time, positive, negative = measure.read_columns(Path(folder) / f"{name}.txt", 3)
+    return time, [p - n for p, n in zip(positive, negative)]
 
 
 def model_oscillation(folder, parameters, mode, deviations=None, name=None):
     """Start after selection, frequency and amplitude of the model in one test mode.
 
     Raises measure.MeasureError when the section does not oscillate."""
-    name = name or f"model_osc_s{mode}"
-    simulate(folder, name, model_oscillation_deck(parameters, mode, deviations, f"{name}.txt"))
-    time, positive, negative = measure.read_columns(Path(folder) / f"{name}.txt", 3)
-    differential = [p - n for p, n in zip(positive, negative)]
+    time, differential = model_record(folder, parameters, mode, deviations, name)
     return measure.oscillation(time, differential, 0.0, MODEL_STOP, THRESHOLD)
 
 
@@ -407,7 +426,7 @@ def main(arguments):
         raise ModelError(f"{OSDI} is missing (make model)")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     parameters = characterise(folder)
-    losses = parameters.pop("_losses")
+    losses = node_losses(folder, parameters)
     for key in CARD_ORDER:
         print(f"param_{key} = {parameters[key]:.6g}")
     for (node, mode), (measured, model) in losses.items():
