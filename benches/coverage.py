@@ -119,7 +119,7 @@ def main(arguments):
     print(f"cases = {cases}")
     print(f"covered = {cases - len(misses)}")
     print(f"coverage_pct = {(cases - len(misses)) / cases * 100:.2f}")
-    print(f"misses = {' '.join(misses) if misses else 'none'}")
+    print(f"missed: {' '.join(misses) if misses else 'none'}")
     for name in misses:
         print(f"miss_{name.replace('+', '_up').replace('-', '_down')} = 1")
 
