@@ -54,6 +54,18 @@ The cutoff misses at the three passive crossings, as the budget of the architect
 
 The measured factors lie within 2% of the RC budget. The remainder moves with the transistor corner, since fast_hot_rc_high reads 1.6% below slow_hot_rc_high at the same passives, supply and temperature. No untrimmed centre frequency holds a spread of 0.76 to 1.36 within 25%, because the ratio of the two ends (1.80) exceeds that of the window (1.67). These crossings close only with the cutoff tuning loop. Every other figure meets its limit at every crossing. The settling time reaches 2.46 us at slow_hot_rc_high, the closest to its limit of any crossing. The self-test passes at every crossing, but its counts of 77 at slow_cold_rc_low and 136 at fast_hot_rc_high leave 2 and 14 counts to the edges of the absolute window, so the lower edge is the closer one. The self-test figures come from `signoff sim runs/crossings.toml selftest` on revision 70d60b7, which `make crossings` now includes.
 
+### Centre frequency
+
+The cutoff was run at the passive crossings with three centre frequencies. The drawn centre is the extracted core of the table above. The schematic centre is the same filter run with `--schematic`, in which the core's wiring is absent. The low centre is a copy of the schematic with every node capacitor's side scaled by 1.040 (8.2% more area), which was run only for this comparison and is not part of the design.
+
+| centre | typical | fast_hot_rc_high | slow_hot_rc_high | slow_cold_rc_low |
+| --- | --- | --- | --- | --- |
+| low, schematic with capacitors scaled | 1.846 | **1.395** | **1.419** | **2.535** |
+| drawn, extracted core | 1.889 | **1.433** | **1.456** | **2.574** |
+| schematic | 1.980 | **1.497** | 1.520 | **2.715** |
+
+Every centre misses at least one end. The high end needs a centre of at most 2.5 / 1.372 = 1.822 MHz and the low end at least 1.5 / 0.756 = 1.984 MHz, which cannot both hold. The schematic and low-centre figures come from `signoff sim runs/crossings.toml ac --schematic --corner CROSSING` and `signoff sim signoff/pavetestfilter.toml ac --schematic --corner typical` on revision 52f8178 and on its scaled copy.
+
 ## Section ratio under mismatch
 
 The sequencer passes a part whose two counts lie within one sixteenth of the larger, which for the frequencies is a ratio of 0.9375 to 1.0667. The osc testbench prints `ratio`, the frequency of section 2 over that of section 1. `make osc-mismatch` runs the osc testbench at typical with 30 fixed-seed mismatch samples (configuration runs/mismatch.toml, whose rows hold every sample inside the window and print the mean and sigma). A run of `signoff sim signoff/pavetestfilter.toml osc --samples N` also draws mismatch, although no row of the osc testbench has samples, but it has no row on the ratio.
