@@ -23,14 +23,14 @@ The plan was reviewed before any design work by reviewers who had the requiremen
      - a positive feedback of 2 Gm makes a strongly nonlinear oscillator that runs 5 to 15% slow
      - blocks osc_freq and function
      - g_ext about 1.45 times the node loss, pfota without degeneration so that it limits the amplitude
-     - osc testbench at three corners; model testbench not built
-     - osc run, model pending
+     - osc and model testbenches at three corners
+     - run, both sections within 1.2% of the model's prediction at every corner
    * - 3
      - a count window drawn from the linear frequency fails a good part at slow_cold and wraps a 7-bit counter
      - blocks function at slow_cold
      - window 75 to 150 counts, 8-bit counters that stop at the window top
-     - selftest printing both counts, three corners; crossing runs not done
-     - typical passes, crossings pending
+     - selftest printing both counts, three corners and the five crossings
+     - run, both sections pass everywhere, counts 77 to 136
    * - 4
      - a DC input held in test mode stalls section 1
      - blocks osc_start_s1
@@ -65,14 +65,14 @@ The plan was reviewed before any design work by reviewers who had the requiremen
      - a free-running sequencer clock breaks the power-down budget
      - blocks powerdown
      - clock gated by en through a clock-gate cell, registers held in reset
-     - pdown at fast_hot (analog supply); Liberty estimate of vccd waits for the flow
-     - analog part run, vccd pending
+     - pdown at fast_hot (analog supply); leakage of the routed sequencer on vccd from the flow testbench
+     - run, 4.6 nA on vdd and 1.82 uA on vccd (3.56 uW from the ff, 100 C, 1.95 V Liberty)
    * - 10
      - frequency alone cannot reach 90% fault coverage
      - minor, stretch row
      - ceiling stated, miss list printed by the coverage testbench
-     - coverage testbench
-     - not built
+     - coverage testbench at three corners
+     - run, 57.14%, the misses are Gin, Gt1, G23, G32, Gt4 and the pfota
    * - 11
      - common-mode loops of the assembled ladder oscillate while every cell alone passes
      - blocks every transient row
@@ -95,8 +95,8 @@ The plan was reviewed before any design work by reviewers who had the requiremen
      - test-mode loading lowers the oscillation frequency
      - degrades osc_freq
      - window drawn from simulation, model to take the test-mode node capacitance
-     - osc testbench; model not built
-     - model pending
+     - osc and model testbenches at three corners
+     - run, the model takes each node's capacitance in its test mode and agrees within 1.2%
    * - 15
      - an lvt PMOS leaks 1 uA at fast_hot across the supply
      - blocks powerdown
@@ -158,3 +158,9 @@ The first cut was reviewed again by reading its cells and testbenches and the wa
      - every off-state pfet_01v8 of bias, ota and pfota drawn at 0.5 um
      - device currents at fast_hot in normal and both test modes; pdown and power testbenches
      - run, 48 nA and 32 nA per device before, under 0.1 pA after
+   * - 23
+     - during wake-up the outputs fall 49 to 72 mV below vss, and the output common mode then overshoots vcm to 1.37, 0.99 and 1.56 V at typical, slow_cold and fast_hot before it settles, because the tails start before the CMFB holds the loads and the loads' gates recover slowly
+     - an ADC that samples during wake-up
+     - none in the circuit; no junction conducts at 72 mV, the outputs stay within the supply, and the ADC must not sample before the settling time; two rows hold each output within 0.3 V of the rails, the usual absolute-maximum range of a CMOS input
+     - wake testbench prints floor_mv and headroom_mv at three corners
+     - run

@@ -95,3 +95,19 @@ The extracted core lowered the cutoff to 1.733, 1.415 and 2.185 MHz at typical, 
 ## Comparator dead at slow_cold behind the preamplifier
 
 The first whole-circuit run with the preamplifier read no toggle at slow_cold, and the sequencer failed both sections with counts of 0. The preamplifier's pfet_01v8 diode loads held its outputs at 0.45 V at slow_cold, below the threshold of the latch's input pair. The loads are now pfet_01v8_lvt, which hold 0.90, 1.20 and 1.47 V at slow_cold, typical and fast_hot, and the self-test reads 127 and 127 at slow_cold.
+
+## HD3 read from the first sample in the window
+
+The Fourier measure of benches/measure.py began its integral at the first sample inside the analysis window, not at the window's edge. The HD3 figure then moved with where the simulator's time points fell, by up to 1.2 dB on a synthetic record with a known -50 dBc, and the typical hd3 run read -52.23 dBc against -51.80 dBc from an FFT of the same record. The record is now interpolated at both edges of the window, and a test holds a known -50 dBc within 0.01 dB at four phases.
+
+## Sequencer leakage from the flow's defaults
+
+The first routed sequencer leaked 4.62 uW at the ff, 100 C, 1.95 V Liberty with en low. Yosys had mapped 36 half adders, hold repair had added 49 delay cells because the setup uncertainty of 0.25 ns also applied to hold, the clock tree used clkbuf_16, and the port buffers were clkdlybuf4s15 cells. The flow now maps no adders, takes 0.05 ns of hold uncertainty, builds the tree from clkbuf_2 and clkbuf_4 and buffers ports with buf_1. The leakage is 3.56 uW, and the 55 reset flip-flops take 1.94 uW of it.
+
+## Unconstrained synchroniser inputs
+
+A plain false path on en, start and cmp left three endpoints unconstrained in check_setup (the first synchroniser stages and the clock gate's enable). Those inputs are now bounded to one clock period with the clock latency ignored, and their hold checks are false paths.
+
+## First model fault railed section 2
+
+The first planted fault meant to move a model figure wired Gt4's outputs to n3. Section 2 then swung from rail to rail near 0.45 MHz at slow_cold, too few crossings were left for a frequency, and the model testbench stopped with an error, which is no catch. Gt4 placed wholly on n3 ran at 0.70 MHz with about 440 mV of swing, with little margin on the crossing count. The fault is now a repeated G34 line in section 2, which keeps the circuit linear and moves the cutoff by 11.7% against the model at every corner.
