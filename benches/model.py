@@ -32,12 +32,20 @@ THRESHOLD = 0.05
 # only starts the model's oscillator, so the nominal value of the multiplexer's 2 um kick capacitors will do
 KICK_CAPACITANCE = 10e-15
 
-# transistor osc testbench spans (selection to the next selection)
-OSC_SPANS = ((2e-6, 16e-6), (16e-6, 30e-6))
+# selection to the end of each section's transistor deck
+OSC_SPAN = (2e-6, 16e-6)
 
 
 class ModelError(Exception):
     pass
+
+
+def check_output(name, returncode, output):
+    if returncode != 0:
+        raise ModelError(f"ngspice failed in {name}")
+    for line in output.splitlines():
+        if re.match(r"^\s*error\b", line, re.I) or "simulation(s) aborted" in line.lower():
+            raise ModelError(f"{name}: {line.strip()}")
 
 
 def simulate(folder, name, text):
@@ -47,12 +55,24 @@ def simulate(folder, name, text):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(output)
-    if result.returncode != 0:
-        raise ModelError(f"ngspice failed in {name}")
-    for line in output.splitlines():
-        if re.match(r"^\s*error\b", line, re.I) or "simulation(s) aborted" in line.lower():
-            raise ModelError(f"{name}: {line.strip()}")
+    check_output(name, result.returncode, output)
     return output
+
+
+def simulate_together(folder, decks):
+    """Run several decks at once, one ngspice process each, and fail if any of them fails."""
+    running = {}
+    for name, text in decks.items():
+        path = Path(folder) / f"{name}.sp"
+        path.write_text(text)
+        log = open(Path(folder) / f"{name}.log", "w")
+        running[name] = (subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                          stderr=subprocess.STDOUT, text=True), log)
+    for name, (process, log) in running.items():
+        process.wait()
+        log.close()
+    for name, (process, _) in running.items():
+        check_output(name, process.returncode, (Path(folder) / f"{name}.log").read_text())
 
 
 def figures(output):
@@ -408,11 +428,33 @@ def transistor_cutoff(folder):
     return found["f3db_mhz"] * 1e6
 
 
+def section_decks(body):
+    """The osc testbench split into one 16 us deck per section, so that the two run side by side.
+
+    Section 1 keeps the testbench's own stimulus up to the change of section. Section 2 has sel
+    high from the start, so that test mode enters it at 2 us and the first kick reaches n4."""
+    decks = {}
+    for section in (1, 2):
+        text, changes = re.subn(r"^tran 2n 30u 0 5n$", "tran 2n 16u 0 5n", body, flags=re.M)
+        text, files = re.subn(r"\bwrdata osc(\w*)\.txt", rf"wrdata osc_s{section}\1.txt", text)
+        if section == 2:
+            text, selects = re.subn(r"^vselx selx 0 .*$", "vselx selx 0 {vdd}", text, flags=re.M)
+            changes += selects - 1
+        if changes != 1 or files < 1:
+            raise ModelError("benches/osc.sp no longer has the transient and records that the model bench splits")
+        decks[section] = f"oscillation of section {section}\n{kit_includes()}{text}"
+    return decks
+
+
 def transistor_oscillation(folder):
-    simulate(folder, "osc", f"oscillation of each section\n{kit_includes()}{bench_body('osc')}")
-    time, positive, negative = measure.read_columns(Path(folder) / "osc.txt", 3)
-    differential = [p - n for p, n in zip(positive, negative)]
-    return [measure.oscillation(time, differential, begin, end, THRESHOLD) for begin, end in OSC_SPANS]
+    decks = section_decks(bench_body("osc"))
+    simulate_together(folder, {f"osc_s{section}": text for section, text in decks.items()})
+    sections = []
+    for section in decks:
+        time, positive, negative = measure.read_columns(Path(folder) / f"osc_s{section}.txt", 3)
+        differential = [p - n for p, n in zip(positive, negative)]
+        sections.append(measure.oscillation(time, differential, *OSC_SPAN, THRESHOLD))
+    return sections
 
 
 def error_pct(transistor, model):

@@ -197,3 +197,25 @@ def test_a_dead_section_reads_as_not_started(compiled, tmp_path, monkeypatch):
     count, started, frequency = coverage.section_reading(tmp_path, card_parameters(), 2, None, "alive", WINDOWS)
     assert started and count == coverage.section_count(frequency)
     assert count == pytest.approx(8 * 20e6 * math.sqrt(0.7654 * 1.8478) / 2e6, abs=4)
+
+
+def test_osc_testbench_split_per_section(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    decks = model.section_decks(model.bench_body("osc"))
+    for section, text in decks.items():
+        assert "tran 2n 16u 0 5n" in text and "30u" not in text
+        assert f"wrdata osc_s{section}.txt" in text and f"wrdata osc_s{section}_cmp.txt" in text
+        assert "wrdata osc.txt" not in text
+    assert "vselx selx 0 pwl(0 0 16u" in decks[1]
+    assert "vselx selx 0 {vdd}\n" in decks[2]
+
+
+def test_osc_testbench_split_refuses_another_deck(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    body = model.bench_body("osc")
+    with pytest.raises(model.ModelError):
+        model.section_decks(body.replace("tran 2n 30u 0 5n", "tran 2n 40u 0 5n"))
+    with pytest.raises(model.ModelError):
+        model.section_decks(body.replace("vselx", "vsel"))
