@@ -133,7 +133,7 @@ The first cut was reviewed again by reading its cells and testbenches and the wa
      - degrades osc and the count
      - preamplifier (lvt pair, diode loads, one tail unit enabled in test mode) between the sense bus and the latch
      - osc testbench prints spike_mv and spike_cm_mv at three corners
-     - run, 2.7 and 11.0 mV at typical, 2.6 and 10.8 at slow_cold, 2.4 and 7.4 at fast_hot (was 166 and 198 mV at slow_cold)
+     - run, 2.3 and 3.7 mV at typical, 2.0 and 2.6 at slow_cold, 2.4 and 4.3 at fast_hot (was 166 and 198 mV at slow_cold)
    * - 19
      - with the 200 mV input of the settling row the output common mode settled 56 to 67 mV under vcm, because the square-law CMFB sense pairs lose current with the swing
      - degrades headroom at larger swings

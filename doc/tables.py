@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("typical", "slow_cold", "fast_hot")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
-TABLE_OF_BENCH = {"seqbench": "logic", "seqreset": "logic", "flow": "logic", "coverage": "coverage"}
+TABLE_OF_BENCH = {"seqbench": "logic", "seqreset": "logic", "flow": "logic", "logicmodel": "logic", "coverage": "coverage"}
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 # the flow reports leakage from the ff_100C_1v95 Liberty, so its power is taken at 1.95 V
@@ -129,6 +129,8 @@ def source_text(bench, netlists, extracted):
         return "model against extracted core"
     if bench == "coverage":
         return "model"
+    if bench == "logicmodel":
+        return "RTL in d_cosim around the model"
     if bench == "flow":
         return "sequencer layout"
     if not netlists:

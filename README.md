@@ -18,29 +18,41 @@ Section 1 (Gin x2, Gt1, G12, G21, G32, C1 and C2) is drawn in Magic together wit
 
 ## Results at typical
 
-Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 70d60b7 (an earlier run of 2450676, whose circuits are the same, gave the same figures). The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low).
+Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 82c5081, which ended in SIGNOFF PASS with all five planted faults caught. The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Model figures come from the Verilog-A model with parameters that the model testbench characterises at the same corner, and the logic figures from the RTL or the routed sequencer. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low). doc/datasheet.rst gives every figure at every corner.
 
 | figure | typical | worst corner | limit | testbench |
 | --- | --- | --- | --- | --- |
 | -3 dB cutoff | 1.889 MHz | 1.541 at slow_cold (2.378 at fast_hot) | 1.5 to 2.5 MHz | ac |
 | settling to 2 mV after enable, 200 mV input | 1.58 us | 1.90 us at slow_cold | at most 3 us | wake |
-| output common mode less vcm with that input | 0.2 mV | 5.9 mV at slow_cold | | wake |
-| HD3 at 200 mVpp, 500 kHz | -52.2 dBc | -44.5 dBc at slow_cold | at most -35 dBc | hd3 |
+| lowest output voltage during wake-up | -54.6 mV | -71.9 mV at slow_cold | at least -300 mV | wake |
+| supply less the highest output voltage during wake-up | 419 mV | 341 mV at fast_hot | at least -300 mV | wake |
+| HD3 at 200 mVpp, 500 kHz | -51.8 dBc | -44.5 dBc at slow_cold | at most -35 dBc (stretch -40) | hd3 |
 | output noise, 0.1 to 2 MHz | 146 uV rms | typical only | at most 300 uV rms | noise (.noise) |
 | output offset sigma, 30 fixed-seed samples | 3.61 mV | typical only | at most 8 mV | offset |
 | enabled power | 476 uW | typical only | at most 600 uW | power |
 | power-down current | | 4.6 nA at fast_hot | at most 2 uA | pdown |
+| sequencer leakage on vccd with en low | | 1.82 uA (3.56 uW, ff, 100 C, 1.95 V Liberty) | reported beside the power-down current | flow |
 | section 1 start after selection | 0.42 us | 0.60 us at slow_cold | at most 5 us | osc |
 | section 2 start after selection | 1.20 us | 1.20 us at typical | at most 5 us | osc |
-| section 1 and 2 frequency | 1.554 and 1.529 MHz | 1.258 and 1.256 at slow_cold, 1.941 and 1.905 at fast_hot | within 15% of the model (model not built) | osc |
+| section 1 frequency against the model | -1.03% (1.554 against 1.571 MHz) | -1.03% at typical | within 15% | model |
+| section 2 frequency against the model | -1.13% (1.529 against 1.547 MHz) | -1.13% at typical | within 15% | model |
+| model cutoff against the transistors | -0.97% (1.889 against 1.907 MHz) | -1.09% at fast_hot | within 5% | model |
 | section 2 over section 1 frequency | 0.984 | 0.981 at fast_hot | 0.9375 to 1.0667 (the sequencer's window) | osc |
-| largest comparator spike on the sense bus, differential and common mode | 2.7 and 11.0 mV | 2.7 and 11.0 mV at typical | | osc |
+| largest comparator spike on the sense bus, differential and common mode | 2.3 and 3.7 mV | 2.4 and 4.3 mV at fast_hot | | osc |
 | sequencer verdict, whole circuit | both pass, counts 102 and 104 | both pass at every corner (127 and 127 at slow_cold, 82 and 84 at fast_hot) | both pass | selftest |
+| sequencer around the model, nominal and 28 single deviations | 0 failures | 0 at every corner | none | logicmodel |
+| model-predicted fault coverage, single 20% deviations | 57.14% | 57.14% at every corner | at least 90% (stretch) | coverage |
 | common-mode phase margin, worst node and mode | 90.3 deg | 86.9 deg at fast_hot | at least 45 deg | cmfb |
 | bias current after a slow ramp against a fast enable | 1.000 | 1.000 at every corner | 0.95 to 1.05 | startup |
 | differential output after power-up, 200 mV input | 189.4 mV | 188.5 mV at fast_hot | 150 to 250 mV | powerup |
+| sequencer logic testbench and reset test | 0 failures, 0 unknown outputs | | none | seqbench, seqreset |
+| sequencer routed on sky130_fd_sc_hd: violations, setup and hold slack | 0, 37.06 ns, 0.109 ns | worst of ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate | 0, at least 0, at least 0 | flow |
 
-The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 1 extracted, in test mode with bench-given bias and drives, starts within 0.41, 0.58 and 0.37 us of selection at typical, slow_cold and fast_hot (section1 testbench, SIGNOFF PASS in the same CI run). The core measures 447 by 290 um. During wake-up the outputs dip about 70 mV below vss and the output common mode then overshoots vcm by up to 0.6 V (fast_hot) for about a microsecond before the settling row's 2 mV is reached, so an ADC must not sample them in that time. The crossings outside the sign-off corners, the section ratio under mismatch and the common-mode measures are recorded in doc/crossings.md. Figures still unmet, and parts not built yet, are listed in signoff/pending, which CI prints.
+The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 1 extracted, in test mode with bench-given bias and drives, starts within 0.41, 0.58 and 0.37 us of selection at typical, slow_cold and fast_hot (section1 testbench, SIGNOFF PASS in the same CI run). The core measures 447 by 290 um. During wake-up the outputs dip up to 72 mV below vss and the output common mode then overshoots vcm by up to 0.6 V (fast_hot) for about a microsecond before the settling row's 2 mV is reached, so an ADC must not sample them in that time. The fault coverage stays under its stretch row because the self-test counts frequency only, and the miss list with its analysis is in the datasheet. The crossings outside the sign-off corners, the section ratio under mismatch and the common-mode measures are recorded in doc/crossings.md. Figures still unmet are listed in signoff/pending, which CI prints: the cutoff at the three passive crossings and the coverage stretch row.
+
+![ac response](doc/ac.png)
+
+The curves in doc/ (ac.png, wake.png, hd3.png and osc.png) are generated by doc/plots.py from the run folders of the same CI run, and doc/core-layout.png by layout/png.py.
 
 ## Use
 
@@ -55,8 +67,12 @@ The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 
 | `make cmfb-check` | compares the injected common-mode margin with the loop broken at the sense devices, on the schematic (runs/cmfb.toml) |
 | `make selftest-dead` | runs the self-test with the pfota unbiased in a copy of the project |
 | `make sizes` | prints every size from the gm/ID sizing scripts |
+| `make model` | compiles model/filter.va with OpenVAF into build/model/filter.osdi |
+| `make flow` | takes the sequencer through the PDK's OpenROAD flow on sky130_fd_sc_hd in build/flow and prints its violations, slack and leakage |
+| `make plots` | draws the datasheet's curves (doc/ac.png, wake.png, hd3.png, osc.png, generated by doc/plots.py) from the run folders of a `signoff run` |
+| `make datasheet-tables RUN=... LABEL=...` | rewrites the datasheet's tables from a run's figures (generated by doc/tables.py) |
 
-`make test` needs `signoff`, the project's sign-off command, installed on the machine, as well as ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under $PDK_ROOT. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list. The runs behind `make crossings`, `make osc-mismatch` and `make cmfb-check` are recorded in doc/crossings.md, and each exits non-zero while one of its rows is missed, which the cutoff at the passive crossings is.
+`make test` needs `signoff`, the project's sign-off command, installed on the machine, as well as ngspice with XSPICE and d_cosim, OpenVAF, Verilator, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD and OpenSTA (`sta`), OpenROAD-flow-scripts under $FLOW_HOME and the SKY130 PDK under $PDK_ROOT. `make plots` also needs matplotlib and numpy, which CI does not use. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands on the pending list. The runs behind `make crossings`, `make osc-mismatch` and `make cmfb-check` are recorded in doc/crossings.md, and each exits non-zero while one of its rows is missed, which the cutoff at the passive crossings is.
 
 ## Blocks
 
@@ -72,7 +88,8 @@ The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 
 | ctrl | cells/ctrl.spice | gates that derive every switch drive from en, test and sel |
 | core | cells/core.spice, layout/core.tcl | section 1 with its node capacitors, the pfota, pfmux and splitsw, drawn |
 | filter | top/filter.spice | the core, section 2, bias, control and comparator |
-| sequencer | rtl/sequencer.sv | self-test sequencer, clock gated by en |
+| sequencer | rtl/sequencer.sv, flow/ | self-test sequencer, clock gated by en, routed on sky130_fd_sc_hd by flow/run.sh |
+| model | model/filter.va | Verilog-A model of the ladder in normal mode and of each section as an oscillator, with its parameters from block simulations |
 
 Modes follow en, test and sel: off (en low), normal (test low), section 1 (test high, sel low) and section 2 (test high, sel high).
 
@@ -104,4 +121,4 @@ A section passes when its count lies between 75 and 150 and the two counts diffe
 
 ## Layout of the repository
 
-Sizes come from gm/ID tables swept from the PDK by the scripts in sizing/, and tests/test_sizing.py checks that the netlists hold the sizes those scripts give. The node capacitors in sizing/ladder.py subtract the wiring capacitance of the extracted core. The testbenches in benches/ are plain ngspice decks. benches/measure.py computes the settling time and output common mode, HD3, oscillation start, frequency, section ratio and comparator spikes from the decks' waveforms, benches/cmfb.py takes the common-mode phase margin of every node from its admittance under a common-mode current injection, and tests/ holds their tests. layout/core.tcl draws the core with the PDK's device generators in Magic. runs/ holds the configurations of the runs outside sign-off. Planted faults are patches in tests/faults/, two in circuits, one in the layout script and one in the sequencer.
+Sizes come from gm/ID tables swept from the PDK by the scripts in sizing/, and tests/test_sizing.py checks that the netlists hold the sizes those scripts give. The node capacitors in sizing/ladder.py subtract the wiring capacitance of the extracted core. The testbenches in benches/ are plain ngspice decks. benches/measure.py computes the settling time and output common mode, HD3, oscillation start, frequency, section ratio and comparator spikes from the decks' waveforms, benches/cmfb.py takes the common-mode phase margin of every node from its admittance under a common-mode current injection, and tests/ holds their tests. benches/model.py characterises the transconductors, the pfota's large-signal curve and every node's capacitance at the corner it is given, writes the model's parameters and compares the model's cutoff and oscillation frequencies with the transistors' own ac and osc runs. benches/coverage.py applies every single 20% deviation to the model and judges it by the sequencer's own rule, with the windows read from rtl/sequencer.sv, and benches/logicmodel.py runs the sequencer in d_cosim around the model under the same cases. layout/core.tcl draws the core with the PDK's device generators in Magic. flow/ holds the sequencer's OpenROAD configuration, constraints and report readers. runs/ holds the configurations of the runs outside sign-off. Planted faults are patches in tests/faults/: three in circuits (one of them moves the model's agreement), one in the layout script and one in the sequencer. The datasheet is doc/datasheet.rst.

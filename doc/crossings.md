@@ -40,7 +40,7 @@ The crossing columns come from `make crossings` on revision 2450676 and the typi
 | power-up at 1.7 V after enable, differential output (mV) | 150 to 250 | 189.2 | 189.3 | 188.5 | 188.8 | 189.5 | 189.1 | powerup |
 | power-up at 1.7 V after enable, output common mode less vcm (mV) | -150 to 150 | -2.9 | -5.9 | -7.8 | 0.2 | -7.4 | -5.2 | powerup |
 
-Figures in bold miss their limit. Power-down current is taken only at the hot crossings, where leakage bears on it. At a 1.7 V crossing the two power-up runs end in the same state and read alike. The filter never stayed collapsed in a power-up run.
+Figures in bold miss their limit. The comparator-spike rows were measured before the Fourier window of benches/measure.py was interpolated at its edges, which lowered the same figures at typical from 2.74 and 11.04 mV to 2.26 and 3.69 mV (the design failures page, section HD3 read from the first sample in the window), so these rows are upper bounds. Power-down current is taken only at the hot crossings, where leakage bears on it. At a 1.7 V crossing the two power-up runs end in the same state and read alike. The filter never stayed collapsed in a power-up run.
 
 ## Misses
 

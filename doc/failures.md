@@ -98,7 +98,7 @@ The first whole-circuit run with the preamplifier read no toggle at slow_cold, a
 
 ## HD3 read from the first sample in the window
 
-The Fourier measure of benches/measure.py began its integral at the first sample inside the analysis window, not at the window's edge. The HD3 figure then moved with where the simulator's time points fell, by up to 1.2 dB on a synthetic record with a known -50 dBc, and the typical hd3 run read -52.23 dBc against -51.80 dBc from an FFT of the same record. The record is now interpolated at both edges of the window, and a test holds a known -50 dBc within 0.01 dB at four phases.
+The Fourier measure of benches/measure.py began its integral at the first sample inside the analysis window, not at the window's edge. The HD3 figure then moved with where the simulator's time points fell, by up to 1.2 dB on a synthetic record with a known -50 dBc, and the typical hd3 run read -52.23 dBc against -51.80 dBc from an FFT of the same record. The record is now interpolated at both edges of the window, and a test holds a known -50 dBc within 0.01 dB at four phases. The typical HD3 reads -51.80 dBc. The comparator-spike figures of the osc testbench take their smooth fit from the same window, and they fell from 2.7 and 11.0 mV to 2.3 and 3.7 mV at typical (differential and common mode), so the earlier common-mode spikes were partly the error of the fit.
 
 ## Sequencer leakage from the flow's defaults
 
