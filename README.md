@@ -18,7 +18,7 @@ Section 1 (Gin x2, Gt1, G12, G21, G32, C1 and C2) is drawn in Magic together wit
 
 ## Results at typical
 
-Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 82c5081, which ended in SIGNOFF PASS with all five planted faults caught. The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Model figures come from the Verilog-A model with parameters that the model testbench characterises at the same corner, and the logic figures from the RTL or the routed sequencer. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low). doc/datasheet.rst gives every figure at every corner.
+Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 5275156, which ended in SIGNOFF PASS with all five planted faults caught. The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Model figures come from the Verilog-A model with parameters that the model testbench characterises at the same corner, and the logic figures from the RTL or the routed sequencer. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low). doc/datasheet.rst gives every figure at every corner.
 
 | figure | typical | worst corner | limit | testbench |
 | --- | --- | --- | --- | --- |
