@@ -1,7 +1,5 @@
 """The sequencer in d_cosim around the filter model, at the corner and under single deviations."""
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -127,13 +125,8 @@ def judge(record, expected_pass, counts):
 
 
 def simulate(folder, name, card1, card2, vdd, vcm):
-    path = folder / f"logic_{name}.sp"
-    path.write_text(deck(f"sequencer around the filter model, {name}", card1, card2, vdd, vcm))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"logic_{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed on {path.name}")
-    return read_record(result.stdout)
+    text = deck(f"sequencer around the filter model, {name}", card1, card2, vdd, vcm)
+    return read_record(model.simulate(folder, f"logic_{name}", text))
 
 
 def cases():
@@ -152,7 +145,6 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     windows = coverage.sequencer_windows(coverage.SEQUENCER)
     parameters = model.characterise(folder)
-    parameters.pop("_losses", None)
     vcm = parameters["vcm"]
 
     failures = 0
