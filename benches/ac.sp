@@ -1,6 +1,7 @@
 ac response in normal mode
 .include $ROOT/top/filter.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/hold.spice
 .include $ROOT/benches/nodeset.spice
 
 vsp sp 0 dc {vdd/2} ac 0.5

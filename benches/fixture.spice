@@ -9,8 +9,15 @@ rtest testx test 200
 rsel selx sel 200
 rkick kickx kick 200
 rclk clkx clk 200
+rroute routex route 200
+rpol polx pol 200
+rthr0 thr0x thr0 200
+rthr1 thr1x thr1 200
+rthr2 thr2x thr2 200
+rthr3 thr3x thr3 200
+rthr4 thr4x thr4 200
 
-xdut vdd 0 en test sel kick clk inp inn outp outn cmp filter
+xdut vdd 0 en test sel route pol thr0 thr1 thr2 thr3 thr4 kick clk inp inn outp outn cmp filter
 
 * adc sampling capacitors and the comparator's next stage
 xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11

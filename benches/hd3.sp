@@ -1,6 +1,7 @@
 third harmonic at 500 kHz and 200 mVpp differential
 .include $ROOT/top/filter.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/hold.spice
 .include $ROOT/benches/nodeset.spice
 
 vsp sp 0 dc {vdd/2} sin({vdd/2} 0.05 500k)

@@ -25,6 +25,9 @@ vkp kpx 0 pwl(0 0 3u 0 3.001u {vdd} 3.2u {vdd} 3.201u 0)
 vkn knx 0 pwl(0 {vdd} 3u {vdd} 3.001u 0 3.2u 0 3.201u {vdd})
 ren enx en 200
 rcut hix cut 200
+rtie hix tie 200
+rrt 0 rt 200
+rrtb vdd rtb 200
 rent hix ent 200
 rsn1 hix sn1 200
 rentb lox entb 200
@@ -36,7 +39,7 @@ rkn1 knx kn1 200
 rkp4 0 kp4 200
 rkn4 vdd kn4 200
 
-xdut vdd 0 en cut ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn n1p n1n n2p n2n
+xdut vdd 0 en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn n1p n1n n2p n2n
 + a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn core
 
 * section 2 nodes held near vcm by their own cells, and the comparator's input pair on the sense bus

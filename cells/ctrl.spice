@@ -1,4 +1,4 @@
-.subckt ctrl vdd vss en test sel kick clk cut ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 clkc
+.subckt ctrl vdd vss en test sel route kick clk cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 clkc
 * input inverters
 xtestb_n testb test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
 xtestb_p testb test vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
@@ -22,6 +22,20 @@ xentb_n0 entb en entb_s0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xentb_n1 entb_s0 test vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, doubled
 xent_n ent entb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for about 60 ff of ota gates
 xent_p ent entb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.25 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ doubled for about 60 ff of ota gates
+
+* coupler route
+xrtb_p0 rtb en vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xrtb_p1 rtb test vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xrtb_p2 rtb route vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xrtb_n0 rtb en rtb_s0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series stack of three, tripled
+xrtb_n1 rtb_s0 test rtb_s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series stack of three, tripled
+xrtb_n2 rtb_s1 route vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series stack of three, tripled
+xrt_n rt rtb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xrt_p rt rtb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xtie_p0 tie normal tie_s0 vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.25 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ series pair, doubled
+xtie_p1 tie_s0 rt vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.25 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ series pair, doubled
+xtie_n0 tie normal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xtie_n1 tie rt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
 
 * section selects
 xsn1b_p0 sn1b en vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
@@ -69,6 +83,9 @@ cwselb selb vss 3f
 cwnormalb normalb vss 2f
 cwnormal normal vss 2f
 cwcut cut vss 10f
+cwrtb rtb vss 3f
+cwrt rt vss 5f
+cwtie tie vss 3f
 cwentb entb vss 3f
 cwent ent vss 5f
 cwsn1b sn1b vss 3f

@@ -1,11 +1,11 @@
-.subckt filter vdd vss en test sel kick clk inp inn outp outn cmp
+.subckt filter vdd vss en test sel route pol thr0 thr1 thr2 thr3 thr4 kick clk inp inn outp outn cmp
 
 * bias and mode control
 xbias vdd vss en nbias vcm bias
-xctrl vdd vss en test sel kick clk cut ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 clkc ctrl
+xctrl vdd vss en test sel route kick clk cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 clkc ctrl
 
 * section 1, the test path and the splitting switches
-xcore vdd vss en cut ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn n1p n1n n2p n2n
+xcore vdd vss en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn n1p n1n n2p n2n
 + a23p a23n n3p n3n outp outn sensep sensen fbp fbn core
 
 * node 3
