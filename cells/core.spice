@@ -1,7 +1,7 @@
 .subckt core vdd vss en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn
 
 * splitting switches
-xsplit vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n a32p a32n splitsw
+xsplit vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n a32p a32n splitsw
 
 * node 1: two input cells, termination, feedback from node 2
 xgin1 vdd vss en ginp ginn n1p n1n nbias vcm ota

@@ -152,8 +152,6 @@ set cells(splitsw) {
     {mos xs32n pfet_01v8_lvt 20 0.35 a32n cut n3n vdd}
     {mos xr32p_p pfet_01v8_lvt 1 0.35 a32p rtb n1n vdd}
     {mos xr32n_p pfet_01v8_lvt 1 0.35 a32n rtb n1p vdd}
-    {mos xr23p_p pfet_01v8_lvt 1 0.35 a23p rtb n4n vdd}
-    {mos xr23n_p pfet_01v8_lvt 1 0.35 a23n rtb n4p vdd}
   }
   {
     {mos xtginp nfet_01v8_lvt 0.42 0.15 ginp cut vcm vss}
@@ -164,11 +162,9 @@ set cells(splitsw) {
     {mos xta32n nfet_01v8_lvt 0.42 0.15 a32n tie vcm vss}
     {mos xr32p_n nfet_01v8_lvt 2.2 0.5 a32p rt n1n vss}
     {mos xr32n_n nfet_01v8_lvt 2.2 0.5 a32n rt n1p vss}
-    {mos xr23p_n nfet_01v8_lvt 2.2 0.5 a23p rt n4n vss}
-    {mos xr23n_n nfet_01v8_lvt 2.2 0.5 a23n rt n4p vss}
   }
 }
-set ports(splitsw) {vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n a32p a32n}
+set ports(splitsw) {vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n a32p a32n}
 
 # node capacitors with a ring of dummy units; the grounded n2 units and the two floating n2 units sit on the diagonals
 set cells(caps) {
@@ -494,7 +490,7 @@ set lower {
   pfmux {vdd vss vcm entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 n1p n1n n4p n4n sensep sensen fbp fbn}
   pfota {vdd vss ent sensep sensen fbp fbn nbias vcm}
   caps {vss n1p n1n n2p n2n}
-  splitsw {vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n a32p a32n}
+  splitsw {vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n a32p a32n}
 }
 set core_ports {vdd vss en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn
   n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn}

@@ -38,7 +38,7 @@ def test_no_extra_high_resistor_anywhere():
 
 
 def test_switches_are_low_threshold_or_native():
-    for name in ("splitsw", "pfmux"):
+    for name in ("splitsw", "pfmux", "routesw"):
         for fields in instances(ROOT / "cells" / f"{name}.spice"):
             model = next(field for field in fields if field.startswith("sky130_fd_pr__"))
             assert model.endswith(("_lvt", "_nvt", "cap_mim_m3_1")), f"{fields[0]} in {name}"

@@ -9,6 +9,7 @@ xcore vdd vss en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias
 + a23p a23n n3p n3n outp outn sensep sensen fbp fbn core
 
 * node 3
+xroute vdd vss rt rtb outp outn a23p a23n routesw
 xg23 vdd vss en a23p a23n n3p n3n nbias vcm ota
 xg43 vdd vss en outp outn n3n n3p nbias vcm ota
 
@@ -39,6 +40,8 @@ cwn4n outn vss 464f
 cwn4 outp outn 79f
 cwa23p a23p vss 5f
 cwa23n a23n vss 5f
+cwrt rt vss 20f
+cwrtb rtb vss 20f
 cwnb nbias vss 50f
 cwvcm vcm vss 30f
 cwsense1 sensep vss 10f

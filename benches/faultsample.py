@@ -1,0 +1,266 @@
+"""Every element-level fault of the coverage list applied to a copy of the project, on transistors."""
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import coverage
+import measure
+import oscroute
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "runs/faultsample.toml"
+BENCH = "oscroute"
+FIGURES = ("start_us", "mhz", "amp_mv", "route_mhz", "route_amp_mv")
+SCALES = (1e6, 1e-6, 1e3, 1e-6, 1e3)
+
+# drawn cells by their instances in the layout script, schematic cells by their instances in the top
+DRAWN = {"gin": ("xgin1", "xgin2"), "gt1": ("xgt1",), "g12": ("xg12",), "g21": ("xg21",), "g32": ("xg32",)}
+SCHEMATIC = {"g23": "xg23", "g34": "xg34", "g43": "xg43", "gt4": "xgt4"}
+
+# devices that set a cell's transconductance and current, by name prefix; enable and off switches stay
+OTA_SCALED = ("xm", "xt", "xp", "xs", "xr", "xc")
+PFOTA_SCALED = ("xin", "xt", "xld", "xc")
+
+
+class SampleError(Exception):
+    pass
+
+
+def junctions(width):
+    return f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}"
+
+
+def scale_spice_device(line, factor):
+    """One kit device line of a cell drawn factor times larger: MOS wider, resistor shorter, MIM larger."""
+    fields = line.split(" $ ")[0].split()
+    values = {key: float(value) for key, value in (field.split("=", 1) for field in fields if "=" in field)}
+    positional = [field for field in fields if "=" not in field]
+    model = positional[-1]
+    if "fet" in model:
+        width = round(values["w"] * factor, 2)
+        return f"{' '.join(positional)} w={width:g} l={values['l']:g} {junctions(width)}"
+    if "res_high_po" in model:
+        return f"{' '.join(positional)} w={values['w']:g} l={round(values['l'] / factor, 2):g}"
+    if "cap_mim" in model:
+        side = math.sqrt(factor)
+        return f"{' '.join(positional)} w={round(values['w'] * side, 2):g} l={round(values['l'] * side, 2):g}"
+    raise SampleError(f"no scaling for {model}")
+
+
+def scaled_subckt(text, name, new_name, factor, prefixes):
+    """A copy of one subcircuit of a cell file with its named devices scaled."""
+    match = re.search(rf"^\.subckt {name} .*?^\.ends\b[^\n]*\n?", text, flags=re.M | re.S)
+    if not match:
+        raise SampleError(f"no subcircuit {name}")
+    lines = []
+    for line in match.group(0).splitlines():
+        if line.startswith(f".subckt {name} "):
+            line = line.replace(f".subckt {name} ", f".subckt {new_name} ", 1)
+        elif line.lower().startswith(prefixes):
+            line = scale_spice_device(line, factor)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def scale_layout_item(item, factor, prefixes):
+    """One device entry of the layout script's cell table, drawn factor times larger."""
+    fields = item.split()
+    kind, name = fields[0], fields[1]
+    if not name.startswith(prefixes):
+        return item
+    if kind == "mos":
+        fields[3] = f"{round(float(fields[3]) * factor, 2):g}"
+    elif kind in ("res", "hairpin"):
+        fields[3] = f"{round(float(fields[3]) / factor, 2):g}"
+    elif kind == "mim":
+        fields[2] = fields[2] + "f"
+    return " ".join(fields)
+
+
+def scaled_layout_cell(script, cell, new_cell, factor, prefixes):
+    """The layout script with a scaled copy of one cell table, its ports and its capacitor sides."""
+    match = re.search(rf"^set cells\({cell}\) \{{\n(.*?)^\}}\n", script, flags=re.M | re.S)
+    if not match:
+        raise SampleError(f"no cell table {cell} in the layout script")
+    body = re.sub(r"\{((?:mos|res|hairpin|mim) [^{}]*)\}",
+                  lambda item: "{" + scale_layout_item(item.group(1), factor, prefixes) + "}", match.group(1))
+    sides = {item.split()[1] for item in re.findall(r"\{mim ([^{}]*)\}", match.group(1))
+             if item.split()[0].startswith(prefixes)}
+    extra = "".join(f"set side({side}f) [expr {{$side({side}) * {math.sqrt(factor):.6f}}}]\n" for side in sorted(sides))
+    ports = re.search(rf"^set ports\({cell}\) .*$", script, flags=re.M)
+    if not ports:
+        raise SampleError(f"no ports of {cell} in the layout script")
+    copy = f"set cells({new_cell}) {{\n{body}}}\nset ports({new_cell}) $ports({cell})\n{extra}"
+    return script[:ports.end()] + "\n" + copy + script[ports.end():]
+
+
+def place_variant(script, instances, cell, variant):
+    """Place the variant cell for the named instances of the top cell's upper row."""
+    loop = "foreach {instance nets} $upper {\n"
+    if script.count(loop) != 1:
+        raise SampleError("the layout script's upper row loop is not where the fault expects it")
+    head, tail = script.split(loop)
+    end = tail.index("\n}\n")
+    body = tail[:end]
+    replaced = body.replace(f"$size({cell})", "$size($cell)").replace(f"$pinout({cell})", "$pinout($cell)")
+    replaced = replaced.replace(f"$ports({cell})", "$ports($cell)").replace(f"place {cell} ", "place $cell ")
+    if replaced == body:
+        raise SampleError("the upper row loop does not place the cell by name")
+    choose = f"  set cell [expr {{[lsearch {{{' '.join(instances)}}} $instance] >= 0 ? \"{variant}\" : \"{cell}\"}}]\n"
+    script = head + loop + choose + replaced + tail[end:]
+    return add_to_cell_lists(script, variant)
+
+
+def add_to_cell_lists(script, variant):
+    script, count = re.subn(r"foreach cell \{ota pfota pfmux splitsw caps\}",
+                            f"foreach cell {{ota pfota pfmux splitsw caps {variant}}}", script)
+    if count != 2:
+        raise SampleError("the layout script no longer makes and draws its cells in two loops")
+    return script
+
+
+def scale_side(script, key, factor):
+    script, count = re.subn(rf"^set side\({key}\) ([0-9.]+)$",
+                            lambda match: f"set side({key}) {round(float(match.group(1)) * math.sqrt(factor), 2):g}",
+                            script, flags=re.M)
+    if count != 1:
+        raise SampleError(f"no side({key}) in the layout script")
+    return script
+
+
+def scale_instances(text, names, factor):
+    """MIM instances of a netlist resized by factor in area."""
+    lines, found = [], 0
+    for line in text.splitlines():
+        if line.split() and line.split()[0] in names:
+            line = scale_spice_device(line, factor)
+            found += 1
+        lines.append(line)
+    if found != len(names):
+        raise SampleError(f"found {found} of the instances {names}")
+    return "\n".join(lines) + "\n"
+
+
+def apply(copy, element, factor):
+    """Write the fault into the copy; returns True when the layout must be redrawn."""
+    layout, cells, top = copy / "layout/core.tcl", copy / "cells", copy / "top/filter.spice"
+    if element in DRAWN:
+        script = scaled_layout_cell(layout.read_text(), "ota", "otaf", factor, OTA_SCALED)
+        layout.write_text(place_variant(script, DRAWN[element], "ota", "otaf"))
+        return True
+    if element in SCHEMATIC:
+        path = cells / "ota.spice"
+        path.write_text(path.read_text() + scaled_subckt(path.read_text(), "ota", "otaf", factor, OTA_SCALED))
+        text, count = re.subn(rf"^({SCHEMATIC[element]} .* )ota$", r"\1otaf", top.read_text(), flags=re.M)
+        if count != 1:
+            raise SampleError(f"no instance {SCHEMATIC[element]} of ota in the top")
+        top.write_text(text)
+        return False
+    if element == "pf":
+        path = cells / "pfota.spice"
+        text = path.read_text()
+        path.write_text(scaled_subckt(text, "pfota", "pfota", factor, PFOTA_SCALED))
+        script = layout.read_text()
+        scaled = scaled_layout_cell(script, "pfota", "pfotaf", factor, PFOTA_SCALED)
+        scaled = re.sub(r"^set cells\(pfota\) \{\n.*?^\}\n", "", scaled, count=1, flags=re.M | re.S)
+        scaled = scaled.replace("set cells(pfotaf) {", "set cells(pfota) {").replace(
+            "set ports(pfotaf) $ports(pfota)\n", "")
+        layout.write_text(scaled)
+        return True
+    if element == "c1":
+        layout.write_text(scale_side(layout.read_text(), "c1", factor))
+        return True
+    if element == "c2":
+        layout.write_text(scale_side(scale_side(layout.read_text(), "c2g", factor), "c2f", factor))
+        return True
+    if element == "c3":
+        top.write_text(scale_instances(top.read_text(), ["xcgn3p_1", "xcgn3n_1", "xcgn3p_2", "xcgn3n_2",
+                                                          "xcfn3_1", "xcfn3_2"], factor))
+        return False
+    if element == "c4":
+        top.write_text(scale_instances(top.read_text(), ["xcfn4_1"], factor))
+        return False
+    raise SampleError(f"no fault for element {element}")
+
+
+def section_figures(record):
+    """Start, frequency and amplitude before the route and frequency after it, or None for a dead section."""
+    time, positive, negative = measure.read_columns(record, 3)
+    try:
+        return oscroute.readings(time, [p - n for p, n in zip(positive, negative)])
+    except measure.MeasureError:
+        return None
+
+
+def run_case(folder, name, element, factor):
+    copy = folder / name
+    if copy.exists():
+        shutil.rmtree(copy)
+    copy.mkdir(parents=True)
+    subprocess.run(["tar", "--exclude=./build", "--exclude=./.git", "-cf", "-", "."], cwd=ROOT, check=True,
+                   stdout=open(copy / "project.tar", "wb"))
+    subprocess.run(["tar", "-xf", "project.tar"], cwd=copy, check=True)
+    (copy / "project.tar").unlink()
+    redraw = apply(copy, element, factor) if element else True
+    log = open(copy / "sample.log", "w")
+    if redraw:
+        subprocess.run(["make", "layout"], cwd=copy, check=True, stdout=log, stderr=subprocess.STDOUT)
+    result = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", "typical"], cwd=copy,
+                            capture_output=True, text=True)
+    log.write(result.stdout + result.stderr)
+    log.close()
+    records = sorted(copy.glob(f"build/signoff/*{BENCH}*/spec/{BENCH}/typical/osc_s[12].txt"))
+    if len(records) != 2:
+        return name, None, f"signoff sim exited {result.returncode} and left {len(records)} section records"
+    try:
+        return name, [section_figures(record) for record in records], None
+    except measure.MeasureError as error:
+        return name, None, str(error)
+
+
+def cases():
+    yield "nominal", None, 1.0
+    for element in coverage.ELEMENTS:
+        for factor in (1 + coverage.DEVIATION, 1 - coverage.DEVIATION):
+            yield coverage.label(element, factor), element, factor
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="faultsample.py")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", nargs="*")
+    options = parser.parse_args(arguments)
+    folder = ROOT / "build" / "faultsample"
+    folder.mkdir(parents=True, exist_ok=True)
+    chosen = [case for case in cases() if not options.only or case[0] in options.only]
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        results = list(pool.map(lambda case: run_case(folder, *case), chosen))
+    lines = ["case " + " ".join(f"s{section}_{key}" for section in (1, 2) for key in FIGURES)]
+    failed = 0
+    for name, sections, error in results:
+        if sections is None:
+            lines.append(f"{name} failed: {error}")
+            failed += 1
+            continue
+        fields = []
+        for reading in sections:
+            fields += ["dead"] * len(FIGURES) if reading is None else [
+                f"{value * scale:.5g}" for value, scale in zip(reading, SCALES)]
+        lines.append(f"{name} " + " ".join(fields))
+    (folder / "figures.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (SampleError, coverage.CoverageError, subprocess.CalledProcessError) as error:
+        print(f"faultsample: {error}", file=sys.stderr)
+        sys.exit(1)
