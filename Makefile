@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png model plots datasheet-tables flow
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png model plots datasheet-tables flow fault-sample
 
 all: selftest
 
@@ -79,3 +79,8 @@ osc-mismatch: layout
 # the injected common-mode margin against the loop broken at the sense devices, on the schematic
 cmfb-check:
 	$(call run_table,runs/cmfb.toml cmfb cmfb_break --schematic,cmfb-check)
+
+# every element-level fault in its own copy of the project at typical, on transistors with the core extracted,
+# three copies at a time, each running its two sections side by side
+fault-sample: model
+	$(PYTHON) benches/faultsample.py --jobs 3

@@ -495,7 +495,7 @@ set lower {
 set core_ports {vdd vss en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn
   n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn}
 set channel_nets {inp inn ginp ginn a23p a23n n3p n3n a32p a32n n4p n4n sensep sensen fbp fbn
-  kp1 kn1 kp4 kn4 sn1 sn1b sn4 sn4b tie rt rtb ent entb nbias vcm en n1p vdd n1n vss n2p cut n2n}
+  kp1 kn1 kp4 kn4 sn1 sn1b sn4 sn4b tie rt rtb ent entb nbias en vcm n1p vdd n1n vss n2p cut n2n}
 
 load core
 set cell_gap 3.0
