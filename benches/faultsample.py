@@ -198,15 +198,19 @@ def section_figures(record):
         return None
 
 
+def snapshot(folder):
+    """The project's files as they stand when the sample starts, which every case copies."""
+    archive = folder / "project.tar"
+    subprocess.run(["tar", "--exclude=./build", "--exclude=./.git", "-cf", str(archive), "."], cwd=ROOT, check=True)
+    return archive
+
+
 def run_case(folder, name, element, factor):
     copy = folder / name
     if copy.exists():
         shutil.rmtree(copy)
     copy.mkdir(parents=True)
-    subprocess.run(["tar", "--exclude=./build", "--exclude=./.git", "-cf", "-", "."], cwd=ROOT, check=True,
-                   stdout=open(copy / "project.tar", "wb"))
-    subprocess.run(["tar", "-xf", "project.tar"], cwd=copy, check=True)
-    (copy / "project.tar").unlink()
+    subprocess.run(["tar", "-xf", str(folder / "project.tar")], cwd=copy, check=True)
     redraw = apply(copy, element, factor) if element else True
     log = open(copy / "sample.log", "w")
     if redraw:
@@ -239,6 +243,9 @@ def main(arguments):
     folder = ROOT / "build" / "faultsample"
     folder.mkdir(parents=True, exist_ok=True)
     chosen = [case for case in cases() if not options.only or case[0] in options.only]
+    snapshot(folder)
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    print(f"revision {revision.stdout.strip() or 'unknown'}")
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         results = list(pool.map(lambda case: run_case(folder, *case), chosen))
     lines = ["case " + " ".join(f"s{section}_{key}" for section in (1, 2) for key in FIGURES)]
