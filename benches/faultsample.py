@@ -148,12 +148,12 @@ def scale_instances(text, names, factor):
 
 
 def apply(copy, element, factor):
-    """Write the fault into the copy; returns True when the layout must be redrawn."""
+    """Write the fault into the copy."""
     layout, cells, top = copy / "layout/core.tcl", copy / "cells", copy / "top/filter.spice"
     if element in DRAWN:
         script = scaled_layout_cell(layout.read_text(), "ota", "otaf", factor, OTA_SCALED)
         layout.write_text(place_variant(script, DRAWN[element], "ota", "otaf"))
-        return True
+        return
     if element in SCHEMATIC:
         path = cells / "ota.spice"
         path.write_text(path.read_text() + scaled_subckt(path.read_text(), "ota", "otaf", factor, OTA_SCALED))
@@ -161,7 +161,7 @@ def apply(copy, element, factor):
         if count != 1:
             raise SampleError(f"no instance {SCHEMATIC[element]} of ota in the top")
         top.write_text(text)
-        return False
+        return
     if element == "pf":
         path = cells / "pfota.spice"
         text = path.read_text()
@@ -172,20 +172,20 @@ def apply(copy, element, factor):
         scaled = scaled.replace("set cells(pfotaf) {", "set cells(pfota) {").replace(
             "set ports(pfotaf) $ports(pfota)\n", "")
         layout.write_text(scaled)
-        return True
+        return
     if element == "c1":
         layout.write_text(scale_side(layout.read_text(), "c1", factor))
-        return True
+        return
     if element == "c2":
         layout.write_text(scale_side(scale_side(layout.read_text(), "c2g", factor), "c2f", factor))
-        return True
+        return
     if element == "c3":
         top.write_text(scale_instances(top.read_text(), ["xcgn3p_1", "xcgn3n_1", "xcgn3p_2", "xcgn3n_2",
                                                           "xcfn3_1", "xcfn3_2"], factor))
-        return False
+        return
     if element == "c4":
         top.write_text(scale_instances(top.read_text(), ["xcfn4_1"], factor))
-        return False
+        return
     raise SampleError(f"no fault for element {element}")
 
 
@@ -211,10 +211,10 @@ def run_case(folder, name, element, factor):
         shutil.rmtree(copy)
     copy.mkdir(parents=True)
     subprocess.run(["tar", "-xf", str(folder / "project.tar")], cwd=copy, check=True)
-    redraw = apply(copy, element, factor) if element else True
+    if element:
+        apply(copy, element, factor)
     log = open(copy / "sample.log", "w")
-    if redraw:
-        subprocess.run(["make", "layout"], cwd=copy, check=True, stdout=log, stderr=subprocess.STDOUT)
+    subprocess.run(["make", "layout"], cwd=copy, check=True, stdout=log, stderr=subprocess.STDOUT)
     result = subprocess.run(["signoff", "sim", CONFIG, BENCH, "--corner", "typical"], cwd=copy,
                             capture_output=True, text=True)
     log.write(result.stdout + result.stderr)
