@@ -155,8 +155,14 @@ def apply(copy, element, factor):
         layout.write_text(place_variant(script, DRAWN[element], "ota", "otaf"))
         return
     if element in SCHEMATIC:
-        path = cells / "ota.spice"
-        path.write_text(path.read_text() + scaled_subckt(path.read_text(), "ota", "otaf", factor, OTA_SCALED))
+        # a cell of its own, since the sign-off netlist takes each listed cell's own subcircuit alone
+        (cells / "otaf.spice").write_text(scaled_subckt((cells / "ota.spice").read_text(), "ota", "otaf", factor,
+                                                        OTA_SCALED))
+        config = copy / CONFIG
+        text, count = re.subn(r'"ota", ', '"ota", "otaf", ', config.read_text())
+        if count != 2:
+            raise SampleError(f"{CONFIG} no longer lists ota in its library and its testbench")
+        config.write_text(text)
         text, count = re.subn(rf"^({SCHEMATIC[element]} .* )ota$", r"\1otaf", top.read_text(), flags=re.M)
         if count != 1:
             raise SampleError(f"no instance {SCHEMATIC[element]} of ota in the top")

@@ -93,7 +93,8 @@ def test_every_case_applies_to_the_project(tmp_path):
         if element is None:
             continue
         copy = tmp_path / name
-        for part in ("layout/core.tcl", "cells/ota.spice", "cells/pfota.spice", "top/filter.spice"):
+        for part in ("layout/core.tcl", "cells/ota.spice", "cells/pfota.spice", "top/filter.spice",
+                     faultsample.CONFIG):
             (copy / part).parent.mkdir(parents=True, exist_ok=True)
             (copy / part).write_text((ROOT / part).read_text())
         faultsample.apply(copy, element, factor)
