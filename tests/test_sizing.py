@@ -30,7 +30,7 @@ def compare(expected, path, tolerance=0.011):
             assert netlist[name.lower()][key] == pytest.approx(size[key], abs=tolerance), f"{name} {key}"
 
 
-@pytest.mark.parametrize("block", ["ota", "bias", "pfota", "preamp"])
+@pytest.mark.parametrize("block", ["ota", "bias", "pfota", "preamp", "thresh"])
 def test_cell_matches_its_sizing_script(block):
     module = __import__(block)
     compare(module.sizes(), ROOT / "cells" / f"{block}.spice")
