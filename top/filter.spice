@@ -26,8 +26,9 @@ xcfn3_1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
 xcfn3_2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
 xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=20.69 l=20.69
 
-* comparator behind its preamplifier
-xpre vdd vss ent nbias sensep sensen cmpp cmpn preamp
+* amplitude threshold and the comparator behind its preamplifier
+xthr vdd vss ent entb nbias pol thr0 thr1 thr2 thr3 thr4 thp thn thresh
+xpre vdd vss ent nbias sensep sensen thp thn cmpp cmpn preamp
 xcmp vdd vss clkc cmpp cmpn cmp strongarm
 
 * wire estimates of section 2, taken from the extracted core: n3 as n2, n4 as n1, each cell as xg12 (otawires)
@@ -45,6 +46,14 @@ cwsense1 sensep vss 10f
 cwsense2 sensen vss 10f
 cwcmpp cmpp vss 5f
 cwcmpn cmpn vss 5f
+cwthp thp vss 10f
+cwthn thn vss 10f
+cwpol pol vss 10f
+cwthr0 thr0 vss 20f
+cwthr1 thr1 vss 10f
+cwthr2 thr2 vss 10f
+cwthr3 thr3 vss 10f
+cwthr4 thr4 vss 10f
 xwg23 xg23.sa xg23.sb xg23.rm xg23.ct xg23.cmc xg23.cmo xg23.ng xg23.enb xg23.s1 xg23.s2 xg23.s3 xg23.s4 vss otawires
 xwg43 xg43.sa xg43.sb xg43.rm xg43.ct xg43.cmc xg43.cmo xg43.ng xg43.enb xg43.s1 xg43.s2 xg43.s3 xg43.s4 vss otawires
 xwg34 xg34.sa xg34.sb xg34.rm xg34.ct xg34.cmc xg34.cmo xg34.ng xg34.enb xg34.s1 xg34.s2 xg34.s3 xg34.s4 vss otawires
