@@ -1,0 +1,280 @@
+"""Comparator trip point against the amplitude threshold code, with the preamplifier and StrongARM as transistors."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+CODES = (0, 1, 8, 16, 31)
+POLARITIES = ("low", "high")
+NOMINAL_STEP = 12.5e-3
+PERIOD = 50e-9
+# the bias and the string settle well inside 2.5 us, and every slot starts just after a falling clock edge
+START = 2.53e-6
+# slots held after a change of code or polarity before the first judged level
+SETTLE = 4
+LEVELS = 32
+# the simulated comparator flips at random within about 0.1 mV of its trip, so the last round
+# steps 0.25 mV (0.02 step) and a few flips are counted rather than refused
+RESOLUTION = 0.25e-3
+CHATTER = 1e-3
+ROUNDS = 8
+SOURCE_RESISTANCE = "10k"
+SENSE_CAPACITANCE = "1p"
+
+
+def code_bits(code):
+    if not 0 <= code < 32:
+        raise measure.MeasureError(f"code {code} lies outside 0 to 31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def slots(segments):
+    """One clock period each: (differential level, code, polarity) for every segment's settling and levels."""
+    result = []
+    for code, polarity, levels in segments:
+        result += [(levels[0], code, polarity)] * SETTLE
+        result += [(level, code, polarity) for level in levels]
+    return result
+
+
+def pwl(values):
+    """PWL points holding each slot's value for one period, with 1 ns changes."""
+    points = [(0.0, values[0])]
+    for index, value in enumerate(values):
+        change = START + index * PERIOD
+        points.append((change, points[-1][1]))
+        points.append((change + 1e-9, value))
+    return " ".join(f"{time:.9g} {level:.9g}" for time, level in points)
+
+
+def staircase(levels, centre, sign):
+    """One sense rail for the given differential levels."""
+    return pwl([centre + sign * level / 2 for level in levels])
+
+
+def sample_times(count):
+    """Just before each slot ends, after the rising edge that judged it."""
+    return [START + (index + 1) * PERIOD - 2e-9 for index in range(count)]
+
+
+def deck(segments, supply):
+    timeline = slots(segments)
+    stop = START + (len(timeline) + 1) * PERIOD
+    levels = [slot[0] for slot in timeline]
+    drives = [f"vpolx polx 0 pwl({pwl([supply if slot[2] == 'high' else 0.0 for slot in timeline])})",
+              "rpol polx pol 200"]
+    for bit in range(5):
+        drives.append(f"vthr{bit}x thr{bit}x 0 pwl({pwl([supply * code_bits(slot[1])[bit] for slot in timeline])})")
+        drives.append(f"rthr{bit} thr{bit}x thr{bit} 200")
+    drives = "\n".join(drives)
+    return f"""comparator trip points against the threshold code
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+vsup vdd 0 {{vdd}}
+
+* logic inputs with real edges through a driver resistance
+venx enx 0 pwl(0 0 100n 0 101n {{vdd}})
+ren enx en 200
+vtestx testx 0 {{vdd}}
+rtest testx test 200
+{drives}
+vclkx clkx 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g})
+rclk clkx clk 200
+
+* sense bus driven through the ladder node's impedance
+vspx spx 0 pwl({staircase(levels, supply / 2, 1)})
+vsnx snx 0 pwl({staircase(levels, supply / 2, -1)})
+rsp spx sensep {SOURCE_RESISTANCE}
+rsn snx sensen {SOURCE_RESISTANCE}
+csp sensep 0 {SENSE_CAPACITANCE}
+csn sensen 0 {SENSE_CAPACITANCE}
+
+* the filter's bias, control, threshold and comparator
+xbias vdd 0 en nbias vcm bias
+xctrl vdd 0 en test 0 0 0 clk cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 clkc ctrl
+xthr vdd 0 ent entb nbias pol thr0 thr1 thr2 thr3 thr4 thp thn thresh
+xpre vdd 0 ent nbias sensep sensen thp thn cmpp cmpn preamp
+xcmp vdd 0 clkc cmpp cmpn cmp strongarm
+xcmpload cmp 0 0 vdd vdd cmpbuf sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+set wr_singlescale
+save cmp
+tran 0.5n {stop:.6g} 0 1n
+wrdata decisions.txt v(cmp)
+.endc
+.end
+"""
+
+
+def decisions(times, values, count, supply):
+    """The comparator's decision on each level, read from cmp just before the next level."""
+    result = []
+    for when in sample_times(count):
+        points = measure.window(times, values, when - 1e-9, when)
+        level = points[-1][1]
+        if 0.2 * supply < level < 0.8 * supply:
+            raise measure.MeasureError(f"cmp is at {level:.3f} V at {when * 1e6:.3f} us, neither low nor high")
+        result.append(level > supply / 2)
+    return result
+
+
+def locate(levels, judged):
+    """Where the decisions turn from low to high on an evenly rising staircase.
+
+    Returns ("below", None) when the first decision is already high, ("above", None) when the last
+    is still low, and ("inside", trip) otherwise. The trip counts the low decisions, so that a few
+    flips within CHATTER of the trip move it by no more than they should."""
+    if len(levels) != len(judged) or len(levels) < 2:
+        raise measure.MeasureError("levels and decisions must match and number two or more")
+    spacing = levels[1] - levels[0]
+    if spacing <= 0 or any(abs(later - earlier - spacing) > 1e-6 * abs(spacing)
+                           for earlier, later in zip(levels, levels[1:])):
+        raise measure.MeasureError("the staircase must rise in even steps")
+    if judged[0]:
+        return "below", None
+    if not judged[-1]:
+        return "above", None
+    first_high = judged.index(True)
+    last_low = len(judged) - 1 - judged[::-1].index(False)
+    if last_low > first_high and levels[last_low] - levels[first_high] > CHATTER:
+        raise measure.MeasureError("the comparator's decisions flip back and forth over more than "
+                                   f"{CHATTER * 1e3:g} mV: " + "".join("1" if value else "0" for value in judged))
+    lows = judged.count(False)
+    return "inside", levels[0] + (lows - 0.5) * spacing
+
+
+def even_levels(low, high):
+    """A rising staircase over the window, no finer than the resolution needs."""
+    if high <= low:
+        raise measure.MeasureError("the search window is empty")
+    count = max(3, min(LEVELS, math.ceil((high - low) / RESOLUTION) + 1))
+    return [low + (high - low) * index / (count - 1) for index in range(count)]
+
+
+def fit(points):
+    """Least-squares line through (signed code, trip) points: step, intercept and the largest deviation in steps."""
+    if len(points) < 2 or len({code for code, _ in points}) < 2:
+        raise measure.MeasureError("the fit needs trips at two or more codes")
+    count = len(points)
+    mean_x = sum(code for code, _ in points) / count
+    mean_y = sum(trip for _, trip in points) / count
+    spread = sum((code - mean_x) ** 2 for code, _ in points)
+    step = sum((code - mean_x) * (trip - mean_y) for code, trip in points) / spread
+    if step <= 0:
+        raise measure.MeasureError(f"the trip falls with the code (step {step * 1e3:.3f} mV)")
+    intercept = mean_y - step * mean_x
+    deviation = max(abs(trip - (intercept + step * code)) for code, trip in points) / step
+    return step, intercept, deviation
+
+
+def signed(code, polarity):
+    if polarity not in POLARITIES:
+        raise measure.MeasureError(f"unknown polarity {polarity}")
+    return code if polarity == "low" else -code
+
+
+def summary(trips):
+    """Figures from the trip points, keyed by (code, polarity), in volts."""
+    for polarity in POLARITIES:
+        if (0, polarity) not in trips:
+            raise measure.MeasureError(f"the code 0 trip at polarity {polarity} is missing")
+    step, _, deviation = fit([(signed(code, polarity), trip) for (code, polarity), trip in trips.items()])
+    offset = (trips[(0, "low")] + trips[(0, "high")]) / 2
+    return {"step_mv": step * 1e3, "deviation_steps": deviation, "offset_mv": offset * 1e3}
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed in {name}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.match(r"^\s*error\b", line, re.I) or "simulation(s) aborted" in line.lower():
+            raise measure.MeasureError(f"{name}: {line.strip()}")
+    target = folder / "decisions.txt"
+    if not target.exists():
+        raise measure.MeasureError(f"ngspice wrote no decisions in {name}")
+    times, values = measure.read_columns(target, 2)
+    target.rename(folder / f"{name}.txt")
+    return times, values
+
+
+def narrow(window, levels, where, trip):
+    """The next window of a case, or its trip once the staircase is fine enough."""
+    low, high = window
+    width = high - low
+    spacing = levels[1] - levels[0]
+    if where == "above":
+        return (high, high + 4 * width), None
+    if where == "below":
+        return (low - 4 * width, low), None
+    if spacing <= RESOLUTION * 1.001:
+        return None, trip
+    return (trip - 2 * spacing, trip + 2 * spacing), None
+
+
+def search(folder, windows, supply):
+    """Trip point of every case, each round running every open case in one transient."""
+    trips = {}
+    for round_number in range(ROUNDS):
+        open_cases = [case for case in windows if case not in trips]
+        if not open_cases:
+            return trips
+        segments = [(code, polarity, even_levels(*windows[(code, polarity)])) for code, polarity in open_cases]
+        timeline = slots(segments)
+        times, values = simulate(folder, f"round{round_number}", deck(segments, supply))
+        judged = decisions(times, values, len(timeline), supply)
+        position = 0
+        for code, polarity, levels in segments:
+            position += SETTLE
+            where, estimate = locate(levels, judged[position:position + len(levels)])
+            position += len(levels)
+            windows[(code, polarity)], trip = narrow(windows[(code, polarity)], levels, where, estimate)
+            if trip is not None:
+                trips[(code, polarity)] = trip
+    missing = [f"code {code} polarity {polarity}" for code, polarity in windows if (code, polarity) not in trips]
+    if missing:
+        raise measure.MeasureError(f"no trip found within {ROUNDS} rounds at " + ", ".join(missing))
+    return trips
+
+
+def first_window(code, polarity):
+    """Search window from the nominal step, wide enough for the corners' spread of I R and the offset."""
+    ends = sorted(scale * signed(code, polarity) * NOMINAL_STEP for scale in (0.6, 1.6))
+    return ends[0] - 30e-3, ends[1] + 30e-3
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if variable not in os.environ:
+            raise measure.MeasureError(f"{variable} is not set")
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise measure.MeasureError("SIGNOFF_VDD is not a number")
+    windows = {(code, polarity): first_window(code, polarity) for code in CODES for polarity in POLARITIES}
+    trips = search(folder, windows, supply)
+    for code in CODES:
+        for polarity in POLARITIES:
+            print(f"trip_{polarity}_{code}_mv = {trips[(code, polarity)] * 1e3:.3f}")
+    for name, value in summary(trips).items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"thresh: {error}", file=sys.stderr)
+        sys.exit(1)

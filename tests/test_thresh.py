@@ -1,0 +1,201 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure
+import thresh
+
+STEP = 12.5e-3
+OFFSET = 1.5e-3
+
+
+def line_trips(step=STEP, offset=OFFSET):
+    return {(code, polarity): offset + thresh.signed(code, polarity) * step
+            for code in thresh.CODES for polarity in thresh.POLARITIES}
+
+
+def pwl_value(text, when):
+    values = [float(field) for field in text.split()]
+    points = list(zip(values[::2], values[1::2]))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= when <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+# figures
+
+def test_summary_of_a_straight_line():
+    figures = thresh.summary(line_trips())
+    assert figures["step_mv"] == pytest.approx(12.5, abs=1e-9)
+    assert figures["offset_mv"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["deviation_steps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_one_long_segment_shows_as_deviation():
+    trips = line_trips()
+    for code in (8, 16, 31):
+        trips[(code, "low")] += 5 * STEP
+    assert thresh.summary(trips)["deviation_steps"] > 1.0
+
+
+def test_worst_deviation_in_both_orders():
+    points = [(thresh.signed(code, polarity), OFFSET + thresh.signed(code, polarity) * STEP)
+              for code in thresh.CODES for polarity in thresh.POLARITIES]
+    points[2] = (points[2][0], points[2][1] + 0.6 * STEP)
+    points[7] = (points[7][0], points[7][1] - 0.2 * STEP)
+    forward = thresh.fit(points)[2]
+    backward = thresh.fit(list(reversed(points)))[2]
+    assert forward == pytest.approx(backward)
+    assert 0.4 < forward < 0.6
+
+
+def test_swapped_polarity_fails():
+    trips = {key: OFFSET - thresh.signed(*key) * STEP for key in line_trips()}
+    with pytest.raises(measure.MeasureError):
+        thresh.summary(trips)
+
+
+def test_missing_code_zero_fails():
+    trips = line_trips()
+    del trips[(0, "high")]
+    with pytest.raises(measure.MeasureError):
+        thresh.summary(trips)
+
+
+def test_fit_needs_two_codes():
+    with pytest.raises(measure.MeasureError):
+        thresh.fit([(0, 0.0), (0, 1e-3)])
+
+
+# decisions
+
+def test_locate_counts_the_low_decisions():
+    levels = [index * 1e-3 for index in range(24)]
+    judged = [level > 10.5e-3 for level in levels]
+    assert thresh.locate(levels, judged) == ("inside", pytest.approx(10.5e-3))
+
+
+def test_a_flip_beside_the_trip_is_counted():
+    levels = [index * 0.1e-3 for index in range(24)]
+    judged = [level > 1.05e-3 for level in levels]
+    judged[12] = False
+    assert thresh.locate(levels, judged) == ("inside", pytest.approx(1.15e-3))
+
+
+def test_locate_outside_the_window():
+    levels = [index * 1e-3 for index in range(24)]
+    assert thresh.locate(levels, [False] * len(levels)) == ("above", None)
+    assert thresh.locate(levels, [True] * len(levels)) == ("below", None)
+    assert thresh.locate(levels, [True] + [False] * 23) == ("below", None)
+
+
+def test_chattering_decisions_fail():
+    levels = [index * 1e-3 for index in range(24)]
+    judged = [level > 10.5e-3 for level in levels]
+    judged[5] = True
+    with pytest.raises(measure.MeasureError):
+        thresh.locate(levels, judged)
+
+
+def test_uneven_or_falling_staircase_fails():
+    with pytest.raises(measure.MeasureError):
+        thresh.locate([2e-3, 1e-3], [False, True])
+    with pytest.raises(measure.MeasureError):
+        thresh.locate([0.0, 1e-3, 3e-3], [False, False, True])
+
+
+def test_decisions_read_before_each_change():
+    count = 4
+    times, values = [0.0], [0.0]
+    for index, high in enumerate([False, True, True, False]):
+        change = thresh.START + index * thresh.PERIOD + 25e-9
+        times += [change, change + 1e-9]
+        values += [values[-1], 1.8 if high else 0.0]
+    times.append(thresh.START + (count + 1) * thresh.PERIOD)
+    values.append(values[-1])
+    assert thresh.decisions(times, values, count, 1.8) == [False, True, True, False]
+
+
+def test_undecided_output_fails():
+    times = [0.0, thresh.START + 10 * thresh.PERIOD]
+    with pytest.raises(measure.MeasureError):
+        thresh.decisions(times, [0.9, 0.9], 4, 1.8)
+
+
+def test_short_record_fails():
+    with pytest.raises(measure.MeasureError):
+        thresh.decisions([0.0, thresh.START], [0.0, 0.0], 4, 1.8)
+
+
+# stimulus
+
+def test_staircase_holds_each_level_at_its_decision():
+    levels = [-3e-3, 1e-3, 4e-3, 9e-3]
+    positive = thresh.staircase(levels, 0.9, 1)
+    negative = thresh.staircase(levels, 0.9, -1)
+    for index, level in enumerate(levels):
+        decision = thresh.START + index * thresh.PERIOD + 20e-9
+        difference = pwl_value(positive, decision) - pwl_value(negative, decision)
+        assert difference == pytest.approx(level, abs=1e-9)
+        assert (pwl_value(positive, decision) + pwl_value(negative, decision)) / 2 == pytest.approx(0.9)
+
+
+def test_levels_change_between_a_falling_and_a_rising_edge():
+    for index in range(3):
+        phase = (thresh.START + index * thresh.PERIOD) % thresh.PERIOD
+        assert thresh.PERIOD / 2 < phase < thresh.PERIOD - 5e-9
+    for when in thresh.sample_times(3):
+        assert (when % thresh.PERIOD) > thresh.PERIOD / 2
+
+
+def test_code_bits():
+    assert thresh.code_bits(19) == [1, 1, 0, 0, 1]
+    assert thresh.code_bits(0) == [0] * 5
+    with pytest.raises(measure.MeasureError):
+        thresh.code_bits(32)
+
+
+def test_levels_follow_the_resolution():
+    assert len(thresh.even_levels(0.0, 1.0)) == thresh.LEVELS
+    fine = thresh.even_levels(0.0, 3 * thresh.RESOLUTION)
+    assert len(fine) == 4 and fine[1] - fine[0] == pytest.approx(thresh.RESOLUTION)
+    with pytest.raises(measure.MeasureError):
+        thresh.even_levels(1e-3, 1e-3)
+
+
+def test_narrow_towards_the_trip():
+    coarse = [index * 1e-3 for index in range(11)]
+    assert thresh.narrow((0.0, 10e-3), coarse, "above", None) == ((10e-3, 50e-3), None)
+    assert thresh.narrow((0.0, 10e-3), coarse, "below", None) == ((-40e-3, 0.0), None)
+    window, trip = thresh.narrow((0.0, 10e-3), coarse, "inside", 2.5e-3)
+    assert window == (pytest.approx(0.5e-3), pytest.approx(4.5e-3)) and trip is None
+    fine = [index * thresh.RESOLUTION for index in range(11)]
+    assert thresh.narrow((0.0, 10 * thresh.RESOLUTION), fine, "inside", 1.2e-3) == (None, 1.2e-3)
+
+
+def test_first_windows_hold_the_nominal_trip():
+    for code in thresh.CODES:
+        for polarity in thresh.POLARITIES:
+            low, high = thresh.first_window(code, polarity)
+            assert low < thresh.signed(code, polarity) * thresh.NOMINAL_STEP < high
+
+
+def test_deck_drives_each_segment_code_and_polarity(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    segments = [(19, "high", [0.0, 1e-3]), (8, "low", [2e-3, 3e-3])]
+    text = thresh.deck(segments, 1.8)
+    sources = {line.split()[0]: line[line.index("pwl(") + 4:-1] for line in text.splitlines() if "pwl(" in line}
+    first = thresh.START + (thresh.SETTLE + 1) * thresh.PERIOD + 20e-9
+    second = thresh.START + (2 * thresh.SETTLE + 3) * thresh.PERIOD + 20e-9
+    expected = {"vthr0x": (1.8, 0.0), "vthr1x": (1.8, 0.0), "vthr2x": (0.0, 0.0), "vthr3x": (0.0, 1.8),
+                "vthr4x": (1.8, 0.0), "vpolx": (1.8, 0.0)}
+    for name, (at_first, at_second) in expected.items():
+        assert pwl_value(sources[name], first) == pytest.approx(at_first), name
+        assert pwl_value(sources[name], second) == pytest.approx(at_second), name
+    difference = pwl_value(sources["vspx"], second) - pwl_value(sources["vsnx"], second)
+    assert difference == pytest.approx(3e-3)
