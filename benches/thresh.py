@@ -19,10 +19,10 @@ START = 2.53e-6
 # slots held after a change of code or polarity before the first judged level
 SETTLE = 4
 LEVELS = 32
-# the simulated comparator flips at random within about 0.1 mV of its trip, so the last round
-# steps 0.25 mV (0.02 step) and a few flips are counted rather than refused
+# The simulated comparator flips back and forth within up to a few mV of its trip at slow_cold,
+# so the trip counts the low decisions of the last round, which steps 0.25 mV (0.02 step).
 RESOLUTION = 0.25e-3
-CHATTER = 1e-3
+CHATTER = 5e-3
 ROUNDS = 8
 SOURCE_RESISTANCE = "10k"
 SENSE_CAPACITANCE = "1p"
@@ -129,9 +129,9 @@ def decisions(times, values, count, supply):
 def locate(levels, judged):
     """Where the decisions turn from low to high on an evenly rising staircase.
 
-    Returns ("below", None) when the first decision is already high, ("above", None) when the last
-    is still low, and ("inside", trip) otherwise. The trip counts the low decisions, so that a few
-    flips within CHATTER of the trip move it by no more than they should."""
+    Returns ("below", None, 0) when the first decision is already high, ("above", None, 0) when the
+    last is still low, and otherwise ("inside", trip, band), where the trip counts the low decisions
+    and the band is the span over which the decisions flip back and forth."""
     if len(levels) != len(judged) or len(levels) < 2:
         raise measure.MeasureError("levels and decisions must match and number two or more")
     spacing = levels[1] - levels[0]
@@ -139,16 +139,17 @@ def locate(levels, judged):
                            for earlier, later in zip(levels, levels[1:])):
         raise measure.MeasureError("the staircase must rise in even steps")
     if judged[0]:
-        return "below", None
+        return "below", None, 0.0
     if not judged[-1]:
-        return "above", None
+        return "above", None, 0.0
     first_high = judged.index(True)
     last_low = len(judged) - 1 - judged[::-1].index(False)
-    if last_low > first_high and levels[last_low] - levels[first_high] > CHATTER:
+    band = max(0.0, levels[last_low] - levels[first_high])
+    if band > CHATTER:
         raise measure.MeasureError("the comparator's decisions flip back and forth over more than "
                                    f"{CHATTER * 1e3:g} mV: " + "".join("1" if value else "0" for value in judged))
     lows = judged.count(False)
-    return "inside", levels[0] + (lows - 0.5) * spacing
+    return "inside", levels[0] + (lows - 0.5) * spacing, band
 
 
 def even_levels(low, high):
@@ -224,12 +225,12 @@ def narrow(window, levels, where, trip):
 
 
 def search(folder, windows, supply):
-    """Trip point of every case, each round running every open case in one transient."""
-    trips = {}
+    """Trip point and flip band of every case, each round running every open case in one transient."""
+    trips, bands = {}, {}
     for round_number in range(ROUNDS):
         open_cases = [case for case in windows if case not in trips]
         if not open_cases:
-            return trips
+            return trips, bands
         segments = [(code, polarity, even_levels(*windows[(code, polarity)])) for code, polarity in open_cases]
         timeline = slots(segments)
         times, values = simulate(folder, f"round{round_number}", deck(segments, supply))
@@ -237,15 +238,16 @@ def search(folder, windows, supply):
         position = 0
         for code, polarity, levels in segments:
             position += SETTLE
-            where, estimate = locate(levels, judged[position:position + len(levels)])
+            where, estimate, band = locate(levels, judged[position:position + len(levels)])
             position += len(levels)
             windows[(code, polarity)], trip = narrow(windows[(code, polarity)], levels, where, estimate)
             if trip is not None:
                 trips[(code, polarity)] = trip
+                bands[(code, polarity)] = band
     missing = [f"code {code} polarity {polarity}" for code, polarity in windows if (code, polarity) not in trips]
     if missing:
         raise measure.MeasureError(f"no trip found within {ROUNDS} rounds at " + ", ".join(missing))
-    return trips
+    return trips, bands
 
 
 def first_window(code, polarity):
@@ -264,12 +266,13 @@ def main():
     except ValueError:
         raise measure.MeasureError("SIGNOFF_VDD is not a number")
     windows = {(code, polarity): first_window(code, polarity) for code in CODES for polarity in POLARITIES}
-    trips = search(folder, windows, supply)
+    trips, bands = search(folder, windows, supply)
     for code in CODES:
         for polarity in POLARITIES:
             print(f"trip_{polarity}_{code}_mv = {trips[(code, polarity)] * 1e3:.3f}")
     for name, value in summary(trips).items():
         print(f"{name} = {value:.4f}")
+    print(f"chatter_mv = {max(bands.values()) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

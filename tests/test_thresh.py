@@ -76,27 +76,27 @@ def test_fit_needs_two_codes():
 def test_locate_counts_the_low_decisions():
     levels = [index * 1e-3 for index in range(24)]
     judged = [level > 10.5e-3 for level in levels]
-    assert thresh.locate(levels, judged) == ("inside", pytest.approx(10.5e-3))
+    assert thresh.locate(levels, judged) == ("inside", pytest.approx(10.5e-3), 0.0)
 
 
 def test_a_flip_beside_the_trip_is_counted():
     levels = [index * 0.1e-3 for index in range(24)]
     judged = [level > 1.05e-3 for level in levels]
     judged[12] = False
-    assert thresh.locate(levels, judged) == ("inside", pytest.approx(1.15e-3))
+    assert thresh.locate(levels, judged) == ("inside", pytest.approx(1.15e-3), pytest.approx(0.1e-3))
 
 
 def test_locate_outside_the_window():
     levels = [index * 1e-3 for index in range(24)]
-    assert thresh.locate(levels, [False] * len(levels)) == ("above", None)
-    assert thresh.locate(levels, [True] * len(levels)) == ("below", None)
-    assert thresh.locate(levels, [True] + [False] * 23) == ("below", None)
+    assert thresh.locate(levels, [False] * len(levels)) == ("above", None, 0.0)
+    assert thresh.locate(levels, [True] * len(levels)) == ("below", None, 0.0)
+    assert thresh.locate(levels, [True] + [False] * 23) == ("below", None, 0.0)
 
 
 def test_chattering_decisions_fail():
     levels = [index * 1e-3 for index in range(24)]
     judged = [level > 10.5e-3 for level in levels]
-    judged[5] = True
+    judged[4] = True
     with pytest.raises(measure.MeasureError):
         thresh.locate(levels, judged)
 
