@@ -18,11 +18,13 @@ PERIOD = 50e-9
 START = 2.53e-6
 # slots held after a change of code or polarity before the first judged level
 SETTLE = 4
-LEVELS = 32
+LEVELS = 40
 # The simulated comparator flips back and forth within up to a few mV of its trip at slow_cold,
 # so the trip counts the low decisions of the last round, which steps 0.25 mV (0.02 step).
 RESOLUTION = 0.25e-3
 CHATTER = 5e-3
+# the last rounds span this either side of the trip, so that the flips lie inside the staircase
+MARGIN = 4e-3
 ROUNDS = 8
 SOURCE_RESISTANCE = "10k"
 SENSE_CAPACITANCE = "1p"
@@ -129,18 +131,19 @@ def decisions(times, values, count, supply):
 def locate(levels, judged):
     """Where the decisions turn from low to high on an evenly rising staircase.
 
-    Returns ("below", None, 0) when the first decision is already high, ("above", None, 0) when the
-    last is still low, and otherwise ("inside", trip, band), where the trip counts the low decisions
-    and the band is the span over which the decisions flip back and forth."""
+    Returns ("below", None, 0) when most of the first quarter of the decisions are already high,
+    ("above", None, 0) when most of the last quarter are still low, and otherwise ("inside", trip, band),
+    where the trip counts the low decisions and the band is the span over which they flip back and forth."""
     if len(levels) != len(judged) or len(levels) < 2:
         raise measure.MeasureError("levels and decisions must match and number two or more")
     spacing = levels[1] - levels[0]
     if spacing <= 0 or any(abs(later - earlier - spacing) > 1e-6 * abs(spacing)
                            for earlier, later in zip(levels, levels[1:])):
         raise measure.MeasureError("the staircase must rise in even steps")
-    if judged[0]:
+    quarter = max(1, len(judged) // 4)
+    if 2 * sum(judged[:quarter]) > quarter:
         return "below", None, 0.0
-    if not judged[-1]:
+    if 2 * judged[-quarter:].count(False) > quarter:
         return "above", None, 0.0
     first_high = judged.index(True)
     last_low = len(judged) - 1 - judged[::-1].index(False)
@@ -221,7 +224,8 @@ def narrow(window, levels, where, trip):
         return (low - 4 * width, low), None
     if spacing <= RESOLUTION * 1.001:
         return None, trip
-    return (trip - 2 * spacing, trip + 2 * spacing), None
+    margin = max(2 * spacing, MARGIN)
+    return (trip - margin, trip + margin), None
 
 
 def search(folder, windows, supply):

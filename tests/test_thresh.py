@@ -90,7 +90,15 @@ def test_locate_outside_the_window():
     levels = [index * 1e-3 for index in range(24)]
     assert thresh.locate(levels, [False] * len(levels)) == ("above", None, 0.0)
     assert thresh.locate(levels, [True] * len(levels)) == ("below", None, 0.0)
-    assert thresh.locate(levels, [True] + [False] * 23) == ("below", None, 0.0)
+    assert thresh.locate(levels, [True] * 4 + [False] * 20) == ("below", None, 0.0)
+    assert thresh.locate(levels, [False] * 20 + [True] * 2 + [False] * 2) == ("above", None, 0.0)
+
+
+def test_flips_at_the_top_end_are_counted():
+    levels = [index * 0.25e-3 for index in range(40)]
+    judged = [level > 5.05e-3 for level in levels]
+    judged[-1] = False
+    assert thresh.locate(levels, judged)[0] == "inside"
 
 
 def test_chattering_decisions_fail():
@@ -172,7 +180,7 @@ def test_narrow_towards_the_trip():
     assert thresh.narrow((0.0, 10e-3), coarse, "above", None) == ((10e-3, 50e-3), None)
     assert thresh.narrow((0.0, 10e-3), coarse, "below", None) == ((-40e-3, 0.0), None)
     window, trip = thresh.narrow((0.0, 10e-3), coarse, "inside", 2.5e-3)
-    assert window == (pytest.approx(0.5e-3), pytest.approx(4.5e-3)) and trip is None
+    assert window == (pytest.approx(2.5e-3 - thresh.MARGIN), pytest.approx(2.5e-3 + thresh.MARGIN)) and trip is None
     fine = [index * thresh.RESOLUTION for index in range(11)]
     assert thresh.narrow((0.0, 10 * thresh.RESOLUTION), fine, "inside", 1.2e-3) == (None, 1.2e-3)
 
