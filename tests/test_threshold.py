@@ -6,15 +6,15 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure
-import thresh
+import threshold
 
 STEP = 12.5e-3
 OFFSET = 1.5e-3
 
 
 def line_trips(step=STEP, offset=OFFSET):
-    return {(code, polarity): offset + thresh.signed(code, polarity) * step
-            for code in thresh.CODES for polarity in thresh.POLARITIES}
+    return {(code, polarity): offset + threshold.signed(code, polarity) * step
+            for code in threshold.CODES for polarity in threshold.POLARITIES}
 
 
 def pwl_value(text, when):
@@ -29,7 +29,7 @@ def pwl_value(text, when):
 # figures
 
 def test_summary_of_a_straight_line():
-    figures = thresh.summary(line_trips())
+    figures = threshold.summary(line_trips())
     assert figures["step_mv"] == pytest.approx(12.5, abs=1e-9)
     assert figures["offset_mv"] == pytest.approx(1.5, abs=1e-9)
     assert figures["deviation_steps"] == pytest.approx(0.0, abs=1e-9)
@@ -39,36 +39,36 @@ def test_one_long_segment_shows_as_deviation():
     trips = line_trips()
     for code in (8, 16, 31):
         trips[(code, "low")] += 5 * STEP
-    assert thresh.summary(trips)["deviation_steps"] > 1.0
+    assert threshold.summary(trips)["deviation_steps"] > 1.0
 
 
 def test_worst_deviation_in_both_orders():
-    points = [(thresh.signed(code, polarity), OFFSET + thresh.signed(code, polarity) * STEP)
-              for code in thresh.CODES for polarity in thresh.POLARITIES]
+    points = [(threshold.signed(code, polarity), OFFSET + threshold.signed(code, polarity) * STEP)
+              for code in threshold.CODES for polarity in threshold.POLARITIES]
     points[2] = (points[2][0], points[2][1] + 0.6 * STEP)
     points[7] = (points[7][0], points[7][1] - 0.2 * STEP)
-    forward = thresh.fit(points)[2]
-    backward = thresh.fit(list(reversed(points)))[2]
+    forward = threshold.fit(points)[2]
+    backward = threshold.fit(list(reversed(points)))[2]
     assert forward == pytest.approx(backward)
     assert 0.4 < forward < 0.6
 
 
 def test_swapped_polarity_fails():
-    trips = {key: OFFSET - thresh.signed(*key) * STEP for key in line_trips()}
+    trips = {key: OFFSET - threshold.signed(*key) * STEP for key in line_trips()}
     with pytest.raises(measure.MeasureError):
-        thresh.summary(trips)
+        threshold.summary(trips)
 
 
 def test_missing_code_zero_fails():
     trips = line_trips()
     del trips[(0, "high")]
     with pytest.raises(measure.MeasureError):
-        thresh.summary(trips)
+        threshold.summary(trips)
 
 
 def test_fit_needs_two_codes():
     with pytest.raises(measure.MeasureError):
-        thresh.fit([(0, 0.0), (0, 1e-3)])
+        threshold.fit([(0, 0.0), (0, 1e-3)])
 
 
 # decisions
@@ -76,29 +76,29 @@ def test_fit_needs_two_codes():
 def test_locate_counts_the_low_decisions():
     levels = [index * 1e-3 for index in range(24)]
     judged = [level > 10.5e-3 for level in levels]
-    assert thresh.locate(levels, judged) == ("inside", pytest.approx(10.5e-3), 0.0)
+    assert threshold.locate(levels, judged) == ("inside", pytest.approx(10.5e-3), 0.0)
 
 
 def test_a_flip_beside_the_trip_is_counted():
     levels = [index * 0.1e-3 for index in range(24)]
     judged = [level > 1.05e-3 for level in levels]
     judged[12] = False
-    assert thresh.locate(levels, judged) == ("inside", pytest.approx(1.15e-3), pytest.approx(0.1e-3))
+    assert threshold.locate(levels, judged) == ("inside", pytest.approx(1.15e-3), pytest.approx(0.1e-3))
 
 
 def test_locate_outside_the_window():
     levels = [index * 1e-3 for index in range(24)]
-    assert thresh.locate(levels, [False] * len(levels)) == ("above", None, 0.0)
-    assert thresh.locate(levels, [True] * len(levels)) == ("below", None, 0.0)
-    assert thresh.locate(levels, [True] * 4 + [False] * 20) == ("below", None, 0.0)
-    assert thresh.locate(levels, [False] * 20 + [True] * 2 + [False] * 2) == ("above", None, 0.0)
+    assert threshold.locate(levels, [False] * len(levels)) == ("above", None, 0.0)
+    assert threshold.locate(levels, [True] * len(levels)) == ("below", None, 0.0)
+    assert threshold.locate(levels, [True] * 4 + [False] * 20) == ("below", None, 0.0)
+    assert threshold.locate(levels, [False] * 20 + [True] * 2 + [False] * 2) == ("above", None, 0.0)
 
 
 def test_flips_at_the_top_end_are_counted():
     levels = [index * 0.25e-3 for index in range(40)]
     judged = [level > 5.05e-3 for level in levels]
     judged[-1] = False
-    assert thresh.locate(levels, judged)[0] == "inside"
+    assert threshold.locate(levels, judged)[0] == "inside"
 
 
 def test_chattering_decisions_fail():
@@ -106,47 +106,47 @@ def test_chattering_decisions_fail():
     judged = [level > 10.5e-3 for level in levels]
     judged[4] = True
     with pytest.raises(measure.MeasureError):
-        thresh.locate(levels, judged)
+        threshold.locate(levels, judged)
 
 
 def test_uneven_or_falling_staircase_fails():
     with pytest.raises(measure.MeasureError):
-        thresh.locate([2e-3, 1e-3], [False, True])
+        threshold.locate([2e-3, 1e-3], [False, True])
     with pytest.raises(measure.MeasureError):
-        thresh.locate([0.0, 1e-3, 3e-3], [False, False, True])
+        threshold.locate([0.0, 1e-3, 3e-3], [False, False, True])
 
 
 def test_decisions_read_before_each_change():
     count = 4
     times, values = [0.0], [0.0]
     for index, high in enumerate([False, True, True, False]):
-        change = thresh.START + index * thresh.PERIOD + 25e-9
+        change = threshold.START + index * threshold.PERIOD + 25e-9
         times += [change, change + 1e-9]
         values += [values[-1], 1.8 if high else 0.0]
-    times.append(thresh.START + (count + 1) * thresh.PERIOD)
+    times.append(threshold.START + (count + 1) * threshold.PERIOD)
     values.append(values[-1])
-    assert thresh.decisions(times, values, count, 1.8) == [False, True, True, False]
+    assert threshold.decisions(times, values, count, 1.8) == [False, True, True, False]
 
 
 def test_undecided_output_fails():
-    times = [0.0, thresh.START + 10 * thresh.PERIOD]
+    times = [0.0, threshold.START + 10 * threshold.PERIOD]
     with pytest.raises(measure.MeasureError):
-        thresh.decisions(times, [0.9, 0.9], 4, 1.8)
+        threshold.decisions(times, [0.9, 0.9], 4, 1.8)
 
 
 def test_short_record_fails():
     with pytest.raises(measure.MeasureError):
-        thresh.decisions([0.0, thresh.START], [0.0, 0.0], 4, 1.8)
+        threshold.decisions([0.0, threshold.START], [0.0, 0.0], 4, 1.8)
 
 
 # stimulus
 
 def test_staircase_holds_each_level_at_its_decision():
     levels = [-3e-3, 1e-3, 4e-3, 9e-3]
-    positive = thresh.staircase(levels, 0.9, 1)
-    negative = thresh.staircase(levels, 0.9, -1)
+    positive = threshold.staircase(levels, 0.9, 1)
+    negative = threshold.staircase(levels, 0.9, -1)
     for index, level in enumerate(levels):
-        decision = thresh.START + index * thresh.PERIOD + 20e-9
+        decision = threshold.START + index * threshold.PERIOD + 20e-9
         difference = pwl_value(positive, decision) - pwl_value(negative, decision)
         assert difference == pytest.approx(level, abs=1e-9)
         assert (pwl_value(positive, decision) + pwl_value(negative, decision)) / 2 == pytest.approx(0.9)
@@ -154,52 +154,52 @@ def test_staircase_holds_each_level_at_its_decision():
 
 def test_levels_change_between_a_falling_and_a_rising_edge():
     for index in range(3):
-        phase = (thresh.START + index * thresh.PERIOD) % thresh.PERIOD
-        assert thresh.PERIOD / 2 < phase < thresh.PERIOD - 5e-9
-    for when in thresh.sample_times(3):
-        assert (when % thresh.PERIOD) > thresh.PERIOD / 2
+        phase = (threshold.START + index * threshold.PERIOD) % threshold.PERIOD
+        assert threshold.PERIOD / 2 < phase < threshold.PERIOD - 5e-9
+    for when in threshold.sample_times(3):
+        assert (when % threshold.PERIOD) > threshold.PERIOD / 2
 
 
 def test_code_bits():
-    assert thresh.code_bits(19) == [1, 1, 0, 0, 1]
-    assert thresh.code_bits(0) == [0] * 5
+    assert threshold.code_bits(19) == [1, 1, 0, 0, 1]
+    assert threshold.code_bits(0) == [0] * 5
     with pytest.raises(measure.MeasureError):
-        thresh.code_bits(32)
+        threshold.code_bits(32)
 
 
 def test_levels_follow_the_resolution():
-    assert len(thresh.even_levels(0.0, 1.0)) == thresh.LEVELS
-    fine = thresh.even_levels(0.0, 3 * thresh.RESOLUTION)
-    assert len(fine) == 4 and fine[1] - fine[0] == pytest.approx(thresh.RESOLUTION)
+    assert len(threshold.even_levels(0.0, 1.0)) == threshold.LEVELS
+    fine = threshold.even_levels(0.0, 3 * threshold.RESOLUTION)
+    assert len(fine) == 4 and fine[1] - fine[0] == pytest.approx(threshold.RESOLUTION)
     with pytest.raises(measure.MeasureError):
-        thresh.even_levels(1e-3, 1e-3)
+        threshold.even_levels(1e-3, 1e-3)
 
 
 def test_narrow_towards_the_trip():
     coarse = [index * 1e-3 for index in range(11)]
-    assert thresh.narrow((0.0, 10e-3), coarse, "above", None) == ((10e-3, 50e-3), None)
-    assert thresh.narrow((0.0, 10e-3), coarse, "below", None) == ((-40e-3, 0.0), None)
-    window, trip = thresh.narrow((0.0, 10e-3), coarse, "inside", 2.5e-3)
-    assert window == (pytest.approx(2.5e-3 - thresh.MARGIN), pytest.approx(2.5e-3 + thresh.MARGIN)) and trip is None
-    fine = [index * thresh.RESOLUTION for index in range(11)]
-    assert thresh.narrow((0.0, 10 * thresh.RESOLUTION), fine, "inside", 1.2e-3) == (None, 1.2e-3)
+    assert threshold.narrow((0.0, 10e-3), coarse, "above", None) == ((10e-3, 50e-3), None)
+    assert threshold.narrow((0.0, 10e-3), coarse, "below", None) == ((-40e-3, 0.0), None)
+    window, trip = threshold.narrow((0.0, 10e-3), coarse, "inside", 2.5e-3)
+    assert window == (pytest.approx(2.5e-3 - threshold.MARGIN), pytest.approx(2.5e-3 + threshold.MARGIN)) and trip is None
+    fine = [index * threshold.RESOLUTION for index in range(11)]
+    assert threshold.narrow((0.0, 10 * threshold.RESOLUTION), fine, "inside", 1.2e-3) == (None, 1.2e-3)
 
 
 def test_first_windows_hold_the_nominal_trip():
-    for code in thresh.CODES:
-        for polarity in thresh.POLARITIES:
-            low, high = thresh.first_window(code, polarity)
-            assert low < thresh.signed(code, polarity) * thresh.NOMINAL_STEP < high
+    for code in threshold.CODES:
+        for polarity in threshold.POLARITIES:
+            low, high = threshold.first_window(code, polarity)
+            assert low < threshold.signed(code, polarity) * threshold.NOMINAL_STEP < high
 
 
 def test_deck_drives_each_segment_code_and_polarity(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     segments = [(19, "high", [0.0, 1e-3]), (8, "low", [2e-3, 3e-3])]
-    text = thresh.deck(segments, 1.8)
+    text = threshold.deck(segments, 1.8)
     sources = {line.split()[0]: line[line.index("pwl(") + 4:-1] for line in text.splitlines() if "pwl(" in line}
-    first = thresh.START + (thresh.SETTLE + 1) * thresh.PERIOD + 20e-9
-    second = thresh.START + (2 * thresh.SETTLE + 3) * thresh.PERIOD + 20e-9
+    first = threshold.START + (threshold.SETTLE + 1) * threshold.PERIOD + 20e-9
+    second = threshold.START + (2 * threshold.SETTLE + 3) * threshold.PERIOD + 20e-9
     expected = {"vthr0x": (1.8, 0.0), "vthr1x": (1.8, 0.0), "vthr2x": (0.0, 0.0), "vthr3x": (0.0, 1.8),
                 "vthr4x": (1.8, 0.0), "vpolx": (1.8, 0.0)}
     for name, (at_first, at_second) in expected.items():
