@@ -19,6 +19,11 @@ MODE_NODES = {0: ("n1", "n2", "n3", "n4"), 1: ("n1", "n2"), 2: ("n3", "n4")}
 ELEMENTS = ("gin", "gt1", "g12", "g21", "g23", "g32", "g34", "g43", "gt4", "pf", "c1", "c2", "c3", "c4")
 CELL_CARRIERS = {"n1": 4, "n2": 2, "n3": 2, "n4": 2}
 
+# each node's integrating MIM element: the wires of its pair, and the subcircuit that holds it
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM_NETS = {"n1": ("n1p", "n1n"), "n2": ("n2p", "n2n"), "n3": ("n3p", "n3n"), "n4": ("outp", "outn")}
+MIM_HOLDERS = {"n1": "core", "n2": "core", "n3": "filter", "n4": "filter"}
+
 # the sweep over which node capacitance is read, and the frequency of a cell's lag
 SWEEP = (100e3, 10e6)
 LAG_FREQUENCY = 2e6
@@ -102,6 +107,133 @@ def bench_body(name):
         raise ModelError(f"{path} is missing")
     lines = path.read_text().splitlines()
     return "\n".join(lines[1:]).replace("$ROOT", str(ROOT)) + "\n"
+
+
+# integrating MIM elements
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped, in lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise ModelError("a netlist begins with a continuation line")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit_lines(text, name):
+    lines = logical_lines(text)
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(name)}\s", line + " ")]
+    if len(starts) != 1:
+        raise ModelError(f"{len(starts)} definitions of subcircuit {name}")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.startswith(".ends"):
+            return body
+        if line.startswith(".subckt"):
+            raise ModelError(f"subcircuit {name} holds another definition")
+        body.append(line)
+    raise ModelError(f"subcircuit {name} has no .ends")
+
+
+def mim_instances(text, holder, positive, negative):
+    """The MIM capacitors of one node pair in a subcircuit, as (first, second, w, l, mult).
+
+    A MIM counts when both its plates are on the pair or on vss and it touches the pair."""
+    found = []
+    for line in subcircuit_lines(text, holder):
+        fields = line.split()
+        if not fields[0].startswith("x") or MIM not in fields:
+            continue
+        position = fields.index(MIM)
+        if position != 3:
+            raise ModelError(f"unreadable MIM instance: {line}")
+        plates = fields[1:3]
+        values = {}
+        for field in fields[4:]:
+            key, equals, value = field.partition("=")
+            if not equals:
+                raise ModelError(f"unreadable MIM instance: {line}")
+            values[key] = value
+        if set(values) - {"w", "l", "mult", "m"} or not {"w", "l"} <= set(values):
+            raise ModelError(f"MIM instance without plain w and l: {line}")
+        try:
+            width, length = float(values["w"]), float(values["l"])
+            mult = float(values.get("mult", 1)) * float(values.get("m", 1))
+        except ValueError:
+            raise ModelError(f"MIM instance with a non-numeric size: {line}")
+        if not all(plate in (positive, negative, "vss") for plate in plates):
+            continue
+        if not any(plate in (positive, negative) for plate in plates):
+            continue
+        if set(plates) == {positive} or set(plates) == {negative}:
+            continue
+        found.append((plates[0], plates[1], width, length, mult))
+    return found
+
+
+def netlist_text(holder):
+    if holder == "core":
+        if "SIGNOFF_NETLIST" not in os.environ:
+            raise ModelError("SIGNOFF_NETLIST is not set")
+        path = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        path = ROOT / "top" / "filter.spice"
+    if not path.exists():
+        raise ModelError(f"{path} is missing")
+    return path.read_text()
+
+
+def mim_elements():
+    """Each node's MIM instances, read from the netlists that the benches simulate."""
+    texts = {holder: netlist_text(holder) for holder in set(MIM_HOLDERS.values())}
+    elements = {}
+    for node, (positive, negative) in MIM_NETS.items():
+        elements[node] = mim_instances(texts[MIM_HOLDERS[node]], MIM_HOLDERS[node], positive, negative)
+        if not elements[node]:
+            raise ModelError(f"no MIM capacitor on {node} in {MIM_HOLDERS[node]}")
+    return elements
+
+
+def mim_deck(elements):
+    """The MIM instances of every node alone, each pair driven differentially."""
+    lines, runs = [], []
+    for index, (node, instances) in enumerate(elements.items(), 1):
+        positive, negative = MIM_NETS[node]
+        wires = {positive: f"p{index}", negative: f"m{index}", "vss": "0"}
+        for number, (first, second, width, length, mult) in enumerate(instances, 1):
+            lines.append(f"xmim{index}_{number} {wires[first]} {wires[second]} {MIM} w={width:g} l={length:g} mult={mult:g}")
+        lines += [f"vp{index} p{index} 0 dc {{vdd/2}} ac 0.5", f"vm{index} m{index} 0 dc {{vdd/2}} ac 0.5 180"]
+        runs.append(f"let mim{index} = imag(-(vp{index}#branch - vm{index}#branch) / 2) / (2 * pi * {LAG_FREQUENCY:g})\n"
+                    f"echo \"mim_{node} = $&mim{index}\"")
+    return f"""differential capacitance of each node's MIM element alone
+{kit_includes()}{chr(10).join(lines)}
+.control
+set num_threads=1
+ac lin 1 {LAG_FREQUENCY:g} {LAG_FREQUENCY:g}
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def mim_capacitances(folder):
+    """Differential capacitance of each node's MIM element at the corner, by node."""
+    output = simulate(folder, "mim", mim_deck(mim_elements()))
+    found = figures(output)
+    values = {}
+    for node in MIM_NETS:
+        value = found.get(f"mim_{node}")
+        if value is None or not value > 0:
+            raise ModelError(f"the MIM bench gave no capacitance for {node}")
+        values[node] = value
+    return values
 
 
 # block characterisation
@@ -301,6 +433,10 @@ def characterise(folder):
     for _ in range(3):
         for (node, mode), (name, frequency) in working_points(parameters).items():
             parameters[name] = node_capacitance(folder, parameters, node, mode, frequency)[0]
+
+    mims = mim_capacitances(folder)
+    for index, node in enumerate(MIM_NETS, 1):
+        parameters[f"cm{index}"] = mims[node]
     return parameters
 
 
@@ -325,7 +461,7 @@ def node_losses(folder, parameters):
 # model
 
 CARD_ORDER = ("vcm", "gm", "go", "tau", "cin", "c1", "c2", "c3", "c4", "c1t", "c2t", "c3t", "c4t",
-              "gpf", "ipf", "gopf", "taupf", "ckick")
+              "cm1", "cm2", "cm3", "cm4", "gpf", "ipf", "gopf", "taupf", "ckick")
 
 
 def model_card(name, parameters, mode, deviations=None):
@@ -471,6 +607,9 @@ def main(arguments):
     losses = node_losses(folder, parameters)
     for key in CARD_ORDER:
         print(f"param_{key} = {parameters[key]:.6g}")
+    for index, node in enumerate(NODES, 1):
+        print(f"mim_share_{node}_pct = {parameters[f'cm{index}'] / parameters[f'c{index}'] * 100:.2f}")
+        print(f"mim_share_{node}_test_pct = {parameters[f'cm{index}'] / parameters[f'c{index}t'] * 100:.2f}")
     for (node, mode), (measured, model) in losses.items():
         print(f"loss_{node}_m{mode}_us = {measured * 1e6:.4f}")
         print(f"loss_{node}_m{mode}_model_us = {model * 1e6:.4f}")

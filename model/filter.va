@@ -30,6 +30,12 @@ parameter real c2t = 3.87e-12 from (0:inf);
 parameter real c3t = 3.87e-12 from (0:inf);
 parameter real c4t = 1.6e-12 from (0:inf);
 
+// integrating MIM element of each node, the part that a capacitor fault moves
+parameter real cm1 = 0.8e-12 from [0:inf);
+parameter real cm2 = 3.4e-12 from [0:inf);
+parameter real cm3 = 3.4e-12 from [0:inf);
+parameter real cm4 = 0.8e-12 from [0:inf);
+
 // positive-feedback cell: tanh curve, output conductance and lag of the sense path
 parameter real gpf = 0 from [0:inf);
 parameter real ipf = 5e-6 from (0:inf);
@@ -68,10 +74,10 @@ analog begin
     g43 = gm * dev_g43;
     gt4 = gm * dev_gt4;
 
-    cn1 = ((mode == 1) ? c1t : c1) * dev_c1;
-    cn2 = ((mode == 1) ? c2t : c2) * dev_c2;
-    cn3 = ((mode == 2) ? c3t : c3) * dev_c3;
-    cn4 = ((mode == 2) ? c4t : c4) * dev_c4;
+    cn1 = ((mode == 1) ? c1t : c1) + (dev_c1 - 1) * cm1;
+    cn2 = ((mode == 1) ? c2t : c2) + (dev_c2 - 1) * cm2;
+    cn3 = ((mode == 2) ? c3t : c3) + (dev_c3 - 1) * cm3;
+    cn4 = ((mode == 2) ? c4t : c4) + (dev_c4 - 1) * cm4;
 
     // cell lag
     I(d0, vss) <+ gm * (V(d0, vss) - V(inp, inn) + tau * ddt(V(d0, vss)));

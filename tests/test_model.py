@@ -128,6 +128,65 @@ def test_missing_admittance_fails(tmp_path):
         model.node_capacitance(tmp_path, {}, "n2", 0, 2e6)
 
 
+# MIM elements
+
+NETLIST = """* two nodes
+.subckt other a b
+xcx n1p n1n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends other
+.subckt core vdd vss n1p n1n n2p n2n kp1
+X1 vss vss sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+X2 n1p n1n sky130_fd_pr__cap_mim_m3_1 l=20.11
++ w=20.11
+X3 kp1 n1p sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X4 n1n cmc sky130_fd_pr__cap_mim_m3_1 l=8 w=8
+X5 n2p vss sky130_fd_pr__cap_mim_m3_1 l=20 w=20 $ grounded unit
+X6 vss n2n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=2
+X7 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+.ends core
+"""
+
+
+def test_mim_instances_of_each_pair():
+    assert model.mim_instances(NETLIST, "core", "n1p", "n1n") == [("n1p", "n1n", 20.11, 20.11, 1.0)]
+    assert model.mim_instances(NETLIST, "core", "n2p", "n2n") == [
+        ("n2p", "vss", 20.0, 20.0, 1.0), ("vss", "n2n", 20.0, 20.0, 2.0), ("n2p", "n2n", 24.0, 24.0, 1.0)]
+
+
+def test_mim_instances_only_in_the_named_subcircuit():
+    assert model.mim_instances(NETLIST, "other", "n1p", "n1n") == [("n1p", "n1n", 50.0, 50.0, 1.0)]
+    with pytest.raises(model.ModelError):
+        model.mim_instances(NETLIST, "filter", "n1p", "n1n")
+
+
+@pytest.mark.parametrize("old, new", [("l=20.11", "l=2o.11"), ("l=20.11", "20.11"), ("w=24 l=24", "w=24 l=24 ad=4"),
+                                      (".ends core", "")])
+def test_garbled_mim_instance_fails(old, new):
+    with pytest.raises(model.ModelError):
+        model.mim_instances(NETLIST.replace(old, new), "core", "n2p", "n2n")
+
+
+def test_mim_elements_need_a_capacitor_on_every_node(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace("n2p vss", "n2x vss").replace("vss n2n", "vss n2x").replace("n2p n2n s", "n2x n2x s"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(model.ModelError):
+        model.mim_elements()
+    netlist.write_text(NETLIST)
+    assert len(model.mim_elements()["n2"]) == 3
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(model.ModelError):
+        model.mim_elements()
+
+
+def test_mim_elements_of_the_schematic(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells/core.spice"))
+    elements = model.mim_elements()
+    assert elements["n1"] == [("n1p", "n1n", 20.11, 20.11, 1.0)]
+    assert len(elements["n2"]) == 6 and len(elements["n3"]) == 6
+    assert elements["n4"] == [("outp", "outn", 20.69, 20.69, 1.0)]
+
+
 # model card
 
 def card_parameters():
@@ -138,6 +197,7 @@ def card_parameters():
                   "gopf": 0.0, "taupf": 0.0, "ckick": 10e-15}
     parameters.update(nodes)
     parameters.update({f"{name}t": value for name, value in nodes.items()})
+    parameters.update({f"cm{index}": nodes[f"c{index}"] / 2 for index in range(1, 5)})
     return parameters
 
 
@@ -183,6 +243,18 @@ def test_textbook_sections_oscillate_at_their_resonance(compiled, tmp_path, monk
     start, frequency, amplitude = model.model_oscillation(tmp_path, card_parameters(), mode)
     assert frequency == pytest.approx(2e6 / math.sqrt(0.7654 * 1.8478), rel=0.03)
     assert start < 5e-6 and amplitude > 0.05
+
+
+def test_capacitor_fault_moves_its_element_only(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    parameters = card_parameters()
+    _, nominal, _ = model.model_oscillation(tmp_path, parameters, 1)
+    _, faulty, _ = model.model_oscillation(tmp_path, parameters, 1, {"c2": 1.2})
+    # half the node is MIM, so +20% on the element is +10% on the node
+    assert faulty / nominal == pytest.approx(1 / math.sqrt(1.1), rel=0.01)
+    parameters["cm2"] = 0.0
+    _, unmoved, _ = model.model_oscillation(tmp_path, parameters, 1, {"c2": 1.2})
+    assert unmoved / nominal == pytest.approx(1.0, rel=0.003)
 
 
 def test_lost_gain_stops_the_oscillation(compiled, tmp_path, monkeypatch):
