@@ -26,8 +26,9 @@ def deck(title, card1, card2, vdd, vcm):
 vsupply vdd 0 {vdd}
 vinp inp 0 {vcm + 0.1}
 vinn inn 0 {vcm - 0.1}
-nsection1 inp inn out1p out1n sense1p sense1n kick1 0 fmodel1
-nsection2 inp inn out2p out2n sense2p sense2n kick2 0 fmodel2
+vroute route 0 0
+nsection1 inp inn out1p out1n sense1p sense1n kick1 0 route fmodel1
+nsection2 inp inn out2p out2n sense2p sense2n kick2 0 route fmodel2
 
 * bench clock, enable and start
 vclock clockx 0 pulse(0 {vdd} 0 1n 1n 24n 50n)

@@ -93,6 +93,10 @@ def figures(output):
     return found
 
 
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
 def kit_includes():
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if variable not in os.environ:
@@ -421,6 +425,7 @@ def characterise(folder):
         "vcm": ota["vcm"], "gm": ota["gm"], "go": ota["go"], "tau": ota["tau"], "cin": 2 * ota["cin"],
         "gpf": pfota["gm"], "ipf": fit_tanh(voltages, currents, pfota["gm"]), "gopf": pfota["go"],
         "taupf": pfota["tau"], "ckick": KICK_CAPACITANCE,
+        "croute": ota["cin"], "vroute": supply() / 2,
     }
 
     for mode in MODE_DRIVES:
@@ -461,7 +466,7 @@ def node_losses(folder, parameters):
 # model
 
 CARD_ORDER = ("vcm", "gm", "go", "tau", "cin", "c1", "c2", "c3", "c4", "c1t", "c2t", "c3t", "c4t",
-              "cm1", "cm2", "cm3", "cm4", "gpf", "ipf", "gopf", "taupf", "ckick")
+              "cm1", "cm2", "cm3", "cm4", "gpf", "ipf", "gopf", "taupf", "ckick", "croute", "vroute")
 
 
 def model_card(name, parameters, mode, deviations=None):
@@ -488,7 +493,8 @@ vsn sn 0 dc {parameters["vcm"]:.6g} ac 0.5 180
 rsp sp inp 2k
 rsn sn inn 2k
 vkick kick 0 0
-nfilt inp inn outp outn sensep sensen kick 0 fmodel
+vroute route 0 0
+nfilt inp inn outp outn sensep sensen kick 0 route fmodel
 .control
 pre_osdi {OSDI}
 set num_threads=1
@@ -509,14 +515,15 @@ end
 """
 
 
-def model_oscillation_deck(parameters, mode, deviations, record):
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    return f"""model oscillation in mode {mode}
+def model_oscillation_deck(parameters, mode, deviations, record, route=False):
+    vdd = supply()
+    return f"""model oscillation in mode {mode}{" with route" if route else ""}
 {model_card("fmodel", parameters, mode, deviations)}
 vsp inp 0 {parameters["vcm"]:.6g}
 vsn inn 0 {parameters["vcm"]:.6g}
 vkick kick 0 pwl(0 0 {KICK_AT:g} 0 {KICK_AT + 1e-9:g} {vdd:g} {KICK_AT + KICK_WIDTH:g} {vdd:g} {KICK_AT + KICK_WIDTH + 1e-9:g} 0)
-nfilt inp inn outp outn sensep sensen kick 0 fmodel
+vroute route 0 {vdd if route else 0:g}
+nfilt inp inn outp outn sensep sensen kick 0 route fmodel
 .control
 pre_osdi {OSDI}
 set num_threads=1
@@ -538,19 +545,19 @@ def model_cutoff(folder, parameters):
     return found["f3"]
 
 
-def model_record(folder, parameters, mode, deviations=None, name=None):
+def model_record(folder, parameters, mode, deviations=None, name=None, route=False):
     """Time and differential sense voltage of the model in one test mode."""
     name = name or f"model_osc_s{mode}"
-    simulate(folder, name, model_oscillation_deck(parameters, mode, deviations, f"{name}.txt"))
+    simulate(folder, name, model_oscillation_deck(parameters, mode, deviations, f"{name}.txt", route))
     time, positive, negative = measure.read_columns(Path(folder) / f"{name}.txt", 3)
     return time, [p - n for p, n in zip(positive, negative)]
 
 
-def model_oscillation(folder, parameters, mode, deviations=None, name=None):
+def model_oscillation(folder, parameters, mode, deviations=None, name=None, route=False):
     """Start after selection, frequency and amplitude of the model in one test mode.
 
     Raises measure.MeasureError when the section does not oscillate."""
-    time, differential = model_record(folder, parameters, mode, deviations, name)
+    time, differential = model_record(folder, parameters, mode, deviations, name, route)
     return measure.oscillation(time, differential, 0.0, MODEL_STOP, THRESHOLD)
 
 

@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module filter(inp, inn, outp, outn, sensep, sensen, kick, vss);
-inout inp, inn, outp, outn, sensep, sensen, kick, vss;
-electrical inp, inn, outp, outn, sensep, sensen, kick, vss;
+module filter(inp, inn, outp, outn, sensep, sensen, kick, vss, route);
+inout inp, inn, outp, outn, sensep, sensen, kick, vss, route;
+electrical inp, inn, outp, outn, sensep, sensen, kick, vss, route;
 
 // ladder nodes, each the differential voltage of its pair
 electrical n1, n2, n3, n4;
@@ -43,6 +43,11 @@ parameter real gopf = 0 from [0:inf);
 parameter real taupf = 0 from [0:inf);
 parameter real ckick = 10e-15 from [0:inf);
 
+// route: the cut coupler's input taken from the oscillating node, with its input capacitance there
+parameter real vroute = 0.9 from (0:inf);
+parameter real wroute = 0.05 from (0:inf);
+parameter real croute = 0 from [0:inf);
+
 parameter real dev_gin = 1 from [0:inf);
 parameter real dev_gt1 = 1 from [0:inf);
 parameter real dev_g12 = 1 from [0:inf);
@@ -60,7 +65,7 @@ parameter real dev_c4 = 1 from (0:inf);
 
 real gin, gt1, g12, g21, g23, g32, g34, g43, gt4;
 real cn1, cn2, cn3, cn4;
-real vsel, ipos;
+real vsel, ipos, routed, g32r, g23r;
 
 analog begin
     // the splitting switches cut the input cells and the couplers between sections
@@ -74,10 +79,15 @@ analog begin
     g43 = gm * dev_g43;
     gt4 = gm * dev_gt4;
 
-    cn1 = ((mode == 1) ? c1t : c1) + (dev_c1 - 1) * cm1;
+    // a smooth step keeps the solver from stalling on the logic edge
+    routed = (mode == 0) ? 0 : 0.5 * (1 + tanh((V(route, vss) - vroute) / wroute));
+    g32r = (mode == 1) ? routed * gm * dev_g32 : 0;
+    g23r = (mode == 2) ? routed * gm * dev_g23 : 0;
+
+    cn1 = ((mode == 1) ? c1t + routed * croute : c1) + (dev_c1 - 1) * cm1;
     cn2 = ((mode == 1) ? c2t : c2) + (dev_c2 - 1) * cm2;
     cn3 = ((mode == 2) ? c3t : c3) + (dev_c3 - 1) * cm3;
-    cn4 = ((mode == 2) ? c4t : c4) + (dev_c4 - 1) * cm4;
+    cn4 = ((mode == 2) ? c4t + routed * croute : c4) + (dev_c4 - 1) * cm4;
 
     // cell lag
     I(d0, vss) <+ gm * (V(d0, vss) - V(inp, inn) + tau * ddt(V(d0, vss)));
@@ -88,8 +98,8 @@ analog begin
 
     // ladder
     I(n1, vss) <+ ddt(cn1 * V(n1, vss)) + 4 * go * V(n1, vss) - gin * V(d0, vss) + gt1 * V(d1, vss) + g21 * V(d2, vss);
-    I(n2, vss) <+ ddt(cn2 * V(n2, vss)) + 2 * go * V(n2, vss) - g12 * V(d1, vss) + g32 * V(d3, vss);
-    I(n3, vss) <+ ddt(cn3 * V(n3, vss)) + 2 * go * V(n3, vss) - g23 * V(d2, vss) + g43 * V(d4, vss);
+    I(n2, vss) <+ ddt(cn2 * V(n2, vss)) + 2 * go * V(n2, vss) - (g12 + g32r) * V(d1, vss) + g32 * V(d3, vss);
+    I(n3, vss) <+ ddt(cn3 * V(n3, vss)) + 2 * go * V(n3, vss) - g23 * V(d2, vss) + (g43 + g23r) * V(d4, vss);
     I(n4, vss) <+ ddt(cn4 * V(n4, vss)) + 2 * go * V(n4, vss) - g34 * V(d3, vss) + gt4 * V(d4, vss);
 
     // test path
@@ -107,6 +117,7 @@ analog begin
     I(inp, vss) <+ 1e-12 * V(inp, vss);
     I(inn, vss) <+ 1e-12 * V(inn, vss);
     I(kick, vss) <+ 1e-12 * V(kick, vss) + ckick * ddt(V(kick, vss));
+    I(route, vss) <+ 1e-12 * V(route, vss);
     V(outp, vss) <+ vcm + V(n4, vss) / 2;
     V(outn, vss) <+ vcm - V(n4, vss) / 2;
     V(sensep, vss) <+ vcm + vsel / 2;

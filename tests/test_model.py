@@ -194,7 +194,7 @@ def card_parameters():
     first, second = 0.7654 * gm / (2 * math.pi * fc), 1.8478 * gm / (2 * math.pi * fc)
     nodes = {"c1": first, "c2": second, "c3": second, "c4": first}
     parameters = {"vcm": 0.9, "gm": gm, "go": 0.0, "tau": 0.0, "cin": 0.0, "gpf": 30e-6, "ipf": 5e-6,
-                  "gopf": 0.0, "taupf": 0.0, "ckick": 10e-15}
+                  "gopf": 0.0, "taupf": 0.0, "ckick": 10e-15, "croute": 0.0, "vroute": 0.9}
     parameters.update(nodes)
     parameters.update({f"{name}t": value for name, value in nodes.items()})
     parameters.update({f"cm{index}": nodes[f"c{index}"] / 2 for index in range(1, 5)})
@@ -255,6 +255,29 @@ def test_capacitor_fault_moves_its_element_only(compiled, tmp_path, monkeypatch)
     parameters["cm2"] = 0.0
     _, unmoved, _ = model.model_oscillation(tmp_path, parameters, 1, {"c2": 1.2})
     assert unmoved / nominal == pytest.approx(1.0, rel=0.003)
+
+
+@pytest.mark.parametrize("mode, coupler", [(1, "g32"), (2, "g23")])
+def test_route_adds_the_cut_coupler(compiled, tmp_path, monkeypatch, mode, coupler):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    parameters = card_parameters()
+    _, alone, amplitude = model.model_oscillation(tmp_path, parameters, mode)
+    _, routed, routed_amplitude = model.model_oscillation(tmp_path, parameters, mode, route=True)
+    assert routed / alone == pytest.approx(math.sqrt(2), rel=0.01)
+    assert routed_amplitude == pytest.approx(amplitude, rel=0.05)
+    _, faulty, _ = model.model_oscillation(tmp_path, parameters, mode, {coupler: 1.2}, route=True)
+    assert faulty / routed == pytest.approx(math.sqrt(2.2 / 2), rel=0.01)
+    _, unrouted, _ = model.model_oscillation(tmp_path, parameters, mode, {coupler: 1.2})
+    assert unrouted / alone == pytest.approx(1.0, rel=0.003)
+
+
+def test_route_loads_the_oscillating_node(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    parameters = card_parameters()
+    _, routed, _ = model.model_oscillation(tmp_path, parameters, 1, route=True)
+    parameters["croute"] = parameters["c1t"] / 10
+    _, loaded, _ = model.model_oscillation(tmp_path, parameters, 1, route=True)
+    assert loaded / routed == pytest.approx(1 / math.sqrt(1.1), rel=0.01)
 
 
 def test_lost_gain_stops_the_oscillation(compiled, tmp_path, monkeypatch):
