@@ -34,6 +34,9 @@ KICK_WIDTH = 200e-9
 MODEL_STOP = 14e-6
 THRESHOLD = 0.05
 
+# amplitudes over which the cells' large-signal curves are fitted, inside the DC sweep
+FIT_AMPLITUDES = tuple(0.05 + 0.025 * index for index in range(15))
+
 # only starts the model's oscillator, so the nominal value of the multiplexer's 2 um kick capacitors will do
 KICK_CAPACITANCE = 10e-15
 
@@ -300,26 +303,71 @@ def lag(frequencies, values, frequency):
     return max(0.0, -imaginary / real / (2 * math.pi * frequency))
 
 
-def fit_tanh(voltages, currents, slope):
-    """Saturation current of i = limit * tanh(slope * v / limit) that best fits the curve."""
-    if slope <= 0:
-        raise ModelError("the positive-feedback cell has no transconductance")
-    largest = max(abs(current) for current in currents)
-    if largest <= 0:
-        raise ModelError("the positive-feedback cell passes no current")
+def describing(function, amplitude, points=64):
+    """First-harmonic transconductance of a static curve driven by a sine of the given amplitude."""
+    angles = [2 * math.pi * (index + 0.5) / points for index in range(points)]
+    return sum(function(amplitude * math.sin(angle)) * math.sin(angle) for angle in angles) * 2 / points / amplitude
 
-    def error(limit):
-        return sum((limit * math.tanh(slope * voltage / limit) - current) ** 2
-                   for voltage, current in zip(voltages, currents))
 
-    low, high = 0.3 * largest, 3 * largest
-    for _ in range(80):
-        first, second = low + (high - low) / 3, high - (high - low) / 3
+def curve_describing(voltages, currents):
+    """The swept curve's describing function at each fitted amplitude, by amplitude."""
+    largest = min(-voltages[0], voltages[-1])
+    if not largest >= FIT_AMPLITUDES[-1]:
+        raise ModelError(f"the sweep reaches only {largest:.3g} V, short of {FIT_AMPLITUDES[-1]} V")
+    if max(abs(current) for current in currents) <= 0:
+        raise ModelError("the swept cell passes no current")
+    return {amplitude: describing(lambda voltage: interpolate(voltages, currents, voltage), amplitude)
+            for amplitude in FIT_AMPLITUDES}
+
+
+def golden(error, low, high, steps=60):
+    for _ in range(steps):
+        first, second = low + (high - low) * 0.382, high - (high - low) * 0.382
         if error(first) < error(second):
             high = second
         else:
             low = first
     return (low + high) / 2
+
+
+def pfota_curve(slope, limit, sharpness):
+    def current(voltage):
+        drive = slope * voltage / limit
+        return limit * math.tanh(drive + sharpness * drive ** 3)
+    return current
+
+
+def fit_pfota(voltages, currents, slope):
+    """Saturation current and sharpness of i = limit * tanh(u + sharpness * u^3), u = slope * v / limit,
+    that best match the swept curve's describing function over the oscillation's amplitudes."""
+    if slope <= 0:
+        raise ModelError("the positive-feedback cell has no transconductance")
+    targets = curve_describing(voltages, currents)
+    largest = max(abs(current) for current in currents)
+
+    def error(limit, sharpness):
+        function = pfota_curve(slope, limit, sharpness)
+        return sum((describing(function, amplitude) - target) ** 2 for amplitude, target in targets.items())
+
+    def best_limit(sharpness):
+        return golden(lambda limit: error(limit, sharpness), 0.3 * largest, 3 * largest, 40)
+
+    sharpness = golden(lambda value: error(best_limit(value), value), 0.0, 1.0, 30)
+    return best_limit(sharpness), sharpness
+
+
+def fit_range(voltages, currents, slope):
+    """Linear range of i = slope * range * tanh(v / range) that best matches the swept curve's
+    describing function over the oscillation's amplitudes."""
+    if slope <= 0:
+        raise ModelError("the cell has no transconductance")
+    targets = curve_describing(voltages, currents)
+
+    def error(linear_range):
+        return sum((describing(lambda voltage: slope * linear_range * math.tanh(voltage / linear_range), amplitude)
+                    - target) ** 2 for amplitude, target in targets.items())
+
+    return golden(error, 0.1, 10.0)
 
 
 def characterise_cell(folder, cell):
@@ -420,10 +468,11 @@ def characterise(folder):
     folder = Path(folder)
     ota = characterise_cell(folder, "ota")
     pfota = characterise_cell(folder, "pfota")
-    voltages, currents = pfota["curve"]
+    limit, sharpness = fit_pfota(*pfota["curve"], pfota["gm"])
     parameters = {
         "vcm": ota["vcm"], "gm": ota["gm"], "go": ota["go"], "tau": ota["tau"], "cin": 2 * ota["cin"],
-        "gpf": pfota["gm"], "ipf": fit_tanh(voltages, currents, pfota["gm"]), "gopf": pfota["go"],
+        "vota": fit_range(*ota["curve"], ota["gm"]),
+        "gpf": pfota["gm"], "ipf": limit, "kpf": sharpness, "gopf": pfota["go"],
         "taupf": pfota["tau"], "ckick": KICK_CAPACITANCE,
         "croute": ota["cin"], "vroute": supply() / 2,
     }
@@ -465,8 +514,8 @@ def node_losses(folder, parameters):
 
 # model
 
-CARD_ORDER = ("vcm", "gm", "go", "tau", "cin", "c1", "c2", "c3", "c4", "c1t", "c2t", "c3t", "c4t",
-              "cm1", "cm2", "cm3", "cm4", "gpf", "ipf", "gopf", "taupf", "ckick", "croute", "vroute")
+CARD_ORDER = ("vcm", "gm", "go", "tau", "cin", "vota", "c1", "c2", "c3", "c4", "c1t", "c2t", "c3t", "c4t",
+              "cm1", "cm2", "cm3", "cm4", "gpf", "ipf", "kpf", "gopf", "taupf", "ckick", "croute", "vroute")
 
 
 def model_card(name, parameters, mode, deviations=None):
@@ -636,6 +685,7 @@ def main(arguments):
         print(f"s{section}_model_amp_mv = {a_model * 1e3:.2f}")
         print(f"s{section}_amp_mv = {a_tran * 1e3:.2f}")
         print(f"s{section}_ferr_pct = {error_pct(f_tran, f_model):.3f}")
+        print(f"s{section}_aerr_pct = {error_pct(a_tran, a_model):.3f}")
 
 
 if __name__ == "__main__":

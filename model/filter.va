@@ -19,6 +19,7 @@ parameter real gm = 25e-6 from (0:inf);
 parameter real go = 0 from [0:inf);
 parameter real tau = 0 from [0:inf);
 parameter real cin = 0 from [0:inf);
+parameter real vota = 1e3 from (0:inf);
 
 // node capacitance in normal mode and with the node's own section selected
 parameter real c1 = 1.6e-12 from (0:inf);
@@ -36,9 +37,10 @@ parameter real cm2 = 3.4e-12 from [0:inf);
 parameter real cm3 = 3.4e-12 from [0:inf);
 parameter real cm4 = 0.8e-12 from [0:inf);
 
-// positive-feedback cell: tanh curve, output conductance and lag of the sense path
+// positive-feedback cell: sharpened tanh curve, output conductance and lag of the sense path
 parameter real gpf = 0 from [0:inf);
 parameter real ipf = 5e-6 from (0:inf);
+parameter real kpf = 0 from [0:inf);
 parameter real gopf = 0 from [0:inf);
 parameter real taupf = 0 from [0:inf);
 parameter real ckick = 10e-15 from [0:inf);
@@ -65,7 +67,8 @@ parameter real dev_c4 = 1 from (0:inf);
 
 real gin, gt1, g12, g21, g23, g32, g34, g43, gt4;
 real cn1, cn2, cn3, cn4;
-real vsel, ipos, routed, g32r, g23r;
+real vsel, upf, ipos, routed, g32r, g23r;
+real x0, x1, x2, x3, x4;
 
 analog begin
     // the splitting switches cut the input cells and the couplers between sections
@@ -96,16 +99,24 @@ analog begin
     I(d3, vss) <+ gm * (V(d3, vss) - V(n3, vss) + tau * ddt(V(d3, vss)));
     I(d4, vss) <+ gm * (V(d4, vss) - V(n4, vss) + tau * ddt(V(d4, vss)));
 
+    // cell compression over its linear range
+    x0 = vota * tanh(V(d0, vss) / vota);
+    x1 = vota * tanh(V(d1, vss) / vota);
+    x2 = vota * tanh(V(d2, vss) / vota);
+    x3 = vota * tanh(V(d3, vss) / vota);
+    x4 = vota * tanh(V(d4, vss) / vota);
+
     // ladder
-    I(n1, vss) <+ ddt(cn1 * V(n1, vss)) + 4 * go * V(n1, vss) - gin * V(d0, vss) + gt1 * V(d1, vss) + g21 * V(d2, vss);
-    I(n2, vss) <+ ddt(cn2 * V(n2, vss)) + 2 * go * V(n2, vss) - (g12 + g32r) * V(d1, vss) + g32 * V(d3, vss);
-    I(n3, vss) <+ ddt(cn3 * V(n3, vss)) + 2 * go * V(n3, vss) - g23 * V(d2, vss) + (g43 + g23r) * V(d4, vss);
-    I(n4, vss) <+ ddt(cn4 * V(n4, vss)) + 2 * go * V(n4, vss) - g34 * V(d3, vss) + gt4 * V(d4, vss);
+    I(n1, vss) <+ ddt(cn1 * V(n1, vss)) + 4 * go * V(n1, vss) - gin * x0 + gt1 * x1 + g21 * x2;
+    I(n2, vss) <+ ddt(cn2 * V(n2, vss)) + 2 * go * V(n2, vss) - (g12 + g32r) * x1 + g32 * x3;
+    I(n3, vss) <+ ddt(cn3 * V(n3, vss)) + 2 * go * V(n3, vss) - g23 * x2 + (g43 + g23r) * x4;
+    I(n4, vss) <+ ddt(cn4 * V(n4, vss)) + 2 * go * V(n4, vss) - g34 * x3 + gt4 * x4;
 
     // test path
     vsel = (mode == 2) ? V(n4, vss) : V(n1, vss);
     I(ds, vss) <+ gm * (V(ds, vss) - vsel + taupf * ddt(V(ds, vss)));
-    ipos = ipf * dev_pf * tanh(gpf * V(ds, vss) / ipf);
+    upf = gpf * V(ds, vss) / ipf;
+    ipos = ipf * dev_pf * tanh(upf + kpf * upf * upf * upf);
     if (mode == 1) begin
         I(n1, vss) <+ gopf * V(n1, vss) - ipos - ckick * ddt(V(kick, vss));
     end else if (mode == 2) begin

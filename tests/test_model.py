@@ -87,15 +87,41 @@ def test_a_late_start_fails_both_sections():
 
 # characterisation arithmetic
 
-def test_tanh_fit_recovers_the_saturation():
-    voltages = [index / 100 for index in range(-50, 51)]
-    currents = [5e-6 * math.tanh(40e-6 * voltage / 5e-6) for voltage in voltages]
-    assert model.fit_tanh(voltages, currents, 40e-6) == pytest.approx(5e-6, rel=1e-3)
+def test_describing_function_of_a_line_and_a_limiter():
+    assert model.describing(lambda voltage: 3e-5 * voltage, 0.2) == pytest.approx(3e-5, rel=1e-3)
+    # an ideal limiter of current I driven hard gives 4 I / (pi A)
+    hard = model.describing(lambda voltage: 5e-6 if voltage > 0 else -5e-6, 0.4, points=400)
+    assert hard == pytest.approx(4 * 5e-6 / (math.pi * 0.4), rel=1e-3)
 
 
-def test_tanh_fit_of_a_dead_cell_fails():
+SWEEP = [index / 100 for index in range(-50, 51)]
+
+
+@pytest.mark.parametrize("sharpness", [0.0, 0.1, 0.4])
+def test_pfota_fit_recovers_the_curve(sharpness):
+    currents = [model.pfota_curve(40e-6, 5e-6, sharpness)(voltage) for voltage in SWEEP]
+    limit, fitted = model.fit_pfota(SWEEP, currents, 40e-6)
+    assert limit == pytest.approx(5e-6, rel=0.01)
+    assert fitted == pytest.approx(sharpness, abs=0.01)
+
+
+def test_pfota_fit_of_a_dead_cell_fails():
     with pytest.raises(model.ModelError):
-        model.fit_tanh([-0.1, 0.0, 0.1], [0.0, 0.0, 0.0], 40e-6)
+        model.fit_pfota(SWEEP, [0.0] * len(SWEEP), 40e-6)
+    with pytest.raises(model.ModelError):
+        model.fit_pfota(SWEEP, SWEEP, 0.0)
+
+
+def test_fit_needs_a_sweep_beyond_the_amplitudes():
+    short = [voltage for voltage in SWEEP if abs(voltage) <= 0.3]
+    with pytest.raises(model.ModelError):
+        model.fit_range(short, [25e-6 * voltage for voltage in short], 25e-6)
+
+
+@pytest.mark.parametrize("linear_range", [0.35, 0.7, 2.0])
+def test_cell_range_fit_recovers_the_curve(linear_range):
+    currents = [25e-6 * linear_range * math.tanh(voltage / linear_range) for voltage in SWEEP]
+    assert model.fit_range(SWEEP, currents, 25e-6) == pytest.approx(linear_range, rel=0.01)
 
 
 def test_lag_of_a_first_order_pole():
@@ -193,7 +219,7 @@ def card_parameters():
     fc, gm = 2e6, 25e-6
     first, second = 0.7654 * gm / (2 * math.pi * fc), 1.8478 * gm / (2 * math.pi * fc)
     nodes = {"c1": first, "c2": second, "c3": second, "c4": first}
-    parameters = {"vcm": 0.9, "gm": gm, "go": 0.0, "tau": 0.0, "cin": 0.0, "gpf": 30e-6, "ipf": 5e-6,
+    parameters = {"vcm": 0.9, "gm": gm, "go": 0.0, "tau": 0.0, "cin": 0.0, "vota": 1e3, "gpf": 30e-6, "ipf": 5e-6, "kpf": 0.0,
                   "gopf": 0.0, "taupf": 0.0, "ckick": 10e-15, "croute": 0.0, "vroute": 0.9}
     parameters.update(nodes)
     parameters.update({f"{name}t": value for name, value in nodes.items()})
@@ -278,6 +304,17 @@ def test_route_loads_the_oscillating_node(compiled, tmp_path, monkeypatch):
     parameters["croute"] = parameters["c1t"] / 10
     _, loaded, _ = model.model_oscillation(tmp_path, parameters, 1, route=True)
     assert loaded / routed == pytest.approx(1 / math.sqrt(1.1), rel=0.01)
+
+
+def test_sharper_curves_raise_the_amplitude(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    parameters = card_parameters()
+    _, _, soft = model.model_oscillation(tmp_path, parameters, 1)
+    parameters["kpf"] = 0.2
+    _, _, sharp = model.model_oscillation(tmp_path, parameters, 1)
+    parameters["vota"] = 0.3
+    _, _, compressed = model.model_oscillation(tmp_path, parameters, 1)
+    assert sharp > 1.05 * soft and compressed > 1.02 * sharp
 
 
 def test_lost_gain_stops_the_oscillation(compiled, tmp_path, monkeypatch):
