@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png model plots datasheet-tables flow
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check budget layout layout-png model plots datasheet-tables flow
 
 all: selftest
 
@@ -79,3 +79,9 @@ osc-mismatch: layout
 # the injected common-mode margin against the loop broken at the sense devices, on the schematic
 cmfb-check:
 	$(call run_table,runs/cmfb.toml cmfb cmfb_break --schematic,cmfb-check)
+
+# amplitude code on the model at the corners and crossings and over 30 mismatch samples at typical, then the good-part budget
+budget: layout model
+	signoff sim runs/budget.toml amplitude -j 2 --out build/signoff/budget; status=$$?; \
+	signoff sim runs/budget.toml amplitude --corner typical --samples 30 -j 2 --out build/signoff/budget-mismatch || status=1; \
+	$(PYTHON) benches/budget.py --combine build/signoff/budget build/signoff/budget-mismatch || status=1; exit $$status
