@@ -86,12 +86,13 @@ def fine_verdict(sections, windows):
                    and windows["FINE_COUNT_MIN"] <= fcount
                    and fcount * windows["ROUTE_RATIO_LOW"] <= rcount * RATIO_UNIT <= fcount * windows["ROUTE_RATIO_HIGH"]
                    and windows["AMP_MIN"] <= section["amp"] <= windows["AMP_MAX"])
+    # the section ratio and the code difference bear on both sections alike
     first, second = sections
-    joint = (all(own)
+    joint = (all(bool(section["started"]) and section["fcount"] is not None for section in sections)
              and first["fcount"] * windows["FINE_RATIO_LOW"] <= second["fcount"] * RATIO_UNIT
              <= first["fcount"] * windows["FINE_RATIO_HIGH"]
              and abs(first["amp"] - second["amp"]) <= windows["AMP_DIFF"])
-    return joint, joint
+    return own[0] and joint, own[1] and joint
 
 
 def section_count(frequency):

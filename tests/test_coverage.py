@@ -74,8 +74,8 @@ def test_a_good_part_passes():
 def test_own_window_edges_in_both_sections(inside, outside):
     good, bad = section(**inside), section(**outside)
     assert verdict(good, good) == (True, True)
-    assert verdict(bad, good) == (False, False)
-    assert verdict(good, bad) == (False, False)
+    assert verdict(bad, good) == (False, True)
+    assert verdict(good, bad) == (True, False)
 
 
 def test_section_ratio_window_is_ordered():
@@ -95,9 +95,9 @@ def test_amplitude_difference_in_both_orders():
     assert verdict(section(amp=45), section(amp=40)) == (False, False)
 
 
-def test_a_dead_or_late_section_fails_both():
+def test_a_dead_or_late_section_fails_both_and_a_bad_route_its_own():
     dead = section(fcount=None, rcount=None, amp=0, started=False)
     assert verdict(dead, section()) == (False, False)
     assert verdict(section(), dead) == (False, False)
     assert verdict(section(started=False), section()) == (False, False)
-    assert verdict(section(), section(fcount=400, rcount=None)) == (False, False)
+    assert verdict(section(), section(fcount=400, rcount=None)) == (True, False)

@@ -57,3 +57,64 @@ def test_judge_count_slack():
 
 def test_judge_unfinished():
     assert logicmodel.judge(record(done=0), True, [103, 105]) == ["the sequencer did not finish"]
+
+
+# fine mode
+
+FINE_LINE = "record done=1 pass1=1 pass2=0 fcount1=412 fcount2=421 rcount1=293 rcount2=300 amp1=40 amp2=42"
+
+
+def test_fine_record_read():
+    record = logicmodel.read_fine_record(f"noise\n{FINE_LINE}\n")
+    assert record == {"done": 1, "pass1": 1, "pass2": 0, "fcount1": 412, "fcount2": 421,
+                      "rcount1": 293, "rcount2": 300, "amp1": 40, "amp2": 42}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    FINE_LINE.replace(" amp2=42", ""),
+    FINE_LINE.replace("amp1=40", "amp1=4O"),
+    FINE_LINE.replace("fcount2=421", "fcount2=420.5"),
+    FINE_LINE.replace("pass2=0", "pass2=3"),
+])
+def test_fine_record_garbled(text):
+    with pytest.raises(MeasureError):
+        logicmodel.read_fine_record(text)
+
+
+def test_fine_deck_orders_the_vectors():
+    text = logicmodel.fine_deck("title", "* card1", "* card2", 1.8, 0.9, 0.01)
+    outputs = next(line for line in text.splitlines() if line.startswith("+ [do80"))
+    nodes = outputs.strip("+ []").split("] sequencer")[0].split()
+    assert len(nodes) == 81
+    # out[80] first, so out[0] (test) is last and route sits at out[22]
+    assert nodes[-1] == "dtest" and nodes[-2] == "dsel" and nodes[-3] == "dkick"
+    assert nodes[80 - 22] == "droute" and nodes[80 - 23] == "dpol" and nodes[80 - 28] == "dcode4"
+    assert "aseq [dfine dcmp dstart denable dclock]" in text
+    assert "let amp2 = 1*v(r_amp2_0)[last] + 2*v(r_amp2_1)[last]" in text
+    assert "(1 - 2*v(polarity)) * (16*v(c4)" in text and "* 0.01\n" in text
+
+
+def fine_record(**changes):
+    record = {"done": 1, "pass1": 1, "pass2": 1, "fcount1": 412, "fcount2": 421, "rcount1": 293, "rcount2": 300,
+              "amp1": 40, "amp2": 42}
+    record.update(changes)
+    return record
+
+
+PREDICTED = [{"fcount": 412, "rcount": 292, "amp": 41}, {"fcount": 421, "rcount": 300, "amp": 42}]
+
+
+def test_fine_judge_agrees_and_disagrees():
+    assert logicmodel.judge_fine(fine_record(), True, PREDICTED) == []
+    assert len(logicmodel.judge_fine(fine_record(), False, PREDICTED)) == 1
+    assert len(logicmodel.judge_fine(fine_record(pass1=0), True, PREDICTED)) == 1
+    assert len(logicmodel.judge_fine(fine_record(rcount1=295), True, PREDICTED)) == 1
+    assert len(logicmodel.judge_fine(fine_record(amp2=39), True, PREDICTED)) == 1
+    assert logicmodel.judge_fine(fine_record(amp1=39, fcount2=423), True, PREDICTED) == []
+    assert logicmodel.judge_fine(fine_record(done=0), True, PREDICTED) == ["the sequencer did not finish"]
+
+
+def test_fine_judge_skips_a_dead_section():
+    dead = [{"fcount": None, "rcount": None, "amp": 0}, PREDICTED[1]]
+    assert logicmodel.judge_fine(fine_record(pass1=0, pass2=0, fcount1=0, amp1=0), False, dead) == []
