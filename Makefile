@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png model plots datasheet-tables flow fault-sample
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check budget layout layout-png model plots datasheet-tables flow fault-sample
 
 all: selftest
 
@@ -84,3 +84,9 @@ cmfb-check:
 # three copies at a time, each running its two sections side by side
 fault-sample: model
 	$(PYTHON) benches/faultsample.py --jobs 3
+
+# amplitude code on the model at the corners and crossings and over 30 mismatch samples at typical, then the good-part budget
+budget: layout model
+	signoff sim runs/budget.toml amplitude -j 2 --out build/signoff/budget; status=$$?; \
+	signoff sim runs/budget.toml amplitude --corner typical --samples 30 -j 2 --out build/signoff/budget-mismatch || status=1; \
+	$(PYTHON) benches/budget.py --combine build/signoff/budget build/signoff/budget-mismatch || status=1; exit $$status

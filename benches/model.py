@@ -19,6 +19,11 @@ MODE_NODES = {0: ("n1", "n2", "n3", "n4"), 1: ("n1", "n2"), 2: ("n3", "n4")}
 ELEMENTS = ("gin", "gt1", "g12", "g21", "g23", "g32", "g34", "g43", "gt4", "pf", "c1", "c2", "c3", "c4")
 CELL_CARRIERS = {"n1": 4, "n2": 2, "n3": 2, "n4": 2}
 
+# each node's integrating MIM element: the wires of its pair, and the subcircuit that holds it
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM_NETS = {"n1": ("n1p", "n1n"), "n2": ("n2p", "n2n"), "n3": ("n3p", "n3n"), "n4": ("outp", "outn")}
+MIM_HOLDERS = {"n1": "core", "n2": "core", "n3": "filter", "n4": "filter"}
+
 # the sweep over which node capacitance is read, and the frequency of a cell's lag
 SWEEP = (100e3, 10e6)
 LAG_FREQUENCY = 2e6
@@ -28,6 +33,9 @@ KICK_AT = 1e-6
 KICK_WIDTH = 200e-9
 MODEL_STOP = 14e-6
 THRESHOLD = 0.05
+
+# amplitudes over which the cells' large-signal curves are fitted, inside the DC sweep
+FIT_AMPLITUDES = tuple(0.05 + 0.025 * index for index in range(15))
 
 # only starts the model's oscillator, so the nominal value of the multiplexer's 2 um kick capacitors will do
 KICK_CAPACITANCE = 10e-15
@@ -88,6 +96,10 @@ def figures(output):
     return found
 
 
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
 def kit_includes():
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if variable not in os.environ:
@@ -102,6 +114,133 @@ def bench_body(name):
         raise ModelError(f"{path} is missing")
     lines = path.read_text().splitlines()
     return "\n".join(lines[1:]).replace("$ROOT", str(ROOT)) + "\n"
+
+
+# integrating MIM elements
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped, in lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise ModelError("a netlist begins with a continuation line")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit_lines(text, name):
+    lines = logical_lines(text)
+    starts = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(name)}\s", line + " ")]
+    if len(starts) != 1:
+        raise ModelError(f"{len(starts)} definitions of subcircuit {name}")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.startswith(".ends"):
+            return body
+        if line.startswith(".subckt"):
+            raise ModelError(f"subcircuit {name} holds another definition")
+        body.append(line)
+    raise ModelError(f"subcircuit {name} has no .ends")
+
+
+def mim_instances(text, holder, positive, negative):
+    """The MIM capacitors of one node pair in a subcircuit, as (first, second, w, l, mult).
+
+    A MIM counts when both its plates are on the pair or on vss and it touches the pair."""
+    found = []
+    for line in subcircuit_lines(text, holder):
+        fields = line.split()
+        if not fields[0].startswith("x") or MIM not in fields:
+            continue
+        position = fields.index(MIM)
+        if position != 3:
+            raise ModelError(f"unreadable MIM instance: {line}")
+        plates = fields[1:3]
+        values = {}
+        for field in fields[4:]:
+            key, equals, value = field.partition("=")
+            if not equals:
+                raise ModelError(f"unreadable MIM instance: {line}")
+            values[key] = value
+        if set(values) - {"w", "l", "mult", "m"} or not {"w", "l"} <= set(values):
+            raise ModelError(f"MIM instance without plain w and l: {line}")
+        try:
+            width, length = float(values["w"]), float(values["l"])
+            mult = float(values.get("mult", 1)) * float(values.get("m", 1))
+        except ValueError:
+            raise ModelError(f"MIM instance with a non-numeric size: {line}")
+        if not all(plate in (positive, negative, "vss") for plate in plates):
+            continue
+        if not any(plate in (positive, negative) for plate in plates):
+            continue
+        if set(plates) == {positive} or set(plates) == {negative}:
+            continue
+        found.append((plates[0], plates[1], width, length, mult))
+    return found
+
+
+def netlist_text(holder):
+    if holder == "core":
+        if "SIGNOFF_NETLIST" not in os.environ:
+            raise ModelError("SIGNOFF_NETLIST is not set")
+        path = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        path = ROOT / "top" / "filter.spice"
+    if not path.exists():
+        raise ModelError(f"{path} is missing")
+    return path.read_text()
+
+
+def mim_elements():
+    """Each node's MIM instances, read from the netlists that the benches simulate."""
+    texts = {holder: netlist_text(holder) for holder in set(MIM_HOLDERS.values())}
+    elements = {}
+    for node, (positive, negative) in MIM_NETS.items():
+        elements[node] = mim_instances(texts[MIM_HOLDERS[node]], MIM_HOLDERS[node], positive, negative)
+        if not elements[node]:
+            raise ModelError(f"no MIM capacitor on {node} in {MIM_HOLDERS[node]}")
+    return elements
+
+
+def mim_deck(elements):
+    """The MIM instances of every node alone, each pair driven differentially."""
+    lines, runs = [], []
+    for index, (node, instances) in enumerate(elements.items(), 1):
+        positive, negative = MIM_NETS[node]
+        wires = {positive: f"p{index}", negative: f"m{index}", "vss": "0"}
+        for number, (first, second, width, length, mult) in enumerate(instances, 1):
+            lines.append(f"xmim{index}_{number} {wires[first]} {wires[second]} {MIM} w={width:g} l={length:g} mult={mult:g}")
+        lines += [f"vp{index} p{index} 0 dc {{vdd/2}} ac 0.5", f"vm{index} m{index} 0 dc {{vdd/2}} ac 0.5 180"]
+        runs.append(f"let mim{index} = imag(-(vp{index}#branch - vm{index}#branch) / 2) / (2 * pi * {LAG_FREQUENCY:g})\n"
+                    f"echo \"mim_{node} = $&mim{index}\"")
+    return f"""differential capacitance of each node's MIM element alone
+{kit_includes()}{chr(10).join(lines)}
+.control
+set num_threads=1
+ac lin 1 {LAG_FREQUENCY:g} {LAG_FREQUENCY:g}
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def mim_capacitances(folder):
+    """Differential capacitance of each node's MIM element at the corner, by node."""
+    output = simulate(folder, "mim", mim_deck(mim_elements()))
+    found = figures(output)
+    values = {}
+    for node in MIM_NETS:
+        value = found.get(f"mim_{node}")
+        if value is None or not value > 0:
+            raise ModelError(f"the MIM bench gave no capacitance for {node}")
+        values[node] = value
+    return values
 
 
 # block characterisation
@@ -164,26 +303,71 @@ def lag(frequencies, values, frequency):
     return max(0.0, -imaginary / real / (2 * math.pi * frequency))
 
 
-def fit_tanh(voltages, currents, slope):
-    """Saturation current of i = limit * tanh(slope * v / limit) that best fits the curve."""
-    if slope <= 0:
-        raise ModelError("the positive-feedback cell has no transconductance")
-    largest = max(abs(current) for current in currents)
-    if largest <= 0:
-        raise ModelError("the positive-feedback cell passes no current")
+def describing(function, amplitude, points=64):
+    """First-harmonic transconductance of a static curve driven by a sine of the given amplitude."""
+    angles = [2 * math.pi * (index + 0.5) / points for index in range(points)]
+    return sum(function(amplitude * math.sin(angle)) * math.sin(angle) for angle in angles) * 2 / points / amplitude
 
-    def error(limit):
-        return sum((limit * math.tanh(slope * voltage / limit) - current) ** 2
-                   for voltage, current in zip(voltages, currents))
 
-    low, high = 0.3 * largest, 3 * largest
-    for _ in range(80):
-        first, second = low + (high - low) / 3, high - (high - low) / 3
+def curve_describing(voltages, currents):
+    """The swept curve's describing function at each fitted amplitude, by amplitude."""
+    largest = min(-voltages[0], voltages[-1])
+    if not largest >= FIT_AMPLITUDES[-1]:
+        raise ModelError(f"the sweep reaches only {largest:.3g} V, short of {FIT_AMPLITUDES[-1]} V")
+    if max(abs(current) for current in currents) <= 0:
+        raise ModelError("the swept cell passes no current")
+    return {amplitude: describing(lambda voltage: interpolate(voltages, currents, voltage), amplitude)
+            for amplitude in FIT_AMPLITUDES}
+
+
+def golden(error, low, high, steps=60):
+    for _ in range(steps):
+        first, second = low + (high - low) * 0.382, high - (high - low) * 0.382
         if error(first) < error(second):
             high = second
         else:
             low = first
     return (low + high) / 2
+
+
+def pfota_curve(slope, limit, sharpness):
+    def current(voltage):
+        drive = slope * voltage / limit
+        return limit * math.tanh(drive + sharpness * drive ** 3)
+    return current
+
+
+def fit_pfota(voltages, currents, slope):
+    """Saturation current and sharpness of i = limit * tanh(u + sharpness * u^3), u = slope * v / limit,
+    that best match the swept curve's describing function over the oscillation's amplitudes."""
+    if slope <= 0:
+        raise ModelError("the positive-feedback cell has no transconductance")
+    targets = curve_describing(voltages, currents)
+    largest = max(abs(current) for current in currents)
+
+    def error(limit, sharpness):
+        function = pfota_curve(slope, limit, sharpness)
+        return sum((describing(function, amplitude) - target) ** 2 for amplitude, target in targets.items())
+
+    def best_limit(sharpness):
+        return golden(lambda limit: error(limit, sharpness), 0.3 * largest, 3 * largest, 40)
+
+    sharpness = golden(lambda value: error(best_limit(value), value), 0.0, 1.0, 30)
+    return best_limit(sharpness), sharpness
+
+
+def fit_range(voltages, currents, slope):
+    """Linear range of i = slope * range * tanh(v / range) that best matches the swept curve's
+    describing function over the oscillation's amplitudes."""
+    if slope <= 0:
+        raise ModelError("the cell has no transconductance")
+    targets = curve_describing(voltages, currents)
+
+    def error(linear_range):
+        return sum((describing(lambda voltage: slope * linear_range * math.tanh(voltage / linear_range), amplitude)
+                    - target) ** 2 for amplitude, target in targets.items())
+
+    return golden(error, 0.1, 10.0)
 
 
 def characterise_cell(folder, cell):
@@ -285,11 +469,13 @@ def characterise(folder):
     folder = Path(folder)
     ota = characterise_cell(folder, "ota")
     pfota = characterise_cell(folder, "pfota")
-    voltages, currents = pfota["curve"]
+    limit, sharpness = fit_pfota(*pfota["curve"], pfota["gm"])
     parameters = {
         "vcm": ota["vcm"], "gm": ota["gm"], "go": ota["go"], "tau": ota["tau"], "cin": 2 * ota["cin"],
-        "gpf": pfota["gm"], "ipf": fit_tanh(voltages, currents, pfota["gm"]), "gopf": pfota["go"],
+        "vota": fit_range(*ota["curve"], ota["gm"]),
+        "gpf": pfota["gm"], "ipf": limit, "kpf": sharpness, "gopf": pfota["go"],
         "taupf": pfota["tau"], "ckick": KICK_CAPACITANCE,
+        "croute": ota["cin"], "vroute": supply() / 2,
     }
 
     for mode in MODE_DRIVES:
@@ -302,6 +488,10 @@ def characterise(folder):
     for _ in range(3):
         for (node, mode), (name, frequency) in working_points(parameters).items():
             parameters[name] = node_capacitance(folder, parameters, node, mode, frequency)[0]
+
+    mims = mim_capacitances(folder)
+    for index, node in enumerate(MIM_NETS, 1):
+        parameters[f"cm{index}"] = mims[node]
     return parameters
 
 
@@ -325,8 +515,8 @@ def node_losses(folder, parameters):
 
 # model
 
-CARD_ORDER = ("vcm", "gm", "go", "tau", "cin", "c1", "c2", "c3", "c4", "c1t", "c2t", "c3t", "c4t",
-              "gpf", "ipf", "gopf", "taupf", "ckick")
+CARD_ORDER = ("vcm", "gm", "go", "tau", "cin", "vota", "c1", "c2", "c3", "c4", "c1t", "c2t", "c3t", "c4t",
+              "cm1", "cm2", "cm3", "cm4", "gpf", "ipf", "kpf", "gopf", "taupf", "ckick", "croute", "vroute")
 
 
 def model_card(name, parameters, mode, deviations=None):
@@ -353,7 +543,8 @@ vsn sn 0 dc {parameters["vcm"]:.6g} ac 0.5 180
 rsp sp inp 2k
 rsn sn inn 2k
 vkick kick 0 0
-nfilt inp inn outp outn sensep sensen kick 0 fmodel
+vroute route 0 0
+nfilt inp inn outp outn sensep sensen kick 0 route fmodel
 .control
 pre_osdi {OSDI}
 set num_threads=1
@@ -374,14 +565,15 @@ end
 """
 
 
-def model_oscillation_deck(parameters, mode, deviations, record):
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    return f"""model oscillation in mode {mode}
+def model_oscillation_deck(parameters, mode, deviations, record, route=False):
+    vdd = supply()
+    return f"""model oscillation in mode {mode}{" with route" if route else ""}
 {model_card("fmodel", parameters, mode, deviations)}
 vsp inp 0 {parameters["vcm"]:.6g}
 vsn inn 0 {parameters["vcm"]:.6g}
 vkick kick 0 pwl(0 0 {KICK_AT:g} 0 {KICK_AT + 1e-9:g} {vdd:g} {KICK_AT + KICK_WIDTH:g} {vdd:g} {KICK_AT + KICK_WIDTH + 1e-9:g} 0)
-nfilt inp inn outp outn sensep sensen kick 0 fmodel
+vroute route 0 {vdd if route else 0:g}
+nfilt inp inn outp outn sensep sensen kick 0 route fmodel
 .control
 pre_osdi {OSDI}
 set num_threads=1
@@ -403,19 +595,19 @@ def model_cutoff(folder, parameters):
     return found["f3"]
 
 
-def model_record(folder, parameters, mode, deviations=None, name=None):
+def model_record(folder, parameters, mode, deviations=None, name=None, route=False):
     """Time and differential sense voltage of the model in one test mode."""
     name = name or f"model_osc_s{mode}"
-    simulate(folder, name, model_oscillation_deck(parameters, mode, deviations, f"{name}.txt"))
+    simulate(folder, name, model_oscillation_deck(parameters, mode, deviations, f"{name}.txt", route))
     time, positive, negative = measure.read_columns(Path(folder) / f"{name}.txt", 3)
     return time, [p - n for p, n in zip(positive, negative)]
 
 
-def model_oscillation(folder, parameters, mode, deviations=None, name=None):
+def model_oscillation(folder, parameters, mode, deviations=None, name=None, route=False):
     """Start after selection, frequency and amplitude of the model in one test mode.
 
     Raises measure.MeasureError when the section does not oscillate."""
-    time, differential = model_record(folder, parameters, mode, deviations, name)
+    time, differential = model_record(folder, parameters, mode, deviations, name, route)
     return measure.oscillation(time, differential, 0.0, MODEL_STOP, THRESHOLD)
 
 
@@ -472,6 +664,9 @@ def main(arguments):
     losses = node_losses(folder, parameters)
     for key in CARD_ORDER:
         print(f"param_{key} = {parameters[key]:.6g}")
+    for index, node in enumerate(NODES, 1):
+        print(f"mim_share_{node}_pct = {parameters[f'cm{index}'] / parameters[f'c{index}'] * 100:.2f}")
+        print(f"mim_share_{node}_test_pct = {parameters[f'cm{index}'] / parameters[f'c{index}t'] * 100:.2f}")
     for (node, mode), (measured, model) in losses.items():
         print(f"loss_{node}_m{mode}_us = {measured * 1e6:.4f}")
         print(f"loss_{node}_m{mode}_model_us = {model * 1e6:.4f}")
@@ -491,6 +686,7 @@ def main(arguments):
         print(f"s{section}_model_amp_mv = {a_model * 1e3:.2f}")
         print(f"s{section}_amp_mv = {a_tran * 1e3:.2f}")
         print(f"s{section}_ferr_pct = {error_pct(f_tran, f_model):.3f}")
+        print(f"s{section}_aerr_pct = {error_pct(a_tran, a_model):.3f}")
 
 
 if __name__ == "__main__":

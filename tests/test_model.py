@@ -87,15 +87,41 @@ def test_a_late_start_fails_both_sections():
 
 # characterisation arithmetic
 
-def test_tanh_fit_recovers_the_saturation():
-    voltages = [index / 100 for index in range(-50, 51)]
-    currents = [5e-6 * math.tanh(40e-6 * voltage / 5e-6) for voltage in voltages]
-    assert model.fit_tanh(voltages, currents, 40e-6) == pytest.approx(5e-6, rel=1e-3)
+def test_describing_function_of_a_line_and_a_limiter():
+    assert model.describing(lambda voltage: 3e-5 * voltage, 0.2) == pytest.approx(3e-5, rel=1e-3)
+    # an ideal limiter of current I driven hard gives 4 I / (pi A)
+    hard = model.describing(lambda voltage: 5e-6 if voltage > 0 else -5e-6, 0.4, points=400)
+    assert hard == pytest.approx(4 * 5e-6 / (math.pi * 0.4), rel=1e-3)
 
 
-def test_tanh_fit_of_a_dead_cell_fails():
+SWEEP = [index / 100 for index in range(-50, 51)]
+
+
+@pytest.mark.parametrize("sharpness", [0.0, 0.1, 0.4])
+def test_pfota_fit_recovers_the_curve(sharpness):
+    currents = [model.pfota_curve(40e-6, 5e-6, sharpness)(voltage) for voltage in SWEEP]
+    limit, fitted = model.fit_pfota(SWEEP, currents, 40e-6)
+    assert limit == pytest.approx(5e-6, rel=0.01)
+    assert fitted == pytest.approx(sharpness, abs=0.01)
+
+
+def test_pfota_fit_of_a_dead_cell_fails():
     with pytest.raises(model.ModelError):
-        model.fit_tanh([-0.1, 0.0, 0.1], [0.0, 0.0, 0.0], 40e-6)
+        model.fit_pfota(SWEEP, [0.0] * len(SWEEP), 40e-6)
+    with pytest.raises(model.ModelError):
+        model.fit_pfota(SWEEP, SWEEP, 0.0)
+
+
+def test_fit_needs_a_sweep_beyond_the_amplitudes():
+    short = [voltage for voltage in SWEEP if abs(voltage) <= 0.3]
+    with pytest.raises(model.ModelError):
+        model.fit_range(short, [25e-6 * voltage for voltage in short], 25e-6)
+
+
+@pytest.mark.parametrize("linear_range", [0.35, 0.7, 2.0])
+def test_cell_range_fit_recovers_the_curve(linear_range):
+    currents = [25e-6 * linear_range * math.tanh(voltage / linear_range) for voltage in SWEEP]
+    assert model.fit_range(SWEEP, currents, 25e-6) == pytest.approx(linear_range, rel=0.01)
 
 
 def test_lag_of_a_first_order_pole():
@@ -128,16 +154,76 @@ def test_missing_admittance_fails(tmp_path):
         model.node_capacitance(tmp_path, {}, "n2", 0, 2e6)
 
 
+# MIM elements
+
+NETLIST = """* two nodes
+.subckt other a b
+xcx n1p n1n sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends other
+.subckt core vdd vss n1p n1n n2p n2n kp1
+X1 vss vss sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+X2 n1p n1n sky130_fd_pr__cap_mim_m3_1 l=20.11
++ w=20.11
+X3 kp1 n1p sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X4 n1n cmc sky130_fd_pr__cap_mim_m3_1 l=8 w=8
+X5 n2p vss sky130_fd_pr__cap_mim_m3_1 l=20 w=20 $ grounded unit
+X6 vss n2n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=2
+X7 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+.ends core
+"""
+
+
+def test_mim_instances_of_each_pair():
+    assert model.mim_instances(NETLIST, "core", "n1p", "n1n") == [("n1p", "n1n", 20.11, 20.11, 1.0)]
+    assert model.mim_instances(NETLIST, "core", "n2p", "n2n") == [
+        ("n2p", "vss", 20.0, 20.0, 1.0), ("vss", "n2n", 20.0, 20.0, 2.0), ("n2p", "n2n", 24.0, 24.0, 1.0)]
+
+
+def test_mim_instances_only_in_the_named_subcircuit():
+    assert model.mim_instances(NETLIST, "other", "n1p", "n1n") == [("n1p", "n1n", 50.0, 50.0, 1.0)]
+    with pytest.raises(model.ModelError):
+        model.mim_instances(NETLIST, "filter", "n1p", "n1n")
+
+
+@pytest.mark.parametrize("old, new", [("l=20.11", "l=2o.11"), ("l=20.11", "20.11"), ("w=24 l=24", "w=24 l=24 ad=4"),
+                                      (".ends core", "")])
+def test_garbled_mim_instance_fails(old, new):
+    with pytest.raises(model.ModelError):
+        model.mim_instances(NETLIST.replace(old, new), "core", "n2p", "n2n")
+
+
+def test_mim_elements_need_a_capacitor_on_every_node(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace("n2p vss", "n2x vss").replace("vss n2n", "vss n2x").replace("n2p n2n s", "n2x n2x s"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(model.ModelError):
+        model.mim_elements()
+    netlist.write_text(NETLIST)
+    assert len(model.mim_elements()["n2"]) == 3
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(model.ModelError):
+        model.mim_elements()
+
+
+def test_mim_elements_of_the_schematic(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells/core.spice"))
+    elements = model.mim_elements()
+    assert elements["n1"] == [("n1p", "n1n", 20.11, 20.11, 1.0)]
+    assert len(elements["n2"]) == 6 and len(elements["n3"]) == 6
+    assert elements["n4"] == [("outp", "outn", 20.69, 20.69, 1.0)]
+
+
 # model card
 
 def card_parameters():
     fc, gm = 2e6, 25e-6
     first, second = 0.7654 * gm / (2 * math.pi * fc), 1.8478 * gm / (2 * math.pi * fc)
     nodes = {"c1": first, "c2": second, "c3": second, "c4": first}
-    parameters = {"vcm": 0.9, "gm": gm, "go": 0.0, "tau": 0.0, "cin": 0.0, "gpf": 30e-6, "ipf": 5e-6,
-                  "gopf": 0.0, "taupf": 0.0, "ckick": 10e-15}
+    parameters = {"vcm": 0.9, "gm": gm, "go": 0.0, "tau": 0.0, "cin": 0.0, "vota": 1e3, "gpf": 30e-6, "ipf": 5e-6, "kpf": 0.0,
+                  "gopf": 0.0, "taupf": 0.0, "ckick": 10e-15, "croute": 0.0, "vroute": 0.9}
     parameters.update(nodes)
     parameters.update({f"{name}t": value for name, value in nodes.items()})
+    parameters.update({f"cm{index}": nodes[f"c{index}"] / 2 for index in range(1, 5)})
     return parameters
 
 
@@ -183,6 +269,52 @@ def test_textbook_sections_oscillate_at_their_resonance(compiled, tmp_path, monk
     start, frequency, amplitude = model.model_oscillation(tmp_path, card_parameters(), mode)
     assert frequency == pytest.approx(2e6 / math.sqrt(0.7654 * 1.8478), rel=0.03)
     assert start < 5e-6 and amplitude > 0.05
+
+
+def test_capacitor_fault_moves_its_element_only(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    parameters = card_parameters()
+    _, nominal, _ = model.model_oscillation(tmp_path, parameters, 1)
+    _, faulty, _ = model.model_oscillation(tmp_path, parameters, 1, {"c2": 1.2})
+    # half the node is MIM, so +20% on the element is +10% on the node
+    assert faulty / nominal == pytest.approx(1 / math.sqrt(1.1), rel=0.01)
+    parameters["cm2"] = 0.0
+    _, unmoved, _ = model.model_oscillation(tmp_path, parameters, 1, {"c2": 1.2})
+    assert unmoved / nominal == pytest.approx(1.0, rel=0.003)
+
+
+@pytest.mark.parametrize("mode, coupler", [(1, "g32"), (2, "g23")])
+def test_route_adds_the_cut_coupler(compiled, tmp_path, monkeypatch, mode, coupler):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    parameters = card_parameters()
+    _, alone, amplitude = model.model_oscillation(tmp_path, parameters, mode)
+    _, routed, routed_amplitude = model.model_oscillation(tmp_path, parameters, mode, route=True)
+    assert routed / alone == pytest.approx(math.sqrt(2), rel=0.01)
+    assert routed_amplitude == pytest.approx(amplitude, rel=0.05)
+    _, faulty, _ = model.model_oscillation(tmp_path, parameters, mode, {coupler: 1.2}, route=True)
+    assert faulty / routed == pytest.approx(math.sqrt(2.2 / 2), rel=0.01)
+    _, unrouted, _ = model.model_oscillation(tmp_path, parameters, mode, {coupler: 1.2})
+    assert unrouted / alone == pytest.approx(1.0, rel=0.003)
+
+
+def test_route_loads_the_oscillating_node(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    parameters = card_parameters()
+    _, routed, _ = model.model_oscillation(tmp_path, parameters, 1, route=True)
+    parameters["croute"] = parameters["c1t"] / 10
+    _, loaded, _ = model.model_oscillation(tmp_path, parameters, 1, route=True)
+    assert loaded / routed == pytest.approx(1 / math.sqrt(1.1), rel=0.01)
+
+
+def test_sharper_curves_raise_the_amplitude(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    parameters = card_parameters()
+    _, _, soft = model.model_oscillation(tmp_path, parameters, 1)
+    parameters["kpf"] = 0.2
+    _, _, sharp = model.model_oscillation(tmp_path, parameters, 1)
+    parameters["vota"] = 0.3
+    _, _, compressed = model.model_oscillation(tmp_path, parameters, 1)
+    assert sharp > 1.05 * soft and compressed > 1.02 * sharp
 
 
 def test_lost_gain_stops_the_oscillation(compiled, tmp_path, monkeypatch):
