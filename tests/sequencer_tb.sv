@@ -4,14 +4,20 @@ module sequencer_tb;
 
   localparam real CLOCK_PERIOD = 50.0;
   localparam int  RUN_CYCLES   = 1000;
+  localparam int  FINE_CYCLES  = 8000;
+  localparam real SINE_STEP    = 5.0;
 
   logic       clk = 1'b0;
   logic       en;
   logic       start = 1'b0;
   logic       cmp = 1'b0;
-  logic       test, sel, kick, done, pass1, pass2;
+  logic       fine = 1'b0;
+  logic       test, sel, kick, done, pass1, pass2, route, pol;
+  logic [4:0] code;
   logic [7:0] count1, count2;
-  logic [21:0] outputs;
+  logic [9:0] fcount1, fcount2, rcount1, rcount2;
+  logic [5:0] amp1, amp2;
+  logic [80:0] outputs;
 
   int failures = 0;
   bit reset_seen = 1'b0;
@@ -21,18 +27,29 @@ module sequencer_tb;
     .clk   (clk),
     .en    (en),
     .start (start),
-    .cmp   (cmp),
-    .test  (test),
-    .sel   (sel),
-    .kick  (kick),
-    .done  (done),
-    .pass1 (pass1),
-    .pass2 (pass2),
-    .count1(count1),
-    .count2(count2)
+    .cmp    (cmp),
+    .fine   (fine),
+    .test   (test),
+    .sel    (sel),
+    .kick   (kick),
+    .route  (route),
+    .pol    (pol),
+    .code   (code),
+    .done   (done),
+    .pass1  (pass1),
+    .pass2  (pass2),
+    .fcount1(fcount1),
+    .fcount2(fcount2),
+    .rcount1(rcount1),
+    .rcount2(rcount2),
+    .amp1   (amp1),
+    .amp2   (amp2),
+    .count1 (count1),
+    .count2 (count2)
   );
 
-  assign outputs = {count2, count1, pass2, pass1, done, kick, sel, test};
+  assign outputs = {amp2, amp1, rcount2, rcount1, fcount2, fcount1, code, pol, route,
+                    count2, count1, pass2, pass1, done, kick, sel, test};
 
   always #(CLOCK_PERIOD / 2) clk = ~clk;
 
@@ -62,13 +79,73 @@ module sequencer_tb;
     end
   endtask
 
+  // sine-like comparator model for fine mode
+  // cmp is high while amplitude x sin + offset exceeds the threshold, all in
+  // threshold steps. Crossings are computed, so counts are exact, and the
+  // threshold and route are read again at least every SINE_STEP.
+  localparam real PI = 3.14159265358979;
+
+  bit  sine_model = 1'b0;
+  real amplitude[2];
+  real offset[2];
+  real route_period[2];
+  real route_stop[2];
+
+  task automatic sine_drive(input int section, input int unsigned token);
+    real     phase = 0.0;
+    real     wave, level, threshold, low_crossing, high_crossing, ahead, wait_time;
+    realtime last, routed_at = -1.0;
+
+    cmp = 1'b0;
+    #(onset[section]);
+    last = $realtime;
+    while (token == selection) begin
+      wave  = (route && route_period[section] > 0.0) ? route_period[section] : period[section];
+      phase = phase + ($realtime - last) / wave;
+      phase = phase - $floor(phase);
+      last  = $realtime;
+      if (route && routed_at < 0.0) routed_at = $realtime;
+
+      level = amplitude[section];
+      if (route_stop[section] >= 0.0 && routed_at >= 0.0 && $realtime - routed_at >= route_stop[section])
+        level = 0.0;
+
+      threshold = ((pol ? -1.0 : 1.0) * code - offset[section]);
+      if (level <= 0.0 || threshold >= level || threshold <= -level) begin
+        cmp = threshold < 0.0;
+        #(SINE_STEP);
+      end else begin
+        low_crossing  = $asin(threshold / level) / (2.0 * PI);
+        high_crossing = 0.5 - low_crossing;
+        ahead = phase_to(low_crossing, phase);
+        if (phase_to(high_crossing, phase) < ahead) ahead = phase_to(high_crossing, phase);
+        cmp = level * $sin(2.0 * PI * (phase + ahead / 2.0)) > threshold;
+        wait_time = ahead * wave;
+        if (wait_time < 0.001) wait_time = 0.001;
+        #((wait_time < SINE_STEP) ? wait_time : SINE_STEP);
+      end
+    end
+  endtask
+
+  function automatic real phase_to(input real crossing, input real phase);
+    real distance = crossing - phase;
+    distance = distance - $floor(distance);
+    return (distance <= 1.0e-12) ? 1.0 : distance;
+  endfunction
+
   always @(test or sel) begin
     selection++;
     if (test === 1'b1) begin
       selected_at[sel] = $realtime;
-      fork
-        drive(sel, selection);
-      join_none
+      if (sine_model) begin
+        fork
+          sine_drive(sel, selection);
+        join_none
+      end else begin
+        fork
+          drive(sel, selection);
+        join_none
+      end
     end else begin
       cmp = 1'b0;
     end
@@ -87,7 +164,7 @@ module sequencer_tb;
   endtask
 
   // reduction rather than $isunknown, which misreads concatenations in Icarus
-  function automatic bit unknown(input logic [21:0] value);
+  function automatic bit unknown(input logic [80:0] value);
     return (^value) === 1'bx;
   endfunction
 
@@ -156,12 +233,104 @@ module sequencer_tb;
     repeat (5) @(negedge clk);
   endtask
 
+  // gated clock monitors
+  int      gated_edges = 0;
+  int      missed_edges = 0;
+  bit      expect_running = 1'b0;
+  realtime gated_rise = 0.0, gated_fall = 0.0;
+
+  always @(posedge dut.gated_clk) begin
+    gated_edges++;
+    if (gated_fall > 0.0 && $realtime - gated_fall < CLOCK_PERIOD / 2.0 - 0.01) begin
+      failures++;
+      $display("miss: gated clock low for only %0.3f ns at %0t", $realtime - gated_fall, $realtime);
+    end
+    gated_rise = $realtime;
+  end
+
+  always @(negedge dut.gated_clk) begin
+    if ($realtime - gated_rise < CLOCK_PERIOD / 2.0 - 0.01) begin
+      failures++;
+      $display("miss: gated clock high for only %0.3f ns at %0t", $realtime - gated_rise, $realtime);
+    end
+    gated_fall = $realtime;
+  end
+
+  always @(posedge clk) begin
+    #1;
+    if (expect_running && dut.gated_clk !== 1'b1) missed_edges++;
+  end
+
+  task automatic check_gate_still(input string label, input int cycles);
+    int edges_before = gated_edges;
+    repeat (cycles) @(posedge clk);
+    check(gated_edges == edges_before,
+          $sformatf("%s: gated clock ran %0d edges while idle", label, gated_edges - edges_before));
+  endtask
+
+  // one fine-mode self-test with exact expected results (a negative value is not checked)
+  task automatic run_fine(input string name, input bit expect1, input bit expect2,
+                          input int want_f1, input int want_f2, input int want_r1, input int want_r2,
+                          input int want_a1, input int want_a2);
+    bit finished = 1'b0;
+
+    sine_model = 1'b1;
+    fine       = 1'b1;
+    @(negedge clk);
+    start = 1'b1;
+    for (int cycle = 0; cycle < FINE_CYCLES && !finished; cycle++) begin
+      @(negedge clk);
+      finished = done;
+    end
+
+    $display("%-28s done=%0b pass1=%0b pass2=%0b fcount=%0d,%0d rcount=%0d,%0d amp=%0d,%0d",
+             name, done, pass1, pass2, fcount1, fcount2, rcount1, rcount2, amp1, amp2);
+    check(finished, $sformatf("%s: done never rose", name));
+    check(test == 1'b0 && route == 1'b0 && pol == 1'b0 && code == 5'd0,
+          $sformatf("%s: a drive still asserted at done", name));
+    check(count1 == 8'd0 && count2 == 8'd0, $sformatf("%s: short counts not zero in fine mode", name));
+    check(pass1 == expect1, $sformatf("%s: pass1 is %0b", name, pass1));
+    check(pass2 == expect2, $sformatf("%s: pass2 is %0b", name, pass2));
+    check(want_f1 < 0 || fcount1 == want_f1, $sformatf("%s: fcount1 %0d, expected %0d", name, fcount1, want_f1));
+    check(want_f2 < 0 || fcount2 == want_f2, $sformatf("%s: fcount2 %0d, expected %0d", name, fcount2, want_f2));
+    check(want_r1 < 0 || rcount1 == want_r1, $sformatf("%s: rcount1 %0d, expected %0d", name, rcount1, want_r1));
+    check(want_r2 < 0 || rcount2 == want_r2, $sformatf("%s: rcount2 %0d, expected %0d", name, rcount2, want_r2));
+    check(want_a1 < 0 || amp1 == want_a1, $sformatf("%s: amp1 %0d, expected %0d", name, amp1, want_a1));
+    check(want_a2 < 0 || amp2 == want_a2, $sformatf("%s: amp2 %0d, expected %0d", name, amp2, want_a2));
+
+    repeat (20) @(negedge clk);
+    check(done == 1'b1, $sformatf("%s: done fell while start was high", name));
+    start = 1'b0;
+    repeat (5) @(negedge clk);
+    check(done == 1'b0, $sformatf("%s: done still high after start fell", name));
+    repeat (5) @(negedge clk);
+    fine       = 1'b0;
+    sine_model = 1'b0;
+  endtask
+
+  // a section of the sine model by its 32-period counts, amplitude and offset in threshold steps
+  task automatic set_fine(input int section, input int counts, input int routed,
+                          input real level, input real shift);
+    period[section]       = 50.0 * counts / 32.0;
+    route_period[section] = 50.0 * routed / 32.0;
+    amplitude[section]    = level;
+    offset[section]       = shift;
+    route_stop[section]   = -1.0;
+    onset[section]        = section ? 1291.9 : 1317.3;
+  endtask
+
+  task automatic good_fine();
+    set_fine(0, 400, 290, 10.35, 0.0);
+    set_fine(1, 404, 293, 10.35, 0.0);
+  endtask
+
   task automatic good_sections();
     set_section(0, 625.0, 1317.3, -1, 1'b0);
     set_section(1, 625.0, 1291.9, -1, 1'b0);
   endtask
 
   int good_low, good_high;
+  int waited, edges_at_start;
   bit gate_moved;
 
   initial begin
@@ -177,6 +346,7 @@ module sequencer_tb;
     repeat (4) @(negedge clk);
     check_reset_outputs("after reset release");
     reset_seen = 1'b1;
+    check_gate_still("en high and idle after reset", 100);
 
     good_sections();
     run_case("good", 1'b1, 1'b1, good_low, good_high, good_low, good_high);
@@ -286,6 +456,208 @@ module sequencer_tb;
     repeat (4) @(negedge clk);
     check_reset_outputs("en raised again");
     run_case("good after en drop", 1'b1, 1'b1, good_low, good_high, good_low, good_high);
+
+    check_gate_still("good after en drop", 100);
+
+    // gated clock over one self-test and its report
+    good_sections();
+    @(negedge clk);
+    #3.7 start = 1'b1;
+    waited = 0;
+    edges_at_start = gated_edges;
+    while (gated_edges == edges_at_start && waited < 10) begin
+      @(posedge clk);
+      #2 waited++;
+    end
+    check(gated_edges > edges_at_start && waited <= 2,
+          $sformatf("gating: first gated edge %0d raw edges after start", waited));
+    expect_running = 1'b1;
+    missed_edges   = 0;
+    for (int cycle = 0; cycle < RUN_CYCLES && !done; cycle++) @(negedge clk);
+    check(done, "gating: done never rose");
+    repeat (30) @(negedge clk);
+    expect_running = 1'b0;
+    start = 1'b0;
+    check(missed_edges == 0, $sformatf("gating: %0d raw edges without a gated edge between start and its fall",
+                                       missed_edges));
+    repeat (4) @(negedge clk);
+    check(!done, "gating: done kept after start fell");
+    check_gate_still("gating: after the report", 200);
+
+    // a second start soon after the first is released
+    for (int gap_cycles = 1; gap_cycles <= 4; gap_cycles++) begin
+      good_sections();
+      @(negedge clk);
+      start = 1'b1;
+      for (int cycle = 0; cycle < RUN_CYCLES && !done; cycle++) @(negedge clk);
+      repeat (3) @(negedge clk);
+      start = 1'b0;
+      repeat (gap_cycles) @(negedge clk);
+      start = 1'b1;
+      for (int cycle = 0; cycle < 6 && done; cycle++) @(negedge clk);
+      check(!done, $sformatf("second start after %0d cycles: done never fell", gap_cycles));
+      for (int cycle = 0; cycle < RUN_CYCLES && !done; cycle++) @(negedge clk);
+      check(done && pass1 && pass2, $sformatf("second start after %0d cycles: not seen", gap_cycles));
+      start = 1'b0;
+      repeat (10) @(negedge clk);
+    end
+    check_gate_still("after the second starts", 50);
+
+    // a start pulse of just over one period, at every phase of the clock
+    for (int phase_step = 0; phase_step < 25; phase_step++) begin
+      good_sections();
+      en = 1'b0;
+      repeat (2) @(negedge clk);
+      en = 1'b1;
+      repeat (8) @(negedge clk);
+      @(posedge clk);
+      #(phase_step * 2.03);
+      start = 1'b1;
+      #(CLOCK_PERIOD + 2.0);
+      start = 1'b0;
+      repeat (4) @(negedge clk);
+      check(test === 1'b1, $sformatf("start pulse %0.2f ns after a rising edge: lost", phase_step * 2.03));
+    end
+    en = 1'b0;
+    repeat (2) @(negedge clk);
+    check_gate_still("en low", 50);
+    en = 1'b1;
+    repeat (8) @(negedge clk);
+    check_reset_outputs("after the start pulses");
+    check_gate_still("en high and idle", 200);
+
+    // fine mode
+    good_fine();
+    run_fine("fine good", 1'b1, 1'b1, 400, 404, 290, 293, 20, 20);
+
+    good_fine();
+    offset[0] = 3.0;
+    offset[1] = -2.0;
+    run_fine("fine comparator offset", 1'b1, 1'b1, 400, 404, 290, 293, 20, 20);
+
+    set_fine(0, 300, 218, 10.35, 0.0);
+    set_fine(1, 300, 218, 10.35, 0.0);
+    run_fine("fine count low inside", 1'b1, 1'b1, 300, 300, 218, 218, 20, 20);
+
+    set_fine(0, 299, 217, 10.35, 0.0);
+    set_fine(1, 300, 218, 10.35, 0.0);
+    run_fine("fine count low outside", 1'b0, 1'b1, 299, 300, 217, 218, 20, 20);
+
+    set_fine(0, 600, 435, 10.35, 0.0);
+    set_fine(1, 600, 435, 10.35, 0.0);
+    run_fine("fine count high inside", 1'b1, 1'b1, 600, 600, 435, 435, 20, 20);
+
+    set_fine(0, 601, 435, 10.35, 0.0);
+    set_fine(1, 600, 435, 10.35, 0.0);
+    run_fine("fine count high outside", 1'b0, 1'b0, 601, 600, 0, 435, 0, 20);
+
+    good_fine();
+    set_fine(0, 400, 274, 10.35, 0.0);
+    run_fine("route ratio low inside", 1'b1, 1'b1, 400, 404, 274, 293, 20, 20);
+
+    good_fine();
+    set_fine(0, 400, 273, 10.35, 0.0);
+    run_fine("route ratio low outside", 1'b0, 1'b1, 400, 404, 273, 293, 20, 20);
+
+    good_fine();
+    set_fine(0, 400, 296, 10.35, 0.0);
+    run_fine("route ratio high inside", 1'b1, 1'b1, 400, 404, 296, 293, 20, 20);
+
+    good_fine();
+    set_fine(0, 400, 297, 10.35, 0.0);
+    run_fine("route ratio high outside", 1'b0, 1'b1, 400, 404, 297, 293, 20, 20);
+
+    good_fine();
+    set_fine(1, 404, 277, 10.35, 0.0);
+    run_fine("section 2 route low inside", 1'b1, 1'b1, 400, 404, 290, 277, 20, 20);
+
+    good_fine();
+    set_fine(1, 404, 276, 10.35, 0.0);
+    run_fine("section 2 route low outside", 1'b1, 1'b0, 400, 404, 290, 276, 20, 20);
+
+    good_fine();
+    set_fine(1, 404, 299, 10.35, 0.0);
+    run_fine("section 2 route high inside", 1'b1, 1'b1, 400, 404, 290, 299, 20, 20);
+
+    good_fine();
+    set_fine(1, 404, 300, 10.35, 0.0);
+    run_fine("section 2 route high outside", 1'b1, 1'b0, 400, 404, 290, 300, 20, 20);
+
+    good_fine();
+    set_fine(1, 396, 287, 10.35, 0.0);
+    run_fine("fine ratio low inside", 1'b1, 1'b1, 400, 396, 290, 287, 20, 20);
+
+    good_fine();
+    set_fine(1, 395, 287, 10.35, 0.0);
+    run_fine("fine ratio low outside", 1'b0, 1'b0, 400, 395, 290, 287, 20, 20);
+
+    good_fine();
+    set_fine(1, 412, 299, 10.35, 0.0);
+    run_fine("fine ratio high inside", 1'b1, 1'b1, 400, 412, 290, 299, 20, 20);
+
+    good_fine();
+    set_fine(1, 413, 299, 10.35, 0.0);
+    run_fine("fine ratio high outside", 1'b0, 1'b0, 400, 413, 290, 299, 20, 20);
+
+    good_fine();
+    set_fine(0, 400, 290, 4.35, 0.0);
+    set_fine(1, 404, 293, 6.35, 0.0);
+    run_fine("amplitude low inside", 1'b1, 1'b1, 400, 404, 290, 293, 8, 12);
+
+    good_fine();
+    set_fine(0, 400, 290, 3.85, 0.5);
+    set_fine(1, 404, 293, 6.35, 0.0);
+    run_fine("amplitude low outside", 1'b0, 1'b1, 400, 404, 290, 293, 7, 12);
+
+    good_fine();
+    set_fine(0, 400, 290, 25.35, 0.0);
+    set_fine(1, 404, 293, 23.35, 0.0);
+    run_fine("amplitude high inside", 1'b1, 1'b1, 400, 404, 290, 293, 50, 46);
+
+    good_fine();
+    set_fine(0, 400, 290, 25.85, 0.5);
+    set_fine(1, 404, 293, 23.35, 0.0);
+    run_fine("amplitude high outside", 1'b0, 1'b1, 400, 404, 290, 293, 51, 46);
+
+    good_fine();
+    set_fine(1, 404, 293, 13.35, 0.0);
+    run_fine("amplitude spread inside", 1'b1, 1'b1, 400, 404, 290, 293, 20, 26);
+
+    good_fine();
+    set_fine(1, 404, 293, 13.85, 0.5);
+    run_fine("amplitude spread outside", 1'b0, 1'b0, 400, 404, 290, 293, 20, 27);
+
+    good_fine();
+    set_fine(0, 400, 290, 13.35, 0.0);
+    run_fine("spread inside, other order", 1'b1, 1'b1, 400, 404, 290, 293, 26, 20);
+
+    good_fine();
+    set_fine(0, 400, 290, 13.85, 0.5);
+    run_fine("spread outside, other order", 1'b0, 1'b0, 400, 404, 290, 293, 27, 20);
+
+    good_fine();
+    set_fine(0, 400, 290, 0.4, 0.0);
+    set_fine(1, 404, 293, 0.4, 0.0);
+    run_fine("amplitude codes at 0", 1'b0, 1'b0, 400, 404, 290, 293, 0, 0);
+
+    good_fine();
+    set_fine(0, 400, 290, 40.0, 0.0);
+    set_fine(1, 404, 293, 40.0, 0.0);
+    run_fine("amplitude codes at 31", 1'b0, 1'b0, 400, 404, 290, 293, 62, 62);
+
+    good_fine();
+    amplitude[0] = 0.0;
+    run_fine("fine section 1 dead", 1'b0, 1'b0, 0, 404, 0, 293, 0, 20);
+
+    good_fine();
+    route_stop[1] = 3000.0;
+    run_fine("section 2 stops when routed", 1'b0, 1'b0, 400, 404, 290, 601, 20, 0);
+
+    // the specification's self-test after fine mode
+    good_sections();
+    run_case("good after fine mode", 1'b1, 1'b1, good_low, good_high, good_low, good_high);
+    check(fcount1 == 10'd0 && rcount1 == 10'd0 && amp1 == 6'd0, "fine results kept into a short test");
+    check_gate_still("idle at the end", 100);
 
     $display("failures = %0d", failures);
     $finish;
