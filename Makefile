@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png model plots datasheet-tables flow
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check layout layout-png model plots datasheet-tables flow seqpower
 
 all: selftest
 
@@ -52,6 +52,10 @@ datasheet-tables:
 
 flow:
 	sh flow/run.sh
+
+# the sequencer's vccd current as kit cells, with the filter's power decks, at typical
+seqpower: layout
+	signoff sim signoff/pavetestfilter.toml seqpower --corner typical
 
 clean:
 	rm -rf build

@@ -10,10 +10,10 @@ export SDC_FILE        = $(FLOW_DIR)/constraint.sdc
 export VERILOG_DEFINES = -DSKY130_HD
 
 # floorplan
-# about 410 cells and 3550 um2 after synthesis, so a 90 um square core is
-# about half full once taps, port buffers and the clock tree are in
-export DIE_AREA      = 0 0 100 100
-export CORE_AREA     = 5.52 5.44 94.3 94.48
+# about 1400 cells and 11200 um2 after synthesis, so a 139 um square core is
+# about 60% full once taps, port buffers and the clock tree are in
+export DIE_AREA      = 0 0 150 150
+export CORE_AREA     = 5.52 5.44 144.9 144.64
 export PLACE_DENSITY = 0.6
 
 # the stock flow repairs one corner, so give it both ends

@@ -5,8 +5,9 @@ set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # ports
-set inputs [get_ports {en start cmp}]
-set outputs [get_ports {test sel kick done pass1 pass2 count1[*] count2[*]}]
+set inputs [get_ports {en start cmp fine}]
+set outputs [get_ports {test sel kick route pol code[*] done pass1 pass2 count1[*] count2[*]
+                         fcount1[*] fcount2[*] rcount1[*] rcount2[*] amp1[*] amp2[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.01 $outputs
@@ -16,8 +17,9 @@ set_input_delay -clock clk -min 0 $inputs
 set_output_delay -clock clk -max 10 $outputs
 set_output_delay -clock clk -min 0 $outputs
 
-# en clears the reset synchroniser and gates the clock, while start and cmp
-# each enter a two-stage synchroniser. None of the three is timed against clk,
+# en clears the reset synchroniser and the start capture, start enters the
+# falling-edge capture, cmp a two-stage synchroniser, and fine is read once at
+# the start edge, held for the whole test. None of them is timed against clk,
 # and their wires are held to one period instead.
 set_max_delay $clk_period -ignore_clock_latency -from $inputs
 set_false_path -hold -from $inputs
