@@ -18,10 +18,11 @@ POWER_PINS = {"VPWR": "vccd", "VPB": "vccd", "VGND": "vss", "VNB": "vss"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "GCLK", "COUT", "SUM"}
 
 # deck timing: en low, then en high and idle, then one self-test started
-EN_AT = 3e-6
-START_AT = 6e-6
-STOP = 7.5e-6
-WINDOWS = {"off": (1e-6, 3e-6), "idle": (4e-6, 6e-6), "busy": (6.5e-6, 7.5e-6)}
+# each window is a whole number of clock periods
+EN_AT = 1.2e-6
+START_AT = 2.4e-6
+STOP = 2.8e-6
+WINDOWS = {"off": (0.4e-6, 1.2e-6), "idle": (1.6e-6, 2.4e-6), "busy": (2.5e-6, 2.8e-6)}
 
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)(?:\s*\[\d+\])?"
 
@@ -226,6 +227,7 @@ def sequencer_deck(gates):
     port_list = " ".join(port for port, _ in ports)
     return f"""sequencer supply current on vccd
 {model.kit_includes()}.include sequencer_gates.spice
+.option klu
 
 vvccd vccd 0 {{vccd}}
 vdrive drive 0 {{vccd}}
@@ -247,7 +249,7 @@ xseq {port_list} vccd 0 {name}_gates
 .control
 set num_threads=1
 save i(vvccd) vccd test
-tran 0.2n {STOP} 0 0.5n
+tran 1n {STOP} 0 5n uic
 let supply = 0
 let test_idle = 1
 let test_busy = 0
