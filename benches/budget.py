@@ -13,9 +13,6 @@ CODE_BITS = 5
 FINE_PERIODS = 32
 RATIO_UNIT = 1024
 
-# threshold step per volt of the bias cell's I R, for about 20 codes of each polarity at typical
-STEP_PER_IR = 0.15
-
 # comparator input offset, one sigma, an estimate until the preamplifier has a mismatch run
 OFFSET_SIGMA = 2.7e-3
 OFFSET_SIGMAS = 3
@@ -35,33 +32,34 @@ class BudgetError(Exception):
 
 # threshold step
 
-def bias_deck():
-    return f"""bias current times its res_high_po resistance
+def string_deck(code=31):
+    return f"""threshold string at one code, pol low
 {model.kit_includes()}
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
+vent ent 0 pwl(0 0 1u 0 1.001u {{vdd}})
+ventb entb 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
 xbias vdd 0 en nbias vcm bias
+{chr(10).join(f"vthr{bit} thr{bit} 0 {{{{vdd*{(code >> bit) & 1}}}}}" for bit in range(5))}
+vpol pol 0 0
+xthr vdd 0 ent entb nbias pol thr0 thr1 thr2 thr3 thr4 thp thn thresh
 .control
 set num_threads=1
 tran 10n 20u
 let last = length(time) - 1
-let ir = v(xbias.src)[last]
-echo "ir = $&ir"
+let vth = v(thp)[last] - v(thn)[last]
+echo "vth = $&vth"
 .endc
 .end
 """
 
 
-def threshold_step(folder):
-    """Threshold step at the corner.
-
-    The threshold string carries a copy of the bias current through res_high_po taps, so its
-    step is taken as a fixed fraction of the bias cell's own I R until the string has a
-    testbench of its own."""
-    found = model.figures(model.simulate(folder, "bias_ir", bias_deck()))
-    if "ir" not in found or not found["ir"] > 0:
-        raise BudgetError("the bias testbench gave no I R")
-    return STEP_PER_IR * found["ir"]
+def threshold_step(folder, code=31):
+    """Threshold step at the corner, from the string's own output at one code."""
+    found = model.figures(model.simulate(folder, "threshold_string", string_deck(code)))
+    if "vth" not in found or not found["vth"] > 0:
+        raise BudgetError("the threshold string gave no positive threshold")
+    return found["vth"] / code
 
 
 # codes
