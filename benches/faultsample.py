@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import budget
 import coverage
 import measure
 import oscroute
@@ -234,6 +235,70 @@ def run_case(folder, name, element, factor):
         return name, None, str(error)
 
 
+# verdicts of the transistor readings by the sequencer's rules, beside the model's
+
+def read_table(path, columns):
+    """Rows of a whitespace table by their first field, each a dict of the named columns."""
+    path = Path(path)
+    if not path.exists():
+        raise SampleError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0][0] != "case":
+        raise SampleError(f"{path} has no header line")
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise SampleError(f"{path} lacks the columns {' '.join(missing)}")
+    rows = {}
+    for fields in lines[1:]:
+        if len(fields) != len(header):
+            raise SampleError(f"{path}: the row {fields[0]} has {len(fields)} fields, expected {len(header)}")
+        rows[fields[0]] = {name: fields[header.index(name)] for name in columns}
+    return rows
+
+
+def transistor_reading(row, section, windows, fine, step):
+    """What the sequencer would read from one section of a transistor run, in both modes."""
+    if row[f"s{section}_mhz"] == "dead":
+        return {"started": False, "count": 0, "fcount": None, "rcount": None, "amp": 0}
+    start = float(row[f"s{section}_start_us"]) * 1e-6
+    frequency = float(row[f"s{section}_mhz"]) * 1e6
+    fcount = coverage.fine_count(frequency)
+    return {"started": start <= windows["START_TIMEOUT"] / coverage.CLOCK,
+            "count": coverage.section_count(frequency),
+            "fcount": fcount if fcount <= fine["FINE_COUNT_MAX"] else None,
+            "rcount": coverage.fine_count(float(row[f"s{section}_route_mhz"]) * 1e6),
+            "amp": budget.amplitude_code(float(row[f"s{section}_amp_mv"]) * 1e-3, step)}
+
+
+def judge_sample(transistors, predictions, sequencer, step):
+    """One line a case with the transistors' and the model's readings and verdicts, and the disagreements."""
+    windows = coverage.sequencer_windows(sequencer)
+    fine = coverage.fine_windows(sequencer)
+    names = [f"s{section}_{key}" for section in (1, 2) for key in ("start_us", "mhz", "amp_mv", "route_mhz")]
+    measured = read_table(transistors, names)
+    model_columns = ("count1", "count2", "fcount1", "fcount2", "rcount1", "rcount2", "amp1", "amp2", "fine1", "fine2")
+    predicted = read_table(predictions, model_columns)
+    lines, disagreements = [], []
+    for name, row in measured.items():
+        if name not in predicted:
+            raise SampleError(f"the model's table has no case {name}")
+        sections = [transistor_reading(row, section, windows, fine, step) for section in (1, 2)]
+        spec = coverage.sequencer_verdict(sections[0]["count"], sections[1]["count"], sections[0]["started"],
+                                          sections[1]["started"], windows)
+        verdict = all(coverage.fine_verdict(sections, fine))
+        model = predicted[name]
+        model_verdict = model["fine1"] == "1" and model["fine2"] == "1"
+        readings = " ".join(str(section[key]) for key in ("count", "fcount", "rcount", "amp") for section in sections)
+        modelled = " ".join(model[key] for key in model_columns[:8])
+        agree = verdict == model_verdict
+        lines.append(f"{name} {readings} {'pass' if verdict else 'fail'} {'pass' if all(spec) else 'fail'} | "
+                     f"{modelled} {'pass' if model_verdict else 'fail'} {'agree' if agree else 'DISAGREE'}")
+        if not agree:
+            disagreements.append(name)
+    return lines, disagreements
+
+
 def cases():
     yield "nominal", None, 1.0
     for element in coverage.ELEMENTS:
@@ -245,7 +310,18 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="faultsample.py")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", nargs="*")
+    parser.add_argument("--judge", nargs=2, metavar=("TRANSISTORS", "MODEL"))
+    parser.add_argument("--step-mv", type=float)
     options = parser.parse_args(arguments)
+    if options.judge:
+        if not options.step_mv or options.step_mv <= 0:
+            raise SampleError("--judge needs the threshold step at typical, --step-mv")
+        lines, disagreements = judge_sample(*options.judge, coverage.SEQUENCER, options.step_mv * 1e-3)
+        print("case count1 count2 fcount1 fcount2 rcount1 rcount2 amp1 amp2 fine spec | model: count1 count2 "
+              "fcount1 fcount2 rcount1 rcount2 amp1 amp2 fine")
+        print("\n".join(lines))
+        print(f"disagreements: {' '.join(disagreements) if disagreements else 'none'}")
+        return 0
     folder = ROOT / "build" / "faultsample"
     folder.mkdir(parents=True, exist_ok=True)
     chosen = [case for case in cases() if not options.only or case[0] in options.only]

@@ -23,7 +23,19 @@ module sequencer_tb;
   bit reset_seen = 1'b0;
   bit x_reported = 1'b0;
 
-  sequencer dut (
+  // the fine-mode edge cases below are drawn for these windows, so that every rule is tested at both
+  // edges whatever defaults the model's budget gives; the defaults themselves are judged around the model
+  sequencer #(
+    .FINE_COUNT_MIN  (300),
+    .FINE_COUNT_MAX  (600),
+    .FINE_RATIO_LOW  (1013),
+    .FINE_RATIO_HIGH (1055),
+    .ROUTE_RATIO_LOW (700),
+    .ROUTE_RATIO_HIGH(760),
+    .AMP_MIN         (8),
+    .AMP_MAX         (50),
+    .AMP_DIFF        (6)
+  ) dut (
     .clk   (clk),
     .en    (en),
     .start (start),
