@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check budget layout layout-png model plots datasheet-tables flow fault-sample seqpower
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check budget layout layout-png model plots datasheet-tables flow fault-sample seqpower fine-selftest
 
 all: selftest
 
@@ -94,3 +94,7 @@ budget: layout model
 	signoff sim runs/budget.toml amplitude -j 2 --out build/signoff/budget; status=$$?; \
 	signoff sim runs/budget.toml amplitude --corner typical --samples 30 -j 2 --out build/signoff/budget-mismatch || status=1; \
 	$(PYTHON) benches/budget.py --combine build/signoff/budget build/signoff/budget-mismatch || status=1; exit $$status
+
+# the whole circuit through the fine-mode self-test at typical, about 220 us of transient on one core
+fine-selftest: cosim layout
+	$(call run_table,runs/fineselftest.toml fineselftest --corner typical,fine-selftest)
