@@ -101,3 +101,60 @@ def test_every_case_applies_to_the_project(tmp_path):
         changed = [part for part in ("layout/core.tcl", "cells/ota.spice", "cells/pfota.spice", "top/filter.spice")
                    if (copy / part).read_text() != (ROOT / part).read_text()]
         assert changed, name
+
+
+CASE_SEQUENCER = ROOT / "tests" / "cases" / "sequencer_fine.sv"
+TRANSISTOR_HEADER = ("case s1_start_us s1_mhz s1_amp_mv s1_route_mhz s1_route_amp_mv "
+                     "s2_start_us s2_mhz s2_amp_mv s2_route_mhz s2_route_amp_mv\n")
+MODEL_HEADER = ("case f1_mhz f2_mhz count1 count2 pass1 pass2 fcount1 fcount2 rcount1 rcount2 "
+                "amp1 amp2 fine1 fine2\n")
+
+
+def write_tables(tmp_path, transistor_rows, model_rows):
+    transistors, predictions = tmp_path / "transistors.txt", tmp_path / "model.txt"
+    transistors.write_text(TRANSISTOR_HEADER + "".join(row + "\n" for row in transistor_rows))
+    predictions.write_text(MODEL_HEADER + "".join(row + "\n" for row in model_rows))
+    return transistors, predictions
+
+
+def test_a_good_part_and_a_slow_section_are_read_as_the_sequencer_would(tmp_path):
+    # 1.6 MHz gives 400 fine counts, the route 400 * 0.72 = 288, and 200 mV over 10 mV steps codes 20 a polarity
+    good = "0.5 1.6 200 2.2222 200 0.5 1.6 200 2.2222 200"
+    slow = "0.5 1.4 200 1.9444 200 0.5 1.6 200 2.2222 200"
+    transistors, predictions = write_tables(tmp_path, [f"nominal {good}", f"c1+20 {slow}"], [
+        "nominal 1.6 1.6 100 100 1 1 400 400 288 288 40 40 1 1",
+        "c1+20 1.4 1.6 114 100 0 0 457 400 329 288 40 40 0 0"])
+    lines, disagreements = faultsample.judge_sample(transistors, predictions, CASE_SEQUENCER, 10e-3)
+    assert lines[0].startswith("nominal 100 100 400 400 288 288 40 40 pass pass |")
+    assert lines[0].endswith("agree")
+    assert lines[1].startswith("c1+20 114 100 457 400 329 288 40 40 fail fail |")
+    assert disagreements == []
+
+
+def test_a_verdict_against_the_model_is_listed(tmp_path):
+    good = "0.5 1.6 200 2.2222 200 0.5 1.6 200 2.2222 200"
+    transistors, predictions = write_tables(tmp_path, [f"pf+20 {good}"],
+                                            ["pf+20 1.6 1.6 100 100 1 1 400 400 288 288 54 54 0 0"])
+    _, disagreements = faultsample.judge_sample(transistors, predictions, CASE_SEQUENCER, 10e-3)
+    assert disagreements == ["pf+20"]
+
+
+def test_a_dead_section_fails(tmp_path):
+    dead = "0.5 1.6 200 2.2222 200 dead dead dead dead dead"
+    transistors, predictions = write_tables(tmp_path, [f"pf-20 {dead}"],
+                                            ["pf-20 1.6 none 100 0 0 0 400 none 288 none 40 0 0 0"])
+    lines, disagreements = faultsample.judge_sample(transistors, predictions, CASE_SEQUENCER, 10e-3)
+    assert " fail fail |" in lines[0] and disagreements == []
+
+
+def test_garbled_or_missing_tables_fail(tmp_path):
+    transistors, predictions = write_tables(tmp_path, ["nominal 0.5 1.6 200"], ["nominal 1 2"])
+    with pytest.raises(faultsample.SampleError):
+        faultsample.judge_sample(transistors, predictions, CASE_SEQUENCER, 10e-3)
+    with pytest.raises(faultsample.SampleError):
+        faultsample.judge_sample(tmp_path / "none.txt", predictions, CASE_SEQUENCER, 10e-3)
+    good = "0.5 1.6 200 2.2222 200 0.5 1.6 200 2.2222 200"
+    transistors, predictions = write_tables(tmp_path, [f"g12+20 {good}"],
+                                            ["nominal 1.6 1.6 100 100 1 1 400 400 288 288 40 40 1 1"])
+    with pytest.raises(faultsample.SampleError):
+        faultsample.judge_sample(transistors, predictions, CASE_SEQUENCER, 10e-3)
