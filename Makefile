@@ -26,7 +26,7 @@ signoff: cosim layout model
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 sizes:
-	for block in ota bias pfota preamp logic ladder; do $(PYTHON) sizing/$$block.py || exit 1; done
+	for block in ota bias pfota preamp thresh logic ladder; do $(PYTHON) sizing/$$block.py || exit 1; done
 
 model:
 	mkdir -p build/model

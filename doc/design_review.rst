@@ -164,3 +164,76 @@ The first cut was reviewed again by reading its cells and testbenches and the wa
      - none in the circuit; no junction conducts at 72 mV, the outputs stay within the supply, and the ADC must not sample before the settling time; two rows hold each output within 0.3 V of the rails, the usual absolute-maximum range of a CMOS input
      - wake testbench prints floor_mv and headroom_mv at three corners
      - run
+
+The self-test's coverage was reviewed on the elements themselves, and the plan's section on stages 4 to 6 was reviewed by hand calculation and describing-function and linear-ladder models. Each case below names the run that covers it. Rows 30 to 32 are the findings of that review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 18 12
+
+   * - #
+     - failing case
+     - severity
+     - fix taken
+     - test or run
+     - status
+   * - 24
+     - the coverage testbench applied a capacitor fault to the whole node, while the MIM element is only 48 to 54% of n1 and n4; a 20% MIM fault moves its section by 4.5 to 5.4%, inside the one-sixteenth window
+     - overstated coverage (57.14% claimed)
+     - the model takes each node's MIM element apart at the corner, from the netlist that is simulated, and a capacitor fault scales the element only
+     - coverage testbench at three corners; the transistor fault sample
+     - run, 12 of 28 (42.86%) under the eight-period count at every corner
+   * - 25
+     - the self-test could not see Gt1, Gt4 or the pfota, which move the amplitude by 30 to 42% and the frequency by about 2%
+     - stretch coverage row
+     - amplitude measured as a code: a res_high_po string on a copy of the bias current gives 31 thresholds of about 12 mV at typical, a difference preamplifier subtracts the threshold from the sense bus, the sequencer searches the code of both polarities by successive approximation and judges the sum and the difference between sections
+     - thresh testbench (row threshold_linearity) at three corners; make budget; coverage and logicfine testbenches
+     - run, step 12.13 mV and 0.02 step from the line at typical; budget max/min 1.407 against about 1.3 (listed in signoff/pending)
+   * - 26
+     - the sequencer's clock ran through every frame of normal filtering, 26.8 uA on vccd with en high and idle
+     - enabled power of the IP as delivered
+     - the clock runs only from start through the report until start falls; start is caught on the falling clock edge in a flop that opens the clock gate
+     - logic testbench gating cases; seqpower testbench
+     - run, 0.38 uA on vccd idle at typical, transistors of the synthesised netlist
+   * - 27
+     - the power and power-down rows saw vdd only, and the sequencer's vccd figure was a Liberty estimate with every net low and no clock
+     - blocks the power rows for the IP as delivered
+     - the seqpower testbench simulates the synthesised sequencer as the PDK's standard-cell transistor netlists on vccd with the clock running, and sums it with vdd in two rows of the project's own
+     - seqpower testbench, rows total_power and total_powerdown
+     - run, 476.3 uW at typical and 0.690 uA at fast_hot
+   * - 28
+     - the crossings left out sf and fs; at sf, -40 C and 1.7 V the CMFB sense devices keep 19 and 64 mV from drain to source and the output common mode sits 14.3 mV off
+     - degrades the common mode at sf
+     - sf and fs joined runs/crossings.toml; the sense-device headroom is not repaired yet
+     - ac, wake, osc, startup, cmfb, pdown and powerup at both crossings
+     - run, every row met at sf; at fs the cutoff reads 1.439 MHz (listed with the other passive crossings) and settling 2.45 us
+   * - 29
+     - n1 was the least symmetric node of the drawn core: en coupled 46 fF into n1p and 22 fF into n1n, C1 is one floating unit with its bottom plate on n1n, and no MOS row has end dummies
+     - degrades the wake-up and the section ratio
+     - vcm placed between en and n1p in the channel; C1 and the end dummies wait for the rebuild of n1 in the tuning loop
+     - capacitance of the extracted core
+     - run, 21.9 and 22.0 fF from en; C1 and the dummies open (signoff/pending)
+   * - 30
+     - tying a cut cell's inputs to its own output adds about 2.4 Gm of loss at n1, so section 1 would not oscillate
+     - blocks osc_start_s1
+     - no node is loaded: in a route sub-mode after the count, transmission gates feed G32 from n1 beside G12 (in the drawn core) and G23 from n4 beside G43 (routesw, beside section 2)
+     - oscroute testbench at three corners; sensitivity testbench on the model; the transistor fault sample
+     - run, routed over base frequency 1.387 and 1.396 at typical, G32 and G23 at 20% move it by +4.9 and -5.1% on the model; Gin stays a miss
+   * - 31
+     - two amplitude thresholds give three bins and cannot compare sections, and the good-part spread (max/min about 1.40) is wider than the faults
+     - degrades coverage by three cases
+     - the amplitude code of row 25
+     - as row 25
+     - as row 25
+   * - 32
+     - a fine ratio window of plus or minus 0.9% fails good parts at slow_cold, and a 32-period whole-circuit transient takes 12 to 13 minutes at one corner
+     - blocks function at slow_cold
+     - the specification's self-test keeps its 8-period count and windows; a fine mode, selected by its own input, counts 32 periods into 10-bit counters and judges windows centred on the model's nominal values, in d_cosim around the model at every corner, and on transistors in a make target
+     - logicfine testbench at three corners; make fine-selftest
+     - run, 0 failures in 29 cases at typical
+   * - 33
+     - the first route placed G23's gates in the drawn core, whose n4 tracks then ran the core's length: section 2 ran 1.9% slow and the section ratio fell to 0.973
+     - degrades the section ratio
+     - section 2's route moved into the schematic routesw cell beside section 2
+     - osc testbench at typical
+     - run, ratio 0.990

@@ -111,3 +111,23 @@ A plain false path on en, start and cmp left three endpoints unconstrained in ch
 ## First model fault railed section 2
 
 The first planted fault meant to move a model figure wired Gt4's outputs to n3. Section 2 then swung from rail to rail near 0.45 MHz at slow_cold, too few crossings were left for a frequency, and the model testbench stopped with an error, which is no catch. Gt4 placed wholly on n3 ran at 0.70 MHz with about 440 mV of swing, with little margin on the crossing count. The fault is now a repeated G34 line in section 2, which keeps the circuit linear and moves the cutoff by 11.7% against the model at every corner.
+
+## Route wiring on n4
+
+The first route put both pairs of route gates in the drawn core's splitting-switch cell. n4's tracks then ran the length of the core to reach them, section 2 ran 1.9% slow at typical and the section ratio fell from 0.984 to 0.973. Section 2's route gates now sit in the schematic routesw cell beside section 2, and the ratio reads 0.990.
+
+## Fault sample copies without a core
+
+The first run of the transistor fault sample drew the core only in the copies whose fault was in the layout, and gave the scaled section-2 cell as a second subcircuit in cells/ota.spice. The copies with a schematic fault then found no core layout, and the sign-off netlist dropped the extra subcircuit. Every copy now draws the core, and the scaled cell is a cell file of its own listed in the copy's configuration.
+
+## Amplitude budget with the string's own step
+
+The first amplitude budget took the threshold step as a fixed fraction of the bias cell's I R (9.9 mV at typical) and read a good-part max/min of 1.257. The threshold string's own step is 12.2 mV at typical and tracks the amplitude less well over the corners (from 8.6 mV at slow_cold to 16.0 mV at fast_hot), and the same budget then reads 1.407. The step now comes from the string at the corner, and the miss is listed.
+
+## Logic testbench against the model's windows
+
+The fine-mode cases of the logic testbench were drawn for the first placeholder windows. Once the windows came from the model's budget, 46 checks failed, because each case sat at an edge that had moved. The testbench now sets the windows its cases are drawn for as parameters of its instance, and the shipped windows are judged by the sequencer around the model.
+
+## Comparator at fast_hot near a threshold
+
+With the difference preamplifier in place, the thresh testbench found the comparator deciding DC inputs of a few millivolts inverted and erratically at fast_hot, so no trip point could be measured there. The plain preamplifier before it does the same, so the fault lies between the preamplifier and the StrongARM, whose large input pair kicks the preamplifier's outputs at each clock edge. The frequency count never saw it, because the sense bus crosses zero fast. Capacitance on the preamplifier outputs (50 to 1000 fF), a differential capacitor and less degeneration each mended one corner and broke another.
