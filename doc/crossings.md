@@ -104,3 +104,22 @@ The earlier measure (`python3 benches/cmfb.py --break`) rewrites the filter top,
 | worst | 89.5 | 90.5 | 86.3 | 86.7 |
 
 These figures come from `make cmfb-check` on revision 0180b9e, on the schematic. At n2, n3 and n4 in normal mode and section 1 the two measures agree within 2 deg. At n1 in section 1 and at n4 in section 2 they differ by up to 50 deg, because the two measures divide the node differently between loop and load. The broken loop counts the compensation capacitors (output to CMFB node) on the sense side, so its loop gain tends to a small negative value above 100 MHz instead of zero. At n4 in section 2 the pfota and its own CMFB hang on the node through Sn, and the broken loop keeps them in the load. Both measures see the same closed loop, and every margin lies above 86 deg in either. Before the sense devices were degenerated and the compensation capacitors halved, the worst node was n3 in section 1 at fast_hot, with 48.5 deg injected and 47.9 deg broken.
+
+## Mixed process crossings
+
+The crossings sf_cold_rc_high (sf, 1.7 V, -40 C, resistors and capacitors high) and fs_hot_rc_high (fs, 1.7 V, 85 C, resistors and capacitors high) are in runs/crossings.toml too. They were run with `signoff sim runs/crossings.toml ac wake osc startup cmfb pdown powerup --corner CROSSING` on revision 9bf891f, with the core extracted and the route gates and threshold generator in place. The self-test and the broken-loop margin were not run there.
+
+| figure | limit | sf_cold_rc_high | fs_hot_rc_high | testbench |
+| --- | --- | --- | --- | --- |
+| -3 dB cutoff (MHz) | 1.5 to 2.5 | 1.537 | **1.439** | ac |
+| settling after enable (us) | at most 3 | 2.113 | 2.454 | wake |
+| output common mode less vcm, 200 mV input (mV) | none | 14.29 | -6.43 | wake |
+| section 1 start (us) | at most 5 | 0.534 | 0.609 | osc |
+| section 2 start (us) | at most 5 | 1.850 | 0.280 | osc |
+| section ratio, s2 over s1 | 0.9375 to 1.0667 | 0.9897 | 0.9975 | osc |
+| common-mode margin, injected (deg) | at least 45 | 95.2 | 97.4 | cmfb |
+| bias current, slow ramp over fast enable | 0.95 to 1.05 | 1.000 | 1.000 | startup |
+| power-down current (nA) | at most 2000 | 9.5 | 10.1 | pdown |
+| power-up after a supply ramp, differential output (mV) | 150 to 250 | 188.8 | 189.1 | powerup |
+
+At sf the regular-threshold PMOS diodes of each cell's common-mode feedback take about 1.33 V, so the sense devices keep only 19 mV (cmo side) and 64 mV (cmc side) from drain to source, read on G34 at the end of the wake record. That is why the output common mode sits 14.3 mV from vcm there. Every row is met, and the repair of that headroom is listed in signoff/pending. The cutoff at fs_hot_rc_high is the fourth passive crossing that misses the window untrimmed, beside the three in the section Misses.
