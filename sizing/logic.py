@@ -18,6 +18,12 @@ GATE_P_LENGTH = 0.25
 # so the input pair is held to 2 mV of the 3 mV budget.
 PAIR_SIGMA = 2.0e-3
 
+# The tail's on-current sets how long the pair integrates before the latch regenerates.
+# A quarter-pair tail at l = 0.15 switched on within the clock edge at fast_hot, and the
+# pair's 1.2 V source step then kicked the preamplifier outputs while the latch decided.
+TAIL_LENGTH = 0.5
+TAIL_CURRENT = 22e-6
+
 
 def drive_ratio():
     """PMOS to NMOS width ratio for equal on-current at full gate drive."""
@@ -46,6 +52,13 @@ def comparator_pair(length=0.5):
     raise ValueError(f"no pair width up to 100 um meets {PAIR_SIGMA} V at l={length}")
 
 
+def comparator_tail():
+    """Tail width for its on-current at full gate drive, in 0.1 um steps."""
+    rows = gmid.sweep("nfet_01v8", TAIL_LENGTH, "typical", 0.9)
+    per_um = max(row[1] for row in rows) / 10
+    return {"w": max(MINIMUM_N, round(TAIL_CURRENT / per_um, 1)), "l": TAIL_LENGTH}
+
+
 def sizes():
     ratio = drive_ratio()
     gate_n = {"w": MINIMUM_N, "l": 0.15}
@@ -57,7 +70,7 @@ def sizes():
         "gate_n": gate_n,
         "gate_p": gate_p,
         "comparator_pair": pair,
-        "comparator_tail": {"w": pair["w"] / 4, "l": 0.15},
+        "comparator_tail": comparator_tail(),
         "splitsw": switch["splitsw"],
         "tg_n": switch["tg_n"],
         "tg_p": switch["tg_p"],
