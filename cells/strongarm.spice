@@ -1,6 +1,6 @@
 .subckt strongarm vdd vss clk inp inn out
 * clocked tail and input pair
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 22 ua on, so the first phase lasts nanoseconds at fast_hot
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ about 52 ua on, a third of the old tail, slows the edge's kick
 xinp xn inp tail vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2.0 mv pair sigma with the kit's geometry factor
 xinn xp inn tail vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ matched to xinp
 

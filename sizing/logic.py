@@ -21,8 +21,8 @@ PAIR_SIGMA = 2.0e-3
 # The tail's on-current sets how long the pair integrates before the latch regenerates.
 # A quarter-pair tail at l = 0.15 switched on within the clock edge at fast_hot, and the
 # pair's 1.2 V source step then kicked the preamplifier outputs while the latch decided.
-TAIL_LENGTH = 0.5
-TAIL_CURRENT = 22e-6
+TAIL_LENGTH = 0.3
+TAIL_CURRENT = 52e-6
 
 
 def drive_ratio():
@@ -53,10 +53,10 @@ def comparator_pair(length=0.5):
 
 
 def comparator_tail():
-    """Tail width for its on-current at full gate drive, in 0.1 um steps."""
+    """Tail width for its on-current at full gate drive, in 0.05 um steps."""
     rows = gmid.sweep("nfet_01v8", TAIL_LENGTH, "typical", 0.9)
     per_um = max(row[1] for row in rows) / 10
-    return {"w": max(MINIMUM_N, round(TAIL_CURRENT / per_um, 1)), "l": TAIL_LENGTH}
+    return {"w": max(MINIMUM_N, round(round(TAIL_CURRENT / per_um / 0.05) * 0.05, 2)), "l": TAIL_LENGTH}
 
 
 def sizes():
