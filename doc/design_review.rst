@@ -237,3 +237,9 @@ The self-test's coverage was reviewed on the elements themselves, and the plan's
      - section 2's route moved into the schematic routesw cell beside section 2
      - osc testbench at typical
      - run, ratio 0.990
+   * - 34
+     - the comparator decided DC inputs of a few millivolts near a threshold inverted at fast_hot, because the StrongARM's fast tail kicked the preamplifier's outputs within the clock edge
+     - blocks the amplitude code at fast_hot
+     - StrongARM tail of w=1.75 and l=0.3, about 52 uA, so that the pair integrates over a few nanoseconds
+     - thresh testbench at three corners; osc and selftest
+     - run, 0.027, 0.054 and 0.010 step from the line at typical, slow_cold and fast_hot

@@ -130,4 +130,4 @@ The fine-mode cases of the logic testbench were drawn for the first placeholder 
 
 ## Comparator at fast_hot near a threshold
 
-With the difference preamplifier in place, the thresh testbench found the comparator deciding DC inputs of a few millivolts inverted and erratically at fast_hot, so no trip point could be measured there. The plain preamplifier before it does the same, so the fault lies between the preamplifier and the StrongARM, whose large input pair kicks the preamplifier's outputs at each clock edge. The frequency count never saw it, because the sense bus crosses zero fast. Capacitance on the preamplifier outputs (50 to 1000 fF), a differential capacitor and less degeneration each mended one corner and broke another.
+With the difference preamplifier in place, the thresh testbench found the comparator deciding DC inputs of a few millivolts inverted at fast_hot, so no trip point could be measured there. The plain preamplifier before it did the same. The StrongARM's tail (w=3.5, l=0.15) switched on within the 0.3 ns clock edge, its common source fell by 1.2 V and pulled both preamplifier outputs about 0.42 V down through the pair's gates, with 10 to 15 mV of differential disturbance against 1 to 6 mV of signal at a preamplifier gain of 0.21. The decision was then a race of a few tenths of a nanosecond, which the testbench's 1 ns step also resolved wrongly (a probe deck at 0.1 ns decided correctly). Capacitance on the preamplifier outputs (50 to 1000 fF), a differential capacitor and less degeneration each mended one corner and broke another. A tail of w=1 and l=0.5 (about 22 uA) mended fast_hot but left the decisions chattering over more than 5 mV at slow_cold. The tail is now w=1.75 and l=0.3 (about 52 uA at typical, sized by its on-current in sizing/logic.py), which spreads the integration over a few nanoseconds, and the thresh testbench meets its row at all three corners.
