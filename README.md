@@ -32,7 +32,7 @@ Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml m
 | output offset sigma, 30 fixed-seed samples | 3.61 mV | typical only | at most 8 mV | offset |
 | enabled power | 476 uW | typical only | at most 600 uW | power |
 | power-down current | | 4.6 nA at fast_hot | at most 2 uA | pdown |
-| sequencer leakage on vccd with en low | | 1.82 uA (3.56 uW, ff, 100 C, 1.95 V Liberty) | reported beside the power-down current | flow |
+| sequencer on vccd as transistors, en high and idle / en low | 0.380 uA / 0.566 uA | 0.685 uA with en low at fast_hot | summed with vdd in total_power and total_powerdown | seqpower, on branch runs before the CI run |
 | section 1 start after selection | 0.42 us | 0.60 us at slow_cold | at most 5 us | osc |
 | section 2 start after selection | 1.20 us | 1.20 us at typical | at most 5 us | osc |
 | section 1 frequency against the model | -1.03% (1.554 against 1.571 MHz) | -1.03% at typical | within 15% | model |
@@ -42,14 +42,19 @@ Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml m
 | largest comparator spike on the sense bus, differential and common mode | 2.3 and 3.7 mV | 2.4 and 4.3 mV at fast_hot | | osc |
 | sequencer verdict, whole circuit | both pass, counts 102 and 104 | both pass at every corner (127 and 127 at slow_cold, 82 and 84 at fast_hot) | both pass | selftest |
 | sequencer around the model, nominal and 28 single deviations | 0 failures | 0 at every corner | none | logicmodel |
-| model-predicted fault coverage, single 20% deviations | 57.14% | 57.14% at every corner | at least 90% (stretch) | coverage |
+| model-predicted fault coverage, single 20% element-level deviations, fine mode | 92.86% (misses Gin +20% and -20%) | 89.29% at fast_hot (also misses the pfota at +20%) | at least 90% (stretch) | coverage, CI run of 00f230d |
+| the same under the specification's eight-period count | 42.86% | 42.86% at every corner | | coverage, CI run of 00f230d |
+| fine-mode sequencer around the model, nominal and 28 deviations | 0 failures | 0 at every corner | none | logicfine, CI run of 00f230d |
+| model amplitude against the transistors | -0.1% and 0.33% | -1.75% at slow_cold | within 10% | model, CI run of 00f230d |
+| threshold trip points, largest deviation from the line | 0.027 step | 0.054 step at slow_cold | at most 0.5 step | thresh, CI run of 00f230d |
+| whole circuit in the fine mode, transistors | both pass; fcount 414/419, rcount 298/299, codes 32/34 | typical only | both pass | make fine-selftest on revision 9bf891f |
 | common-mode phase margin, worst node and mode | 90.3 deg | 86.9 deg at fast_hot | at least 45 deg | cmfb |
 | bias current after a slow ramp against a fast enable | 1.000 | 1.000 at every corner | 0.95 to 1.05 | startup |
 | differential output after power-up, 200 mV input | 189.4 mV | 188.5 mV at fast_hot | 150 to 250 mV | powerup |
 | sequencer logic testbench and reset test | 0 failures, 0 unknown outputs | | none | seqbench, seqreset |
 | sequencer routed on sky130_fd_sc_hd: violations, setup and hold slack | 0, 37.06 ns, 0.109 ns | worst of ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate | 0, at least 0, at least 0 | flow |
 
-The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 1 extracted, in test mode with bench-given bias and drives, starts within 0.41, 0.58 and 0.37 us of selection at typical, slow_cold and fast_hot (section1 testbench, SIGNOFF PASS in the same CI run). The core measures 447 by 290 um. During wake-up the outputs dip up to 72 mV below vss and the output common mode then overshoots vcm by up to 0.6 V (fast_hot) for about a microsecond before the settling row's 2 mV is reached, so an ADC must not sample them in that time. The fault coverage stays under its stretch row because the self-test counts frequency only, and the miss list with its analysis is in the datasheet. The crossings outside the sign-off corners, the section ratio under mismatch and the common-mode measures are recorded in doc/crossings.md. Figures still unmet are listed in signoff/pending, which CI prints: the cutoff at the three passive crossings and the coverage stretch row.
+The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 1 extracted, in test mode with bench-given bias and drives, starts within 0.41, 0.58 and 0.37 us of selection at typical, slow_cold and fast_hot (section1 testbench, SIGNOFF PASS in the same CI run). The core measures 447 by 290 um. During wake-up the outputs dip up to 72 mV below vss and the output common mode then overshoots vcm by up to 0.6 V (fast_hot) for about a microsecond before the settling row's 2 mV is reached, so an ADC must not sample them in that time. The fine mode's fault coverage and its miss list are in the datasheet, and the transistor fault sample (doc/faultsample.md) agrees with the model's verdicts in 27 of 29 cases. The CI run of 00f230d, on a clean clone, ended in SIGNOFF FAIL: the seqpower testbench lacked five standard cells that the synthesised sequencer maps onto (mended after the run and not yet rerun in CI), the logicmodel testbench read C2 +20% at fast_hot one count inside the ratio edge where the model predicts one count outside, and the planted threshold fault made the thresh testbench err at fast_hot instead of failing by its figure; the last two are on signoff/pending with their analysis. The crossings outside the sign-off corners, the section ratio under mismatch and the common-mode measures are recorded in doc/crossings.md. Figures still unmet are listed in signoff/pending, which CI prints: the cutoff at the three passive crossings and the coverage stretch row.
 
 ![ac response](doc/ac.png)
 
