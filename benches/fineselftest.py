@@ -19,18 +19,7 @@ PINS = {"test": "testx", "sel": "selx", "kick": "kickx", "route": "routex", "pol
 
 
 def deck():
-    names = {index: f"do{index}" for index in range(logicmodel.FINE_BITS)}
-    for name, index in logicmodel.FINE_DRIVES.items():
-        names[index] = f"d{name}"
-    outputs = " ".join(names[index] for index in reversed(range(logicmodel.FINE_BITS)))
-    recorded = [(name, bit) for name, (_, width) in logicmodel.FINE_FIELDS.items() for bit in range(width)]
-    digital = " ".join(names[logicmodel.FINE_FIELDS[name][0] + bit] for name, bit in recorded)
-    analog = " ".join(f"r_{name}_{bit}" for name, bit in recorded)
-    values = []
-    for name, (_, width) in logicmodel.FINE_FIELDS.items():
-        terms = " + ".join(f"{2 ** bit}*v(r_{name}_{bit})[last]" for bit in range(width))
-        values.append(f"let {name} = {terms}")
-    echoes = " ".join(f"{name}=$&{name}" for name in logicmodel.FINE_FIELDS)
+    outputs, digital, analog, values, echoes = logicmodel.fine_wiring()
     buffers = "\n".join(f"xb{name} a{name} 0 0 vccd vccd {PINS[name]} sky130_fd_sc_hd__buf_2" for name in DRIVES)
     return f"""whole-circuit self-test in the fine mode
 {model.kit_includes()}.include {ROOT}/top/filter.spice

@@ -149,9 +149,9 @@ def cases():
             yield coverage.label(element, factor), {element: factor}
 
 
-def fine_deck(title, card1, card2, vdd, vcm, step):
-    """Both sections of the model under the fine-mode sequencer, with route and a threshold of
-    code steps of either sign in front of a behavioural comparator."""
+def fine_wiring():
+    """The fine-mode sequencer's output vector, the recorded bits on both sides of their bridge,
+    and the control lines that turn them into the record line."""
     names = {index: f"do{index}" for index in range(FINE_BITS)}
     for name, index in FINE_DRIVES.items():
         names[index] = f"d{name}"
@@ -164,6 +164,13 @@ def fine_deck(title, card1, card2, vdd, vcm, step):
         terms = " + ".join(f"{2 ** bit}*v(r_{name}_{bit})[last]" for bit in range(width))
         values.append(f"let {name} = {terms}")
     echoes = " ".join(f"{name}=$&{name}" for name in FINE_FIELDS)
+    return outputs, digital, analog, values, echoes
+
+
+def fine_deck(title, card1, card2, vdd, vcm, step):
+    """Both sections of the model under the fine-mode sequencer, with route and a threshold of
+    code steps of either sign in front of a behavioural comparator."""
+    outputs, digital, analog, values, echoes = fine_wiring()
     return f"""{title}
 {card1}
 {card2}
