@@ -1,6 +1,7 @@
 ac response in normal mode
 .include $ROOT/top/filter.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
 .include $ROOT/benches/nodeset.spice
 

@@ -26,7 +26,8 @@ def header(title, mode, includes):
     test, sel = MODES[mode]
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".include {name}" for name in includes]
-    lines += [f".include {ROOT}/benches/fixture.spice", f".include {ROOT}/benches/hold.spice",
+    lines += [f".include {ROOT}/benches/fixture.spice", f".include {ROOT}/benches/code.spice",
+              f".include {ROOT}/benches/hold.spice",
               f".include {ROOT}/benches/nodeset.spice",
               "vsp sp 0 {vdd/2 + 0.1}", "vsn sn 0 {vdd/2 - 0.1}", "venx enx 0 {vdd}",
               f"vtestx testx 0 {{{test}*vdd}}", f"vselx selx 0 {{{sel}*vdd}}", "vkickx kickx 0 0", "vclkx clkx 0 0"]

@@ -24,6 +24,7 @@ def deck():
     return f"""whole-circuit self-test in the fine mode
 {model.kit_includes()}.include {ROOT}/top/filter.spice
 .include {ROOT}/benches/fixture.spice
+.include {ROOT}/benches/code.spice
 
 vsp sp 0 {{vdd/2 + 0.1}}
 vsn sn 0 {{vdd/2 - 0.1}}

@@ -1,6 +1,7 @@
 third harmonic at 500 kHz and 200 mVpp differential
 .include $ROOT/top/filter.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
 .include $ROOT/benches/nodeset.spice
 

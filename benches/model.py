@@ -410,6 +410,7 @@ wrdata admittance_{node}_{mode}.txt yre yim""")
     return f"""node admittance with the other nodes held, mode {mode}
 {kit_includes()}.include {ROOT}/top/filter.spice
 .include {ROOT}/benches/fixture.spice
+.include {ROOT}/benches/code.spice
 .include {ROOT}/benches/hold.spice
 .include {ROOT}/benches/nodeset.spice
 .param a1=0 a2=0 a3=0 a4=0

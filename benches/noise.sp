@@ -1,6 +1,7 @@
 integrated output noise from 0.1 to 2 MHz
 .include $ROOT/top/filter.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
 .include $ROOT/benches/nodeset.spice
 

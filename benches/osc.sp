@@ -1,6 +1,7 @@
 oscillation of each section with the 200 mV input held
 .include $ROOT/top/filter.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
 
 vsp sp 0 {vdd/2 + 0.1}

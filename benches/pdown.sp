@@ -1,6 +1,7 @@
 supply current with enable low and the clock running
 .include $ROOT/top/filter.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
 
 vsp sp 0 {vdd/2}

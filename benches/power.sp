@@ -1,6 +1,7 @@
 enabled power in normal mode
 .include $ROOT/top/filter.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
 
 vsp sp 0 {vdd/2}

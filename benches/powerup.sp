@@ -22,7 +22,8 @@ rtest testx test 200
 rsel selx sel 200
 rkick kickx kick 200
 rclk clkx clk 200
-xdut vdd 0 en test sel 0 0 0 0 0 0 0 kick clk inp inn outp outn cmp filter
+* route, threshold and trim pins tied, the trim at its default code
+xdut vdd 0 en test sel 0 0 0 0 0 0 0 0 0 0 0 0 vdd kick clk inp inn outp outn cmp filter
 xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcmpload cmp 0 0 vdd vdd cmpbuf sky130_fd_sc_hd__buf_1

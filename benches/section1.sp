@@ -38,9 +38,16 @@ rkp1 kpx kp1 200
 rkn1 knx kn1 200
 rkp4 0 kp4 200
 rkn4 vdd kn4 200
+* trim at its default code
+rtr0 0 tr0 200
+rtr1 0 tr1 200
+rtr2 0 tr2 200
+rtr3 0 tr3 200
+rtr4 0 tr4 200
+rtr5 vdd tr5 200
 
 xdut vdd 0 en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn n1p n1n n2p n2n
-+ a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn core
++ a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn tr0 tr1 tr2 tr3 tr4 tr5 core
 
 * section 2 nodes held near vcm by their own cells, and the comparator's input pair on the sense bus
 vsec2 sec2 0 pwl(0 0 100n 0 101n {vdd/2})

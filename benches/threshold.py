@@ -99,7 +99,8 @@ csn sensen 0 {SENSE_CAPACITANCE}
 
 * the filter's bias, control, threshold and comparator
 xbias vdd 0 en nbias vcm bias
-xctrl vdd 0 en test 0 0 0 clk cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 clkc ctrl
+xctrl vdd 0 en test 0 0 0 clk 0 0 0 0 0 vdd cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 clkc
++ tr0 tr1 tr2 tr3 tr4 tr5 ctrl
 xthr vdd 0 ent entb nbias pol thr0 thr1 thr2 thr3 thr4 thp thn thresh
 xpre vdd 0 ent nbias sensep sensen thp thn cmpp cmpn preamp
 xcmp vdd 0 clkc cmpp cmpn cmp strongarm

@@ -1,6 +1,7 @@
 wake-up from enable with a 200 mV differential input
 .include $ROOT/top/filter.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
 
 vsp sp 0 {vdd/2 + 0.1}

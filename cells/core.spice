@@ -1,4 +1,4 @@
-.subckt core vdd vss en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn
+.subckt core vdd vss en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn tr0 tr1 tr2 tr3 tr4 tr5
 
 * splitting switches
 xsplit vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n a32p a32n splitsw
@@ -13,15 +13,14 @@ xg21 vdd vss en n2p n2n n1n n1p nbias vcm ota
 xg12 vdd vss en n1p n1n n2p n2n nbias vcm ota
 xg32 vdd vss en a32p a32n n2n n2p nbias vcm ota
 
-* node capacitors
-* n1 needs no grounded units, because its four compensated cells set its common-mode pole
-xcfn1_1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=20.11 l=20.11
-xcgn2p_1 n2p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcgn2n_1 n2n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcgn2p_2 n2p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcgn2n_2 n2n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcfn2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
-xcfn2_2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
+* node capacitors: two anti-parallel fixed units and a trim bank on each node
+xcfn1_1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+xcfn1_2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+xtrim1 vss n1p n1n tr0 tr1 tr2 tr3 tr4 tr5 trimouter
+
+xcfn2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=21.99 l=21.99
+xcfn2_2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=21.99 l=21.99
+xtrim2 vss n2p n2n tr0 tr1 tr2 tr3 tr4 tr5 triminner
 
 * oscillation test path
 xmux vdd vss vcm entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 n1p n1n n4p n4n sensep sensen fbp fbn pfmux

@@ -1,4 +1,5 @@
-.subckt ctrl vdd vss en test sel route kick clk cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 clkc
+.subckt ctrl vdd vss en test sel route kick clk trim0 trim1 trim2 trim3 trim4 trim5 cut tie rt rtb ent entb sn1 sn1b sn4 sn4b
++ kp1 kn1 kp4 kn4 clkc tr0 tr1 tr2 tr3 tr4 tr5
 * input inverters
 xtestb_n testb test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
 xtestb_p testb test vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
@@ -77,6 +78,32 @@ xclkcb_n1 clkcb_s0 ent vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xclkc_n clkc clkcb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for about 30 ff of comparator clock pins
 xclkc_p clkc clkcb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.25 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ doubled for about 30 ff of comparator clock pins
 
+* trim code buffers, sized by the switch gates of the four banks
+xtrb0_n trb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xtrb0_p trb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xtr0_n tr0 trb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xtr0_p tr0 trb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xtrb1_n trb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xtrb1_p trb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xtr1_n tr1 trb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xtr1_p tr1 trb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xtrb2_n trb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xtrb2_p trb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xtr2_n tr2 trb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xtr2_p tr2 trb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xtrb3_n trb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xtrb3_p trb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xtr3_n tr3 trb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xtr3_p tr3 trb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xtrb4_n trb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xtrb4_p trb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xtr4_n tr4 trb4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for about 150 ff of switch gates
+xtr4_p tr4 trb4 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.25 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ doubled for about 150 ff of switch gates
+xtrb5_n trb5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit nmos
+xtrb5_p trb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ unit pmos
+xtr5_n tr5 trb5 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ tripled for about 300 ff of switch gates
+xtr5_p tr5 trb5 vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.25 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ tripled for about 300 ff of switch gates
+
 * wire estimates
 cwtestb testb vss 3f
 cwselb selb vss 3f
@@ -98,4 +125,16 @@ cwkn4 kn4 vss 3f
 cwkp4 kp4 vss 3f
 cwclkcb clkcb vss 2f
 cwclkc clkc vss 5f
+cwtrb0 trb0 vss 2f
+cwtr0 tr0 vss 50f
+cwtrb1 trb1 vss 2f
+cwtr1 tr1 vss 50f
+cwtrb2 trb2 vss 2f
+cwtr2 tr2 vss 50f
+cwtrb3 trb3 vss 2f
+cwtr3 tr3 vss 50f
+cwtrb4 trb4 vss 2f
+cwtr4 tr4 vss 50f
+cwtrb5 trb5 vss 2f
+cwtr5 tr5 vss 50f
 .ends

@@ -1,12 +1,14 @@
-.subckt filter vdd vss en test sel route pol thr0 thr1 thr2 thr3 thr4 kick clk inp inn outp outn cmp
+.subckt filter vdd vss en test sel route pol thr0 thr1 thr2 thr3 thr4 trim0 trim1 trim2 trim3 trim4 trim5 kick clk
++ inp inn outp outn cmp
 
 * bias and mode control
 xbias vdd vss en nbias vcm bias
-xctrl vdd vss en test sel route kick clk cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 clkc ctrl
+xctrl vdd vss en test sel route kick clk trim0 trim1 trim2 trim3 trim4 trim5 cut tie rt rtb ent entb sn1 sn1b sn4 sn4b
++ kp1 kn1 kp4 kn4 clkc tr0 tr1 tr2 tr3 tr4 tr5 ctrl
 
 * section 1, the test path and the splitting switches
 xcore vdd vss en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn n1p n1n n2p n2n
-+ a23p a23n n3p n3n outp outn sensep sensen fbp fbn core
++ a23p a23n n3p n3n outp outn sensep sensen fbp fbn tr0 tr1 tr2 tr3 tr4 tr5 core
 
 * node 3
 xroute vdd vss rt rtb outp outn a23p a23n routesw
@@ -17,15 +19,14 @@ xg43 vdd vss en outp outn n3n n3p nbias vcm ota
 xg34 vdd vss en n3p n3n outp outn nbias vcm ota
 xgt4 vdd vss en outp outn outn outp nbias vcm ota
 
-* node capacitors
-* n4 needs no grounded units, because the compensated cells and the adc load set its common-mode pole
-xcgn3p_1 n3p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcgn3n_1 n3n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcgn3p_2 n3p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcgn3n_2 n3n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcfn3_1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
-xcfn3_2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=24.25 l=24.25
-xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=20.69 l=20.69
+* node capacitors: two anti-parallel fixed units and a trim bank on each node
+xcfn3_1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=21.99 l=21.99
+xcfn3_2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=21.99 l=21.99
+xtrim3 vss n3p n3n tr0 tr1 tr2 tr3 tr4 tr5 triminner
+
+xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.31 l=9.31
+xcfn4_2 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.31 l=9.31
+xtrim4 vss outp outn tr0 tr1 tr2 tr3 tr4 tr5 trimouter
 
 * amplitude threshold and the comparator behind its preamplifier
 xthr vdd vss ent entb nbias pol thr0 thr1 thr2 thr3 thr4 thp thn thresh
