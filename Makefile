@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check budget layout layout-png model plots datasheet-tables flow fault-sample seqpower fine-selftest
+.PHONY: all selftest selftest-dead test pytest logic signoff sizes clean crossings osc-mismatch cmfb-check budget targets tune-search layout layout-png model plots datasheet-tables flow fault-sample seqpower fine-selftest
 
 all: selftest
 
@@ -26,7 +26,7 @@ signoff: cosim layout model
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 sizes:
-	for block in ota bias pfota preamp thresh logic ladder; do $(PYTHON) sizing/$$block.py || exit 1; done
+	for block in ota bias pfota preamp thresh logic trim ladder; do $(PYTHON) sizing/$$block.py || exit 1; done
 
 model:
 	mkdir -p build/model
@@ -95,6 +95,15 @@ budget: layout model
 	signoff sim runs/budget.toml amplitude --corner typical --samples 30 -j 2 --out build/signoff/budget-mismatch || status=1; \
 	$(PYTHON) benches/budget.py --combine build/signoff/budget build/signoff/budget-mismatch || status=1; exit $$status
 
+# search targets of section 1's count at the corners and crossings on the model, then the sequencer's two parameters
+targets: layout model
+	signoff sim runs/targets.toml targets -j 3 --out build/signoff/targets; status=$$?; \
+	$(PYTHON) benches/targets.py --combine build/signoff/targets || status=1; exit $$status
+
 # the whole circuit through the fine-mode self-test at typical, about 220 us of transient on one core
 fine-selftest: cosim layout
 	$(call run_table,runs/fineselftest.toml fineselftest --corner typical,fine-selftest)
+
+# the whole circuit through the cutoff search at typical, then the ac testbench at the code it chose
+tune-search: cosim layout
+	$(call run_table,runs/tunesearch.toml tunesearch --corner typical,tune-search)

@@ -22,11 +22,29 @@ def probe(net):
     return net if net in ("outp", "outn") else f"xdut.{net}"
 
 
+def code_lines():
+    """The trim code sources, at the code that the run names in SIGNOFF_CODE or else at the default."""
+    text = (ROOT / "benches" / "code.spice").read_text()
+    value = os.environ.get("SIGNOFF_CODE")
+    if value is None:
+        return [f".include {ROOT}/benches/code.spice"]
+    try:
+        code = float(value)
+    except ValueError:
+        raise measure.MeasureError(f"trim code {value} is not a number")
+    if code != int(code) or not 0 <= code <= 63:
+        raise measure.MeasureError(f"trim code {value} is not a code from 0 to 63")
+    text, count = re.subn(r"^\.param code=\d+$", f".param code={int(code)}", text, flags=re.M)
+    if count != 1:
+        raise measure.MeasureError("benches/code.spice has no single code parameter")
+    return text.splitlines()
+
+
 def header(title, mode, includes):
     test, sel = MODES[mode]
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".include {name}" for name in includes]
-    lines += [f".include {ROOT}/benches/fixture.spice", f".include {ROOT}/benches/code.spice",
+    lines += [f".include {ROOT}/benches/fixture.spice"] + code_lines() + [
               f".include {ROOT}/benches/hold.spice",
               f".include {ROOT}/benches/nodeset.spice",
               "vsp sp 0 {vdd/2 + 0.1}", "vsn sn 0 {vdd/2 - 0.1}", "venx enx 0 {vdd}",

@@ -24,6 +24,9 @@ SCALES = (1e6, 1e-6, 1e3, 1e-6, 1e3)
 DRAWN = {"gin": ("xgin1", "xgin2"), "gt1": ("xgt1",), "g12": ("xg12",), "g21": ("xg21",), "g32": ("xg32",)}
 SCHEMATIC = {"g23": "xg23", "g34": "xg34", "g43": "xg43", "gt4": "xgt4"}
 
+# trim banks of section 2, whose MIM units belong to the node's integrating capacitor with its fixed units
+SECTION2_BANKS = {"c3": "triminner", "c4": "trimouter"}
+
 # devices that set a cell's transconductance and current, by name prefix; enable and off switches stay
 OTA_SCALED = ("xm", "xt", "xp", "xs", "xr", "xc")
 PFOTA_SCALED = ("xin", "xt", "xld", "xc")
@@ -186,12 +189,12 @@ def apply(copy, element, factor):
     if element == "c2":
         layout.write_text(scale_side(scale_side(layout.read_text(), "c2g", factor), "c2f", factor))
         return
-    if element == "c3":
-        top.write_text(scale_instances(top.read_text(), ["xcgn3p_1", "xcgn3n_1", "xcgn3p_2", "xcgn3n_2",
-                                                          "xcfn3_1", "xcfn3_2"], factor))
-        return
-    if element == "c4":
-        top.write_text(scale_instances(top.read_text(), ["xcfn4_1"], factor))
+    # section 2's banks are the only schematic instances of their cells, since the core's are extracted
+    if element in ("c3", "c4"):
+        bank = cells / f"{SECTION2_BANKS[element]}.spice"
+        bank.write_text(scaled_subckt(bank.read_text(), SECTION2_BANKS[element], SECTION2_BANKS[element], factor, ("xc",)))
+        node = "n3" if element == "c3" else "n4"
+        top.write_text(scale_instances(top.read_text(), [f"xcf{node}_1", f"xcf{node}_2"], factor))
         return
     raise SampleError(f"no fault for element {element}")
 

@@ -37,6 +37,10 @@ THRESHOLD = 0.05
 # amplitudes over which the cells' large-signal curves are fitted, inside the DC sweep
 FIT_AMPLITUDES = tuple(0.05 + 0.025 * index for index in range(15))
 
+# trim code at which the benches characterise the nodes, and the codes that measure a bank's step
+TRIM_DEFAULT = 32
+TRIM_ENDS = (0, 63)
+
 # only starts the model's oscillator, so the nominal value of the multiplexer's 2 um kick capacitors will do
 KICK_CAPACITANCE = 10e-15
 
@@ -397,16 +401,19 @@ def admittance_deck(mode):
         holds += [f"chp{index} {positive} hp{index} 1m", f"vhp{index} hp{index} 0 dc 0 ac {{a{index}/2}}",
                   f"chn{index} {negative} hn{index} 1m", f"vhn{index} hn{index} 0 dc 0 ac {{-a{index}/2}}"]
     runs = []
-    for index, node in enumerate(NODES, 1):
-        if node not in MODE_NODES[mode]:
-            continue
-        levels = "\n".join(f"alterparam a{other}={int(other == index)}" for other in range(1, 5))
-        runs.append(f"""{levels}
+    for code in (None,) + (TRIM_ENDS if mode == 0 else ()):
+        if code is not None:
+            runs.append(f"alterparam code={code}")
+        for index, node in enumerate(NODES, 1):
+            if node not in MODE_NODES[mode]:
+                continue
+            levels = "\n".join(f"alterparam a{other}={int(other == index)}" for other in range(1, 5))
+            runs.append(f"""{levels}
 reset
 ac dec 40 {SWEEP[0]:g} {SWEEP[1]:g}
 let yre = real(-(i(vhp{index}) - i(vhn{index})) / 2)
 let yim = imag(-(i(vhp{index}) - i(vhn{index})) / 2)
-wrdata admittance_{node}_{mode}.txt yre yim""")
+wrdata {admittance_name(node, mode, code)} yre yim""")
     return f"""node admittance with the other nodes held, mode {mode}
 {kit_includes()}.include {ROOT}/top/filter.spice
 .include {ROOT}/benches/fixture.spice
@@ -431,6 +438,10 @@ set wr_singlescale
 """
 
 
+def admittance_name(node, mode, code=None):
+    return f"admittance_{node}_{mode}.txt" if code is None else f"admittance_{node}_{mode}_code{code}.txt"
+
+
 def element_admittance(parameters, node, mode, frequency):
     """Admittance that the model's own elements put on a node with the other nodes held."""
     omega = 2 * math.pi * frequency
@@ -443,9 +454,9 @@ def element_admittance(parameters, node, mode, frequency):
     return admittance
 
 
-def node_capacitance(folder, parameters, node, mode, frequency):
+def node_capacitance(folder, parameters, node, mode, frequency, code=None):
     """Capacitance left on a node once the model's own elements are taken from its admittance."""
-    frequencies, real, imaginary = measure.read_columns(Path(folder) / f"admittance_{node}_{mode}.txt", 3)
+    frequencies, real, imaginary = measure.read_columns(Path(folder) / admittance_name(node, mode, code), 3)
     measured = complex(interpolate(frequencies, real, frequency), interpolate(frequencies, imaginary, frequency))
     residual = measured - element_admittance(parameters, node, mode, frequency)
     capacitance = residual.imag / (2 * math.pi * frequency)
@@ -490,9 +501,20 @@ def characterise(folder):
         for (node, mode), (name, frequency) in working_points(parameters).items():
             parameters[name] = node_capacitance(folder, parameters, node, mode, frequency)[0]
 
+    # one code step of each bank from the ends of the code, and the units that the default code switches in,
+    # which belong to the node's integrating element as much as its fixed units do
     mims = mim_capacitances(folder)
-    for index, node in enumerate(MIM_NETS, 1):
-        parameters[f"cm{index}"] = mims[node]
+    low, high = TRIM_ENDS
+    parameters["trimdef"] = TRIM_DEFAULT
+    for (node, mode), (name, frequency) in working_points(parameters).items():
+        if mode != 0:
+            continue
+        index = name[1:]
+        ends = [node_capacitance(folder, parameters, node, 0, frequency, code)[0] for code in TRIM_ENDS]
+        parameters[f"ct{index}"] = (ends[1] - ends[0]) / (high - low)
+        parameters[f"cm{index}"] = mims[node] + parameters[name] - ends[0]
+        if not parameters[f"ct{index}"] > 0:
+            raise ModelError(f"the trim bank of {node} adds no capacitance from code {low} to {high}")
     return parameters
 
 
@@ -517,7 +539,8 @@ def node_losses(folder, parameters):
 # model
 
 CARD_ORDER = ("vcm", "gm", "go", "tau", "cin", "vota", "c1", "c2", "c3", "c4", "c1t", "c2t", "c3t", "c4t",
-              "cm1", "cm2", "cm3", "cm4", "gpf", "ipf", "kpf", "gopf", "taupf", "ckick", "croute", "vroute")
+              "cm1", "cm2", "cm3", "cm4", "gpf", "ipf", "kpf", "gopf", "taupf", "ckick", "croute", "vroute",
+              "trimdef", "ct1", "ct2", "ct3", "ct4")
 
 
 def model_card(name, parameters, mode, deviations=None):
@@ -536,7 +559,11 @@ def model_card(name, parameters, mode, deviations=None):
     return "\n+ ".join([" ".join(fields[:3])] + [" ".join(fields[index:index + 6]) for index in range(3, len(fields), 6)])
 
 
-def model_ac_deck(parameters):
+def trim_source(parameters, code=None):
+    return f"vtrim trim 0 {parameters['trimdef'] if code is None else code:g}"
+
+
+def model_ac_deck(parameters, code=None, record="model_ac.txt"):
     return f"""model ac response in normal mode
 {model_card("fmodel", parameters, 0)}
 vsp sp 0 dc {parameters["vcm"]:.6g} ac 0.5
@@ -545,14 +572,15 @@ rsp sp inp 2k
 rsn sn inn 2k
 vkick kick 0 0
 vroute route 0 0
-nfilt inp inn outp outn sensep sensen kick 0 route fmodel
+{trim_source(parameters, code)}
+nfilt inp inn outp outn sensep sensen kick 0 route trim fmodel
 .control
 pre_osdi {OSDI}
 set num_threads=1
 set wr_singlescale
 ac dec 40 10k 20meg
 let gain = db(v(outp) - v(outn))
-wrdata model_ac.txt gain
+wrdata {record} gain
 let g0 = -1000
 let f3 = -1
 meas ac g0 find gain at=10k
@@ -566,7 +594,7 @@ end
 """
 
 
-def model_oscillation_deck(parameters, mode, deviations, record, route=False):
+def model_oscillation_deck(parameters, mode, deviations, record, route=False, code=None):
     vdd = supply()
     return f"""model oscillation in mode {mode}{" with route" if route else ""}
 {model_card("fmodel", parameters, mode, deviations)}
@@ -574,7 +602,8 @@ vsp inp 0 {parameters["vcm"]:.6g}
 vsn inn 0 {parameters["vcm"]:.6g}
 vkick kick 0 pwl(0 0 {KICK_AT:g} 0 {KICK_AT + 1e-9:g} {vdd:g} {KICK_AT + KICK_WIDTH:g} {vdd:g} {KICK_AT + KICK_WIDTH + 1e-9:g} 0)
 vroute route 0 {vdd if route else 0:g}
-nfilt inp inn outp outn sensep sensen kick 0 route fmodel
+{trim_source(parameters, code)}
+nfilt inp inn outp outn sensep sensen kick 0 route trim fmodel
 .control
 pre_osdi {OSDI}
 set num_threads=1
@@ -586,29 +615,29 @@ wrdata {record} v(sensep) v(sensen)
 """
 
 
-def model_cutoff(folder, parameters):
-    output = simulate(folder, "model_ac", model_ac_deck(parameters))
+def model_cutoff(folder, parameters, code=None, name="model_ac"):
+    output = simulate(folder, name, model_ac_deck(parameters, code, f"{name}.txt"))
     found = figures(output)
     if "f3" not in found:
         raise ModelError("the model's ac response has no -3 dB point")
     # the datasheet plots this record, so it must read back as frequency and gain
-    measure.read_columns(Path(folder) / "model_ac.txt", 2)
+    measure.read_columns(Path(folder) / f"{name}.txt", 2)
     return found["f3"]
 
 
-def model_record(folder, parameters, mode, deviations=None, name=None, route=False):
+def model_record(folder, parameters, mode, deviations=None, name=None, route=False, code=None):
     """Time and differential sense voltage of the model in one test mode."""
     name = name or f"model_osc_s{mode}"
-    simulate(folder, name, model_oscillation_deck(parameters, mode, deviations, f"{name}.txt", route))
+    simulate(folder, name, model_oscillation_deck(parameters, mode, deviations, f"{name}.txt", route, code))
     time, positive, negative = measure.read_columns(Path(folder) / f"{name}.txt", 3)
     return time, [p - n for p, n in zip(positive, negative)]
 
 
-def model_oscillation(folder, parameters, mode, deviations=None, name=None, route=False):
+def model_oscillation(folder, parameters, mode, deviations=None, name=None, route=False, code=None):
     """Start after selection, frequency and amplitude of the model in one test mode.
 
     Raises measure.MeasureError when the section does not oscillate."""
-    time, differential = model_record(folder, parameters, mode, deviations, name, route)
+    time, differential = model_record(folder, parameters, mode, deviations, name, route, code)
     return measure.oscillation(time, differential, 0.0, MODEL_STOP, THRESHOLD)
 
 

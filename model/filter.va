@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module filter(inp, inn, outp, outn, sensep, sensen, kick, vss, route);
-inout inp, inn, outp, outn, sensep, sensen, kick, vss, route;
-electrical inp, inn, outp, outn, sensep, sensen, kick, vss, route;
+module filter(inp, inn, outp, outn, sensep, sensen, kick, vss, route, trim);
+inout inp, inn, outp, outn, sensep, sensen, kick, vss, route, trim;
+electrical inp, inn, outp, outn, sensep, sensen, kick, vss, route, trim;
 
 // ladder nodes, each the differential voltage of its pair
 electrical n1, n2, n3, n4;
@@ -45,6 +45,13 @@ parameter real gopf = 0 from [0:inf);
 parameter real taupf = 0 from [0:inf);
 parameter real ckick = 10e-15 from [0:inf);
 
+// trim: the code as a voltage, and each node's capacitance for one code step
+parameter real trimdef = 32 from [0:63];
+parameter real ct1 = 0 from [0:inf);
+parameter real ct2 = 0 from [0:inf);
+parameter real ct3 = 0 from [0:inf);
+parameter real ct4 = 0 from [0:inf);
+
 // route: the cut coupler's input taken from the oscillating node, with its input capacitance there
 parameter real vroute = 0.9 from (0:inf);
 parameter real wroute = 0.05 from (0:inf);
@@ -67,7 +74,7 @@ parameter real dev_c4 = 1 from (0:inf);
 
 real gin, gt1, g12, g21, g23, g32, g34, g43, gt4;
 real cn1, cn2, cn3, cn4;
-real vsel, upf, ipos, routed, g32r, g23r;
+real vsel, upf, ipos, routed, g32r, g23r, steps;
 real x0, x1, x2, x3, x4;
 
 analog begin
@@ -87,10 +94,12 @@ analog begin
     g32r = (mode == 1) ? routed * gm * dev_g32 : 0;
     g23r = (mode == 2) ? routed * gm * dev_g23 : 0;
 
-    cn1 = ((mode == 1) ? c1t + routed * croute : c1) + (dev_c1 - 1) * cm1;
-    cn2 = ((mode == 1) ? c2t : c2) + (dev_c2 - 1) * cm2;
-    cn3 = ((mode == 2) ? c3t : c3) + (dev_c3 - 1) * cm3;
-    cn4 = ((mode == 2) ? c4t + routed * croute : c4) + (dev_c4 - 1) * cm4;
+    // the banks move every node by the same number of steps from the characterised code
+    steps = V(trim, vss) - trimdef;
+    cn1 = ((mode == 1) ? c1t + routed * croute : c1) + (dev_c1 - 1) * cm1 + steps * ct1;
+    cn2 = ((mode == 1) ? c2t : c2) + (dev_c2 - 1) * cm2 + steps * ct2;
+    cn3 = ((mode == 2) ? c3t : c3) + (dev_c3 - 1) * cm3 + steps * ct3;
+    cn4 = ((mode == 2) ? c4t + routed * croute : c4) + (dev_c4 - 1) * cm4 + steps * ct4;
 
     // cell lag
     I(d0, vss) <+ gm * (V(d0, vss) - V(inp, inn) + tau * ddt(V(d0, vss)));
@@ -129,6 +138,7 @@ analog begin
     I(inn, vss) <+ 1e-12 * V(inn, vss);
     I(kick, vss) <+ 1e-12 * V(kick, vss) + ckick * ddt(V(kick, vss));
     I(route, vss) <+ 1e-12 * V(route, vss);
+    I(trim, vss) <+ 1e-12 * V(trim, vss);
     V(outp, vss) <+ vcm + V(n4, vss) / 2;
     V(outn, vss) <+ vcm - V(n4, vss) / 2;
     V(sensep, vss) <+ vcm + vsel / 2;

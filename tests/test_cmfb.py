@@ -72,3 +72,19 @@ c1 n3p vss 1f
     broken = cmfb.broken_level(text, "n3")
     assert broken.count("vzp n3_sensep") == 1
     assert broken.index("vzp n3_sensep") < broken.index(".ends\n")
+
+
+def test_code_lines_follow_the_run(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    assert cmfb.code_lines() == [f".include {cmfb.ROOT}/benches/code.spice"]
+    monkeypatch.setenv("SIGNOFF_CODE", "63.0")
+    lines = cmfb.code_lines()
+    assert ".param code=63" in lines and not any(line.startswith(".include") for line in lines)
+    assert sum(line.startswith("vtrim") for line in lines) == 6
+
+
+@pytest.mark.parametrize("value", ["64", "-1", "7.5", "seven"])
+def test_code_lines_refuse_a_wrong_code(monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_CODE", value)
+    with pytest.raises(measure.MeasureError):
+        cmfb.code_lines()

@@ -208,9 +208,9 @@ def test_mim_elements_need_a_capacitor_on_every_node(tmp_path, monkeypatch):
 def test_mim_elements_of_the_schematic(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells/core.spice"))
     elements = model.mim_elements()
-    assert elements["n1"] == [("n1p", "n1n", 20.11, 20.11, 1.0)]
-    assert len(elements["n2"]) == 6 and len(elements["n3"]) == 6
-    assert elements["n4"] == [("outp", "outn", 20.69, 20.69, 1.0)]
+    assert elements["n1"] == [("n1p", "n1n", 8.66, 8.66, 1.0), ("n1n", "n1p", 8.66, 8.66, 1.0)]
+    assert len(elements["n2"]) == 2 and len(elements["n3"]) == 2
+    assert elements["n4"] == [("outp", "outn", 9.31, 9.31, 1.0), ("outn", "outp", 9.31, 9.31, 1.0)]
 
 
 # model card
@@ -224,6 +224,7 @@ def card_parameters():
     parameters.update(nodes)
     parameters.update({f"{name}t": value for name, value in nodes.items()})
     parameters.update({f"cm{index}": nodes[f"c{index}"] / 2 for index in range(1, 5)})
+    parameters.update({"trimdef": 32, **{f"ct{index}": nodes[f"c{index}"] / 100 for index in range(1, 5)}})
     return parameters
 
 
@@ -269,6 +270,16 @@ def test_textbook_sections_oscillate_at_their_resonance(compiled, tmp_path, monk
     start, frequency, amplitude = model.model_oscillation(tmp_path, card_parameters(), mode)
     assert frequency == pytest.approx(2e6 / math.sqrt(0.7654 * 1.8478), rel=0.03)
     assert start < 5e-6 and amplitude > 0.05
+
+
+def test_trim_code_scales_every_node(compiled, tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", compiled)
+    parameters = card_parameters()
+    # each step is 1% of the node, so code 0 leaves 0.68 of it and code 63 holds 1.31
+    assert model.model_cutoff(tmp_path, parameters, 0, "low") == pytest.approx(2e6 / 0.68, rel=0.01)
+    assert model.model_cutoff(tmp_path, parameters, 63, "high") == pytest.approx(2e6 / 1.31, rel=0.01)
+    _, frequency, _ = model.model_oscillation(tmp_path, parameters, 1, code=0)
+    assert frequency == pytest.approx(2e6 / math.sqrt(0.7654 * 1.8478) / 0.68, rel=0.03)
 
 
 def test_capacitor_fault_moves_its_element_only(compiled, tmp_path, monkeypatch):

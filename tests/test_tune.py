@@ -1,0 +1,101 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import targets  # noqa: E402
+import tune  # noqa: E402
+
+
+# targets
+
+def test_target_is_the_count_half_a_step_slow():
+    # section at 0.8 of the cutoff: 400 counts at 2 MHz, and a 1% step adds half a percent
+    target, ratio, step = targets.target_count(1.6e6, 2.0e6, 2.0e6 / 1.01)
+    assert ratio == pytest.approx(0.8)
+    assert step == pytest.approx(0.01)
+    assert target == pytest.approx(402.0, abs=0.05)
+    faster, _, _ = targets.target_count(3.2e6, 2.0e6, 2.0e6 / 1.01)
+    assert faster == pytest.approx(201.0, abs=0.05)
+
+
+def test_target_step_reads_either_neighbour():
+    above, _, _ = targets.target_count(1.6e6, 2.0e6, 2.0e6 * 1.01)
+    below, _, _ = targets.target_count(1.6e6, 2.0e6, 2.0e6 / 1.01)
+    assert above == pytest.approx(below, abs=0.01)
+
+
+def test_target_refuses_a_dead_section():
+    with pytest.raises(targets.TargetError):
+        targets.target_count(0.0, 2.0e6, 2.02e6)
+
+
+def test_interpolation_between_knots():
+    knots = {0: 300.0, 16: 340.0, 32: 350.0, 48: 355.0, 63: 360.0}
+    assert targets.interpolate(knots, 8) == pytest.approx(320.0)
+    assert targets.interpolate(knots, 63) == pytest.approx(360.0)
+    assert targets.interpolate(knots, 40) == pytest.approx(352.5)
+    with pytest.raises(targets.TargetError):
+        targets.interpolate(knots, 64)
+
+
+def test_combine_takes_every_corner_and_reports_the_residual():
+    flat = {f"target_code{code}": 350.0 for code in targets.CODES}
+    bent = dict(flat, target_code24=357.0, target_code32=352.0)
+    result = targets.combine({"typical": flat, "slow_cold": bent})
+    assert result["TARGET_0"] == result["TARGET_63"] == 350
+    assert result["TARGET_32"] == 351
+    # code 24 lies between knots 350 and 351, so 357 misses it by 6.5 counts
+    assert result["residual_pct"] == pytest.approx(6.5 / 357 * 100, rel=0.01)
+    with pytest.raises(targets.TargetError):
+        targets.combine({"typical": {"target_code0": 350.0}})
+    with pytest.raises(targets.TargetError):
+        targets.combine({})
+
+
+def test_collect_needs_command_logs(tmp_path):
+    with pytest.raises(targets.TargetError):
+        targets.collect(tmp_path)
+    corner = tmp_path / "spec" / "targets" / "typical"
+    corner.mkdir(parents=True)
+    (corner / "command.log").write_text("target_code0 = 330.5\nnoise\n")
+    assert targets.collect(tmp_path) == {"typical": {"target_code0": 330.5}}
+
+
+# search record
+
+def test_record_reads_the_search():
+    text = "noise\nrecord done=1 tuned=1 code=37 count=391\n"
+    assert tune.read_record(text) == {"done": 1, "tuned": 1, "code": 37, "count": 391}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "record done=1 tuned=1 code=37\n",
+    "record done=1 tuned=1 code=37.4 count=391\n",
+    "record done=1 tuned=2 code=37 count=391\n",
+    "record done=1 tuned=1 code=64 count=391\n",
+    "record done=1 tuned=1 code=x count=391\n",
+    "record done=1 tuned=1 code=37 count=391\nrecord done=1 tuned=1 code=37 count=391\n",
+])
+def test_garbled_or_missing_record_fails(text):
+    with pytest.raises(measure.MeasureError):
+        tune.read_record(text)
+
+
+def test_transistor_deck_alters_the_code(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = tune.transistor_deck(41)
+    assert ".control\nalterparam code=41\nreset\n" in text
+    assert text.count(".control") == 1 and "f3db_mhz" in text
+
+
+def test_search_deck_sums_the_code_onto_the_trim_pin():
+    text = tune.deck(".model fmodel filter mode=1", 1.8, 0.9)
+    assert "btrim trim 0 v=1*v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4) + 32*v(t5)" in text
+    assert "nsection inp inn outp outn sensep sensen kick 0 route trim fmodel" in text
+    assert "aseq [dtune dreset dcmp dstart denable dclock]" in text
