@@ -189,6 +189,10 @@ set cells(caps) {
 }
 set ports(caps) {vss n1p n1n n2p n2n}
 
+# the first half of every row of these cells is the mirror image of the second half about a centre
+# spine of risers, so that the p and n sides of a node see the same wiring
+set mirrored {}
+
 # device offsets from the kit generators: ring x beyond the drain strip, ring tap x,
 # gate contact bar and ring metal above the channel, well edge above the channel
 array set ring_out {nfet 0.655 pfet 0.655 nvt 0.815}
@@ -219,7 +223,8 @@ proc resistor_cell {w l} {
   return $name
 }
 
-foreach cell {ota pfota pfmux splitsw caps} {
+proc make_devices {cell} {
+  global cells side generated
   foreach row $cells($cell) {
     foreach item $row {
       set kind [lindex $item 0]
@@ -241,6 +246,8 @@ foreach cell {ota pfota pfmux splitsw caps} {
     }
   }
 }
+
+foreach cell {ota pfota pfmux splitsw caps} {make_devices $cell}
 
 units microns
 snap internal
@@ -269,9 +276,9 @@ proc via3 {x y} {
   rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-proc place {cell x y} {
+proc place {cell x y {orient ""}} {
   box values 0 0 0 0
-  getcell $cell child 0 0 parent [snap $x] [snap $y]
+  getcell $cell {*}$orient child 0 0 parent [snap $x] [snap $y]
 }
 
 # half width, height above and below the centre line, and pins {net x y layer}
@@ -319,12 +326,58 @@ proc device_cell {item} {
   return $generated(mim/$side([lindex $item 2]))
 }
 
-# rows of devices, each above a band of metal3 tracks, with metal2 risers on the left that join
-# the bands and carry the ports out through the bottom edge
+# tracks of a mirrored band are packed, each net in the first free lane and a net with its partner in the
+# same lane where both fit, so that mirror pairs end on the same height
+proc pack_tracks {nets spans partner} {
+  set lanes {}
+  set lane_of [dict create]
+  foreach net $nets {
+    if {[dict exists $lane_of $net]} continue
+    set other [dict get $partner $net]
+    set group [list $net]
+    if {$other ne $net && [lsearch $nets $other] >= 0 && ![dict exists $lane_of $other]
+        && ![overlap [dict get $spans $net] [dict get $spans $other]]} {
+      lappend group $other
+    }
+    set lane 0
+    while 1 {
+      set free 1
+      if {$lane < [llength $lanes]} {
+        foreach member $group {
+          foreach taken [lindex $lanes $lane] {
+            if {[overlap [dict get $spans $member] $taken]} {set free 0}
+          }
+        }
+      }
+      if {$free} break
+      incr lane
+    }
+    if {$lane == [llength $lanes]} {lappend lanes {}}
+    foreach member $group {
+      lset lanes $lane [concat [lindex $lanes $lane] [list [dict get $spans $member]]]
+      dict set lane_of $member $lane
+    }
+  }
+  return [list $lane_of [llength $lanes]]
+}
+
+proc overlap {a b} {
+  return [expr {[lindex $a 0] < [lindex $b 1] + 0.5 && [lindex $b 0] < [lindex $a 1] + 0.5}]
+}
+
+proc row_gap {row} {
+  global device_gap
+  foreach item $row {if {[lindex $item 0] eq "mim"} {return 1.5}}
+  return $device_gap
+}
+
+# rows of devices, each above a band of metal3 tracks, with metal2 risers that join the bands and carry
+# the ports out through the bottom edge, on the left of a cell or on the centre line of a mirrored one
 proc draw_cell {cell} {
-  global cells ports track_pitch track_width riser_pitch device_gap gate_bar
+  global cells ports mirrored track_pitch track_width riser_pitch device_gap gate_bar
   upvar #0 pinout($cell) pinout
   set rows $cells($cell)
+  set mirror [expr {[lsearch $mirrored $cell] >= 0}]
 
   set bands {}
   foreach row $rows {
@@ -347,6 +400,73 @@ proc draw_cell {cell} {
     }
   }
   set risers [lsort -command by_order $risers]
+
+  # mirror partners: the same pin of the items at i and n-1-i of a row
+  set partner [dict create]
+  foreach nets $bands {foreach net $nets {dict set partner $net $net}}
+  if {$mirror} {
+    set paired [dict create]
+    foreach row $rows {
+      set count [llength $row]
+      if {$count % 2} {error "$cell: a mirrored row needs an even count of items"}
+      for {set i 0} {$i < $count / 2} {incr i} {
+        set first [lindex $row $i]
+        set second [lindex $row end-$i]
+        lassign [footprint $first] half up down first_pins
+        lassign [footprint $second] other_half other_up other_down second_pins
+        if {[lindex $first 0] ne [lindex $second 0] || $half != $other_half || $up != $other_up} {
+          error "$cell: [lindex $first 1] and [lindex $second 1] are not mirror images"
+        }
+        foreach a $first_pins b $second_pins {
+          foreach {net other} [list [lindex $a 0] [lindex $b 0] [lindex $b 0] [lindex $a 0]] {
+            if {[dict exists $paired $net] && [dict get $paired $net] ne $other} {
+              error "$cell: $net has two mirror partners"
+            }
+            dict set paired $net $other
+            dict set partner $net $other
+          }
+        }
+      }
+    }
+
+    # each pair of risers at equal distances from the centre line, the shared nets between them
+    set first {}
+    set shared {}
+    set second {}
+    foreach net $risers {
+      set other [dict get $partner $net]
+      if {$other eq $net} {
+        lappend shared $net
+      } elseif {[by_order $net $other] < 0} {
+        lappend first $net
+        set second [linsert $second 0 $other]
+      }
+    }
+    set risers [concat $first $shared $second]
+
+    set spine [expr {[llength $risers] * $riser_pitch / 2.0}]
+    set widest 0.0
+    foreach row $rows {
+      set gap [row_gap $row]
+      set width $gap
+      foreach item [lrange $row [expr {[llength $row] / 2}] end] {
+        set width [expr {$width + 2 * [lindex [footprint $item] 0] + $gap}]
+      }
+      set widest [expr {max($widest, $width)}]
+    }
+    set centre [expr {$spine + $widest}]
+  }
+
+  set riser_x [dict create]
+  set i 0
+  foreach net $risers {
+    if {$mirror} {
+      dict set riser_x $net [expr {$centre + ($i - ([llength $risers] - 1) / 2.0) * $riser_pitch}]
+    } else {
+      dict set riser_x $net [expr {0.5 + $i * $riser_pitch}]
+    }
+    incr i
+  }
   set left [expr {[llength $risers] * $riser_pitch + 1.0}]
 
   # capacitor units sit on one grid whatever their sides
@@ -361,30 +481,60 @@ proc draw_cell {cell} {
   set track_y [dict create]
   set index 0
   foreach row $rows nets $bands {
-    set x $left
     set bottom $top
     set pins {}
     set nwell_x {}
     set nwell_y {}
-    set gap $device_gap
     set row_up 0.0
     foreach item $row {set row_up [expr {max($row_up, [lindex [footprint $item] 1])}]}
-    foreach item $row {
+
+    # centres and flips along the row
+    set placed {}
+    if {$mirror} {
+      set gap [row_gap $row]
+      set count [llength $row]
+      set x [expr {$centre + $spine + $gap}]
+      set centres {}
+      foreach item [lrange $row [expr {$count / 2}] end] {
+        set half [lindex [footprint $item] 0]
+        lappend centres [expr {$x + $half}]
+        set x [expr {$x + 2 * $half + $gap}]
+      }
+      for {set i 0} {$i < $count} {incr i} {
+        if {$i < $count / 2} {
+          lappend placed [list [lindex $row $i] [expr {2 * $centre - [lindex $centres end-$i]}] 1]
+        } else {
+          lappend placed [list [lindex $row $i] [lindex $centres [expr {$i - $count / 2}]] 0]
+        }
+      }
+      set x [expr {2 * $centre}]
+    } else {
+      set x $left
+      set gap $device_gap
+      foreach item $row {
+        set half [expr {max([lindex [footprint $item] 0], $grid)}]
+        # metal3 keeps 1.34 um from an unrelated mim plate
+        if {[lindex $item 0] eq "mim"} {set gap 1.5}
+        lappend placed [list $item [expr {$x + $half}] 0]
+        set x [expr {$x + 2 * $half + $gap}]
+      }
+    }
+
+    foreach entry $placed {
+      lassign $entry item cx flip
       lassign [footprint $item] half up down itempins
-      set half [expr {max($half, $grid)}]
-      # metal3 keeps 1.34 um from an unrelated mim plate
-      if {[lindex $item 0] eq "mim"} {set gap 1.5}
-      set cx [expr {$x + $half}]
+      set dir [expr {$flip ? -1 : 1}]
+      set orient [expr {$flip ? "h" : ""}]
       set cy [expr {$top - $row_up}]
       if {[lindex $item 0] eq "hairpin"} {
         set step [expr {[lindex $item 2] + 1.9}]
         set top_end [expr {$cy + [lindex $item 3] / 2.0 + 1.0}]
-        place [device_cell $item] [expr {$cx - $step / 2}] $cy
-        place [device_cell $item] [expr {$cx + $step / 2}] $cy
+        place [device_cell $item] [expr {$cx - $step / 2}] $cy $orient
+        place [device_cell $item] [expr {$cx + $step / 2}] $cy $orient
         rect metal1 [expr {$cx - $step / 2 - 0.125}] [expr {$top_end - 0.2}] \
             [expr {$cx + $step / 2 + 0.125}] [expr {$top_end + 0.2}]
       } else {
-        place [device_cell $item] $cx $cy
+        place [device_cell $item] $cx $cy $orient
       }
       set bottom [expr {min($bottom, $cy - $down)}]
       if {[lindex $item 0] eq "mos" && [family [lindex $item 2]] eq "pfet"} {
@@ -393,21 +543,20 @@ proc draw_cell {cell} {
       }
       foreach pin $itempins {
         lassign $pin net px py layer
-        set px [expr {$cx + $px}]
+        set px [expr {$cx + $dir * $px}]
         set py [expr {$cy + $py}]
         if {$layer eq "gate"} {
           set f [family [lindex $item 2]]
           set w [lindex $item 3]
           set y1 [expr {$cy + $w / 2.0 + [lindex $gate_bar($f) 0]}]
           set y2 [expr {$cy + $w / 2.0 + [lindex $gate_bar($f) 1]}]
-          rect metal1 $cx $y1 [expr {$px + 0.13}] $y2
+          rect metal1 $cx $y1 [expr {$px + $dir * 0.13}] $y2
           # the lower gate contact alone is under the metal1 minimum area on short gates
           rect metal1 [expr {$cx - 0.2}] [expr {2 * $cy - $y2}] [expr {$cx + 0.2}] [expr {2 * $cy - $y1}]
           set layer m1
         }
         lappend pins [list $net $px $py $layer]
       }
-      set x [expr {$cx + $half + $gap}]
     }
     if {[llength $nwell_x] > 0} {
       set xs [lsort -real $nwell_x]
@@ -417,9 +566,23 @@ proc draw_cell {cell} {
     set right [expr {max($right, $x)}]
 
     set y [expr {$bottom - 0.5 - $gap - $track_width / 2.0}]
-    foreach net $nets {
-      dict set track_y $index $net $y
-      set y [expr {$y - $track_pitch}]
+    if {$mirror} {
+      set spans [dict create]
+      foreach net $nets {
+        set xs {}
+        foreach pin $pins {if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 1]}}
+        if {[dict exists $riser_x $net]} {lappend xs [dict get $riser_x $net]}
+        set xs [lsort -real $xs]
+        dict set spans $net [list [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]]
+      }
+      lassign [pack_tracks $nets $spans $partner] lane_of lanes
+      foreach net $nets {dict set track_y $index $net [expr {$y - [dict get $lane_of $net] * $track_pitch}]}
+      set y [expr {$y - $lanes * $track_pitch}]
+    } else {
+      foreach net $nets {
+        dict set track_y $index $net $y
+        set y [expr {$y - $track_pitch}]
+      }
     }
     foreach pin $pins {
       lassign $pin net px py layer
@@ -441,9 +604,8 @@ proc draw_cell {cell} {
   set cell_bottom $top
 
   set pinout {}
-  set i 0
   foreach net $risers {
-    set rx [expr {0.5 + $i * $riser_pitch}]
+    set rx [dict get $riser_x $net]
     set ys {}
     dict for {band nets} $track_y {
       if {[dict exists $nets $net]} {
@@ -460,7 +622,6 @@ proc draw_cell {cell} {
     } else {
       rect metal2 [expr {$rx - 0.13}] [lindex $ys 0] [expr {$rx + 0.13}] [lindex $ys end]
     }
-    incr i
   }
 
   # each track runs only as far as its own pins
