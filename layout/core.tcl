@@ -1,7 +1,16 @@
 # capacitor sides in um
-set side(c1) 20.11
-set side(c2g) 20
-set side(c2f) 24.25
+set side(c1) 8.66
+set side(c2f) 21.99
+set side(to0) 3.83
+set side(to1) 5.48
+set side(to2) 7.82
+set side(to3) 11.12
+set side(to4) 15.78
+set side(ti0) 6.04
+set side(ti1) 8.6
+set side(ti2) 12.23
+set side(ti3) 17.36
+set side(ti4) 24.61
 set side(comp) 8
 set side(kick) 2
 
@@ -11,9 +20,11 @@ set riser_pitch 0.7
 set device_gap 0.6
 
 # track order in every band: inputs first, and each filter node between static nets
-set track_order {ginp ginn sensep sensen inp en inn ent entb cut tie rt rtb sn1 sn1b sn4 sn4b nbias ng vcm enb
+# the p nets of a mirrored cell come ahead of their n partners, which decides the side of each riser
+set track_order {bp0 bp1 bp2 bp3 bp4 bp5a bp5b np t0 t1 t2 t3 t4 t5
+  ginp ginn sensep sensen inp en inn ent entb cut tie rt rtb sn1 sn1b sn4 sn4b nbias ng vcm enb
   tcp tcn ta tb src cp cn ct sa rm sb cmo pgate kp1 kn1 kp4 kn4 fbp fbn a23p a23n a32p a32n n3p n3n
-  n4p n4n cmc n1p outp vdd n1n outn vss n2p n2n}
+  n4p n4n cmc n1p outp vdd n1n outn vss n2p n2n nn bn0 bn1 bn2 bn3 bn4 bn5a bn5b}
 proc by_order {a b} {
   global track_order
   return [expr {[lsearch $track_order $a] - [lsearch $track_order $b]}]
@@ -166,32 +177,91 @@ set cells(splitsw) {
 }
 set ports(splitsw) {vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n a32p a32n}
 
-# node capacitors with a ring of dummy units; the grounded n2 units and the two floating n2 units sit on the diagonals
-set cells(caps) {
-  {
-    {mim dummy_a1 c2g vss vss} {mim dummy_a2 c2g vss vss} {mim dummy_a3 c2g vss vss}
-    {mim dummy_a4 c2g vss vss} {mim dummy_a5 c2g vss vss} {mim dummy_a6 c2g vss vss}
-  }
-  {
-    {mim dummy_b1 c2g vss vss}
-    {mim xcgn2p_1 c2g n2p vss} {mim xcfn2_1 c2f n2p n2n} {mim xcfn1_1 c1 n1p n1n} {mim xcgn2n_1 c2g n2n vss}
-    {mim dummy_b6 c2g vss vss}
-  }
-  {
-    {mim dummy_c1 c2g vss vss}
-    {mim xcgn2n_2 c2g n2n vss} {mim dummy_c2 c2f vss vss} {mim xcfn2_2 c2f n2n n2p} {mim xcgn2p_2 c2g n2p vss}
-    {mim dummy_c6 c2g vss vss}
-  }
-  {
-    {mim dummy_d1 c2g vss vss} {mim dummy_d2 c2g vss vss} {mim dummy_d3 c2g vss vss}
-    {mim dummy_d4 c2g vss vss} {mim dummy_d5 c2g vss vss} {mim dummy_d6 c2g vss vss}
-  }
-}
-set ports(caps) {vss n1p n1n n2p n2n}
-
 # the first half of every row of these cells is the mirror image of the second half about a centre
 # spine of risers, so that the p and n sides of a node see the same wiring
-set mirrored {}
+set mirrored {capsouter caps trimouter triminner}
+
+# fixed node capacitors, two anti-parallel units in a ring of dummy units
+set cells(capsouter) {
+  {
+    {mim dummy_a1 c1 vss vss} {mim dummy_a2 c1 vss vss}
+    {mim dummy_a3 c1 vss vss} {mim dummy_a4 c1 vss vss}
+  }
+  {
+    {mim dummy_b1 c1 vss vss} {mim xcfn1_1 c1 n1p n1n}
+    {mim xcfn1_2 c1 n1n n1p} {mim dummy_b4 c1 vss vss}
+  }
+  {
+    {mim dummy_c1 c1 vss vss} {mim dummy_c2 c1 vss vss}
+    {mim dummy_c3 c1 vss vss} {mim dummy_c4 c1 vss vss}
+  }
+}
+set ports(capsouter) {vss n1p n1n}
+
+set cells(caps) {
+  {
+    {mim dummy_a1 c2f vss vss} {mim dummy_a2 c2f vss vss}
+    {mim dummy_a3 c2f vss vss} {mim dummy_a4 c2f vss vss}
+  }
+  {
+    {mim dummy_b1 c2f vss vss} {mim xcfn2_1 c2f n2p n2n}
+    {mim xcfn2_2 c2f n2n n2p} {mim dummy_b4 c2f vss vss}
+  }
+  {
+    {mim dummy_c1 c2f vss vss} {mim dummy_c2 c2f vss vss}
+    {mim dummy_c3 c2f vss vss} {mim dummy_c4 c2f vss vss}
+  }
+}
+set ports(caps) {vss n2p n2n}
+
+# trim banks: each unit beside its switch, the p side flipped on the left of the spine
+set cells(trimouter) {
+  {
+    {mos xsp5b nfet_01v8 6.82 0.15 bp5b t5 vss vss} {mim xcp5b to4 np bp5b}
+    {mos xsp5a nfet_01v8 6.82 0.15 bp5a t5 vss vss} {mim xcp5a to4 np bp5a}
+    {mim xcn5a to4 nn bn5a} {mos xsn5a nfet_01v8 6.82 0.15 bn5a t5 vss vss}
+    {mim xcn5b to4 nn bn5b} {mos xsn5b nfet_01v8 6.82 0.15 bn5b t5 vss vss}
+  }
+  {
+    {mos xsp4 nfet_01v8 6.82 0.15 bp4 t4 vss vss} {mim xcp4 to4 np bp4}
+    {mos xsp3 nfet_01v8 3.41 0.15 bp3 t3 vss vss} {mim xcp3 to3 np bp3}
+    {mim xcn3 to3 nn bn3} {mos xsn3 nfet_01v8 3.41 0.15 bn3 t3 vss vss}
+    {mim xcn4 to4 nn bn4} {mos xsn4 nfet_01v8 6.82 0.15 bn4 t4 vss vss}
+  }
+  {
+    {mos xsp2 nfet_01v8 1.71 0.15 bp2 t2 vss vss} {mim xcp2 to2 np bp2}
+    {mos xsp1 nfet_01v8 0.86 0.15 bp1 t1 vss vss} {mim xcp1 to1 np bp1}
+    {mos xsp0 nfet_01v8 0.43 0.15 bp0 t0 vss vss} {mim xcp0 to0 np bp0}
+    {mim xcn0 to0 nn bn0} {mos xsn0 nfet_01v8 0.43 0.15 bn0 t0 vss vss}
+    {mim xcn1 to1 nn bn1} {mos xsn1 nfet_01v8 0.86 0.15 bn1 t1 vss vss}
+    {mim xcn2 to2 nn bn2} {mos xsn2 nfet_01v8 1.71 0.15 bn2 t2 vss vss}
+  }
+}
+set ports(trimouter) {vss np nn t0 t1 t2 t3 t4 t5}
+
+set cells(triminner) {
+  {
+    {mos xsp5b nfet_01v8 16.46 0.15 bp5b t5 vss vss} {mim xcp5b ti4 np bp5b}
+    {mos xsp5a nfet_01v8 16.46 0.15 bp5a t5 vss vss} {mim xcp5a ti4 np bp5a}
+    {mim xcn5a ti4 nn bn5a} {mos xsn5a nfet_01v8 16.46 0.15 bn5a t5 vss vss}
+    {mim xcn5b ti4 nn bn5b} {mos xsn5b nfet_01v8 16.46 0.15 bn5b t5 vss vss}
+  }
+  {
+    {mos xsp4 nfet_01v8 16.46 0.15 bp4 t4 vss vss} {mim xcp4 ti4 np bp4}
+    {mos xsp3 nfet_01v8 8.23 0.15 bp3 t3 vss vss} {mim xcp3 ti3 np bp3}
+    {mim xcn3 ti3 nn bn3} {mos xsn3 nfet_01v8 8.23 0.15 bn3 t3 vss vss}
+    {mim xcn4 ti4 nn bn4} {mos xsn4 nfet_01v8 16.46 0.15 bn4 t4 vss vss}
+  }
+  {
+    {mos xsp2 nfet_01v8 4.12 0.15 bp2 t2 vss vss} {mim xcp2 ti2 np bp2}
+    {mos xsp1 nfet_01v8 2.06 0.15 bp1 t1 vss vss} {mim xcp1 ti1 np bp1}
+    {mos xsp0 nfet_01v8 1.03 0.15 bp0 t0 vss vss} {mim xcp0 ti0 np bp0}
+    {mim xcn0 ti0 nn bn0} {mos xsn0 nfet_01v8 1.03 0.15 bn0 t0 vss vss}
+    {mim xcn1 ti1 nn bn1} {mos xsn1 nfet_01v8 2.06 0.15 bn1 t1 vss vss}
+    {mim xcn2 ti2 nn bn2} {mos xsn2 nfet_01v8 4.12 0.15 bn2 t2 vss vss}
+  }
+}
+set ports(triminner) {vss np nn t0 t1 t2 t3 t4 t5}
 
 # device offsets from the kit generators: ring x beyond the drain strip, ring tap x,
 # gate contact bar and ring metal above the channel, well edge above the channel
@@ -247,7 +317,10 @@ proc make_devices {cell} {
   }
 }
 
+# the fault sample adds its variant cells to the first list by its exact text, so the newer cells
+# are listed apart
 foreach cell {ota pfota pfmux splitsw caps} {make_devices $cell}
+foreach cell {capsouter trimouter triminner} {make_devices $cell}
 
 units microns
 snap internal
@@ -469,12 +542,6 @@ proc draw_cell {cell} {
   }
   set left [expr {[llength $risers] * $riser_pitch + 1.0}]
 
-  # capacitor units sit on one grid whatever their sides
-  set grid 0.0
-  if {$cell eq "caps"} {
-    foreach row $rows {foreach item $row {set grid [expr {max($grid, [lindex [footprint $item] 0])}]}}
-  }
-
   load $cell
   set top 0.0
   set right $left
@@ -512,7 +579,7 @@ proc draw_cell {cell} {
       set x $left
       set gap $device_gap
       foreach item $row {
-        set half [expr {max([lindex [footprint $item] 0], $grid)}]
+        set half [lindex [footprint $item] 0]
         # metal3 keeps 1.34 um from an unrelated mim plate
         if {[lindex $item 0] eq "mim"} {set gap 1.5}
         lappend placed [list $item [expr {$x + $half}] 0]
@@ -637,6 +704,7 @@ proc draw_cell {cell} {
 }
 
 foreach cell {ota pfota pfmux splitsw caps} {draw_cell $cell}
+foreach cell {capsouter trimouter triminner} {draw_cell $cell}
 
 # top cell: transconductors above a channel of metal3 tracks, the rest flipped below it
 set upper {
@@ -650,13 +718,17 @@ set upper {
 set lower {
   pfmux {vdd vss vcm entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 n1p n1n n4p n4n sensep sensen fbp fbn}
   pfota {vdd vss ent sensep sensen fbp fbn nbias vcm}
-  caps {vss n1p n1n n2p n2n}
+  trimouter {vss n1p n1n tr0 tr1 tr2 tr3 tr4 tr5}
+  capsouter {vss n1p n1n}
   splitsw {vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n a32p a32n}
+  caps {vss n2p n2n}
+  triminner {vss n2p n2n tr0 tr1 tr2 tr3 tr4 tr5}
 }
 set core_ports {vdd vss en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn
-  n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn}
+  n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn tr0 tr1 tr2 tr3 tr4 tr5}
 set channel_nets {inp inn ginp ginn a23p a23n n3p n3n a32p a32n n4p n4n sensep sensen fbp fbn
-  kp1 kn1 kp4 kn4 sn1 sn1b sn4 sn4b tie rt rtb ent entb nbias en vcm n1p vdd n1n vss n2p cut n2n}
+  kp1 kn1 kp4 kn4 sn1 sn1b sn4 sn4b tie rt rtb ent entb nbias en vcm tr0 tr1 tr2 tr3 tr4 tr5
+  n1p vdd n1n vss n2p cut n2n}
 
 load core
 set cell_gap 3.0
@@ -684,7 +756,7 @@ foreach {instance nets} $upper {
 set x 0.0
 foreach {cell nets} $lower {
   lassign $size($cell) width height
-  # node capacitors under xg21, where the tracks of n1 end and those of n2 begin
+  # n2's capacitors no further left than xg21, where the tracks of n2 begin
   if {$cell eq "caps"} {set x [expr {max($x, 3 * ([lindex $size(ota) 0] + $cell_gap))}]}
   # keep every riser clear of the risers coming down from above
   while 1 {
