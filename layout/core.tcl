@@ -1,7 +1,16 @@
 # capacitor sides in um
-set side(c1) 20.11
-set side(c2g) 20
-set side(c2f) 24.25
+set side(c1) 8.66
+set side(c2f) 21.99
+set side(to0) 3.83
+set side(to1) 5.48
+set side(to2) 7.82
+set side(to3) 11.12
+set side(to4) 15.78
+set side(ti0) 6.04
+set side(ti1) 8.6
+set side(ti2) 12.23
+set side(ti3) 17.36
+set side(ti4) 24.61
 set side(comp) 8
 set side(kick) 2
 
@@ -11,9 +20,11 @@ set riser_pitch 0.7
 set device_gap 0.6
 
 # track order in every band: inputs first, and each filter node between static nets
-set track_order {ginp ginn sensep sensen inp en inn ent entb cut tie rt rtb sn1 sn1b sn4 sn4b nbias ng vcm enb
+# the p nets of a mirrored cell come ahead of their n partners, which decides the side of each riser
+set track_order {bp0 bp1 bp2 bp3 bp4 bp5a bp5b np t0 t1 t2 t3 t4 t5
+  ginp ginn sensep sensen inp en inn ent entb cut tie rt rtb sn1 sn1b sn4 sn4b nbias ng vcm enb
   tcp tcn ta tb src cp cn ct sa rm sb cmo pgate kp1 kn1 kp4 kn4 fbp fbn a23p a23n a32p a32n n3p n3n
-  n4p n4n cmc n1p outp vdd n1n outn vss n2p n2n}
+  n4p n4n cmc n1p outp vdd n1n outn vss n2p n2n nn bn0 bn1 bn2 bn3 bn4 bn5a bn5b}
 proc by_order {a b} {
   global track_order
   return [expr {[lsearch $track_order $a] - [lsearch $track_order $b]}]
@@ -166,28 +177,91 @@ set cells(splitsw) {
 }
 set ports(splitsw) {vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n a32p a32n}
 
-# node capacitors with a ring of dummy units; the grounded n2 units and the two floating n2 units sit on the diagonals
-set cells(caps) {
+# the first half of every row of these cells is the mirror image of the second half about a centre
+# spine of risers, so that the p and n sides of a node see the same wiring
+set mirrored {capsouter caps trimouter triminner}
+
+# fixed node capacitors, two anti-parallel units in a ring of dummy units
+set cells(capsouter) {
   {
-    {mim dummy_a1 c2g vss vss} {mim dummy_a2 c2g vss vss} {mim dummy_a3 c2g vss vss}
-    {mim dummy_a4 c2g vss vss} {mim dummy_a5 c2g vss vss} {mim dummy_a6 c2g vss vss}
+    {mim dummy_a1 c1 vss vss} {mim dummy_a2 c1 vss vss}
+    {mim dummy_a3 c1 vss vss} {mim dummy_a4 c1 vss vss}
   }
   {
-    {mim dummy_b1 c2g vss vss}
-    {mim xcgn2p_1 c2g n2p vss} {mim xcfn2_1 c2f n2p n2n} {mim xcfn1_1 c1 n1p n1n} {mim xcgn2n_1 c2g n2n vss}
-    {mim dummy_b6 c2g vss vss}
+    {mim dummy_b1 c1 vss vss} {mim xcfn1_1 c1 n1p n1n}
+    {mim xcfn1_2 c1 n1n n1p} {mim dummy_b4 c1 vss vss}
   }
   {
-    {mim dummy_c1 c2g vss vss}
-    {mim xcgn2n_2 c2g n2n vss} {mim dummy_c2 c2f vss vss} {mim xcfn2_2 c2f n2n n2p} {mim xcgn2p_2 c2g n2p vss}
-    {mim dummy_c6 c2g vss vss}
-  }
-  {
-    {mim dummy_d1 c2g vss vss} {mim dummy_d2 c2g vss vss} {mim dummy_d3 c2g vss vss}
-    {mim dummy_d4 c2g vss vss} {mim dummy_d5 c2g vss vss} {mim dummy_d6 c2g vss vss}
+    {mim dummy_c1 c1 vss vss} {mim dummy_c2 c1 vss vss}
+    {mim dummy_c3 c1 vss vss} {mim dummy_c4 c1 vss vss}
   }
 }
-set ports(caps) {vss n1p n1n n2p n2n}
+set ports(capsouter) {vss n1p n1n}
+
+set cells(caps) {
+  {
+    {mim dummy_a1 c2f vss vss} {mim dummy_a2 c2f vss vss}
+    {mim dummy_a3 c2f vss vss} {mim dummy_a4 c2f vss vss}
+  }
+  {
+    {mim dummy_b1 c2f vss vss} {mim xcfn2_1 c2f n2p n2n}
+    {mim xcfn2_2 c2f n2n n2p} {mim dummy_b4 c2f vss vss}
+  }
+  {
+    {mim dummy_c1 c2f vss vss} {mim dummy_c2 c2f vss vss}
+    {mim dummy_c3 c2f vss vss} {mim dummy_c4 c2f vss vss}
+  }
+}
+set ports(caps) {vss n2p n2n}
+
+# trim banks: each unit beside its switch, the p side flipped on the left of the spine
+set cells(trimouter) {
+  {
+    {mos xsp5b nfet_01v8 6.82 0.15 bp5b t5 vss vss} {mim xcp5b to4 np bp5b}
+    {mos xsp5a nfet_01v8 6.82 0.15 bp5a t5 vss vss} {mim xcp5a to4 np bp5a}
+    {mim xcn5a to4 nn bn5a} {mos xsn5a nfet_01v8 6.82 0.15 bn5a t5 vss vss}
+    {mim xcn5b to4 nn bn5b} {mos xsn5b nfet_01v8 6.82 0.15 bn5b t5 vss vss}
+  }
+  {
+    {mos xsp4 nfet_01v8 6.82 0.15 bp4 t4 vss vss} {mim xcp4 to4 np bp4}
+    {mos xsp3 nfet_01v8 3.41 0.15 bp3 t3 vss vss} {mim xcp3 to3 np bp3}
+    {mim xcn3 to3 nn bn3} {mos xsn3 nfet_01v8 3.41 0.15 bn3 t3 vss vss}
+    {mim xcn4 to4 nn bn4} {mos xsn4 nfet_01v8 6.82 0.15 bn4 t4 vss vss}
+  }
+  {
+    {mos xsp2 nfet_01v8 1.71 0.15 bp2 t2 vss vss} {mim xcp2 to2 np bp2}
+    {mos xsp1 nfet_01v8 0.86 0.15 bp1 t1 vss vss} {mim xcp1 to1 np bp1}
+    {mos xsp0 nfet_01v8 0.43 0.15 bp0 t0 vss vss} {mim xcp0 to0 np bp0}
+    {mim xcn0 to0 nn bn0} {mos xsn0 nfet_01v8 0.43 0.15 bn0 t0 vss vss}
+    {mim xcn1 to1 nn bn1} {mos xsn1 nfet_01v8 0.86 0.15 bn1 t1 vss vss}
+    {mim xcn2 to2 nn bn2} {mos xsn2 nfet_01v8 1.71 0.15 bn2 t2 vss vss}
+  }
+}
+set ports(trimouter) {vss np nn t0 t1 t2 t3 t4 t5}
+
+set cells(triminner) {
+  {
+    {mos xsp5b nfet_01v8 16.46 0.15 bp5b t5 vss vss} {mim xcp5b ti4 np bp5b}
+    {mos xsp5a nfet_01v8 16.46 0.15 bp5a t5 vss vss} {mim xcp5a ti4 np bp5a}
+    {mim xcn5a ti4 nn bn5a} {mos xsn5a nfet_01v8 16.46 0.15 bn5a t5 vss vss}
+    {mim xcn5b ti4 nn bn5b} {mos xsn5b nfet_01v8 16.46 0.15 bn5b t5 vss vss}
+  }
+  {
+    {mos xsp4 nfet_01v8 16.46 0.15 bp4 t4 vss vss} {mim xcp4 ti4 np bp4}
+    {mos xsp3 nfet_01v8 8.23 0.15 bp3 t3 vss vss} {mim xcp3 ti3 np bp3}
+    {mim xcn3 ti3 nn bn3} {mos xsn3 nfet_01v8 8.23 0.15 bn3 t3 vss vss}
+    {mim xcn4 ti4 nn bn4} {mos xsn4 nfet_01v8 16.46 0.15 bn4 t4 vss vss}
+  }
+  {
+    {mos xsp2 nfet_01v8 4.12 0.15 bp2 t2 vss vss} {mim xcp2 ti2 np bp2}
+    {mos xsp1 nfet_01v8 2.06 0.15 bp1 t1 vss vss} {mim xcp1 ti1 np bp1}
+    {mos xsp0 nfet_01v8 1.03 0.15 bp0 t0 vss vss} {mim xcp0 ti0 np bp0}
+    {mim xcn0 ti0 nn bn0} {mos xsn0 nfet_01v8 1.03 0.15 bn0 t0 vss vss}
+    {mim xcn1 ti1 nn bn1} {mos xsn1 nfet_01v8 2.06 0.15 bn1 t1 vss vss}
+    {mim xcn2 ti2 nn bn2} {mos xsn2 nfet_01v8 4.12 0.15 bn2 t2 vss vss}
+  }
+}
+set ports(triminner) {vss np nn t0 t1 t2 t3 t4 t5}
 
 # device offsets from the kit generators: ring x beyond the drain strip, ring tap x,
 # gate contact bar and ring metal above the channel, well edge above the channel
@@ -219,7 +293,8 @@ proc resistor_cell {w l} {
   return $name
 }
 
-foreach cell {ota pfota pfmux splitsw caps} {
+proc make_devices {cell} {
+  global cells side generated
   foreach row $cells($cell) {
     foreach item $row {
       set kind [lindex $item 0]
@@ -241,6 +316,11 @@ foreach cell {ota pfota pfmux splitsw caps} {
     }
   }
 }
+
+# the fault sample adds its variant cells to the first list by its exact text, so the newer cells
+# are listed apart
+foreach cell {ota pfota pfmux splitsw caps} {make_devices $cell}
+foreach cell {capsouter trimouter triminner} {make_devices $cell}
 
 units microns
 snap internal
@@ -269,9 +349,9 @@ proc via3 {x y} {
   rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-proc place {cell x y} {
+proc place {cell x y {orient ""}} {
   box values 0 0 0 0
-  getcell $cell child 0 0 parent [snap $x] [snap $y]
+  getcell $cell {*}$orient child 0 0 parent [snap $x] [snap $y]
 }
 
 # half width, height above and below the centre line, and pins {net x y layer}
@@ -319,12 +399,58 @@ proc device_cell {item} {
   return $generated(mim/$side([lindex $item 2]))
 }
 
-# rows of devices, each above a band of metal3 tracks, with metal2 risers on the left that join
-# the bands and carry the ports out through the bottom edge
+# tracks of a mirrored band are packed, each net in the first free lane and a net with its partner in the
+# same lane where both fit, so that mirror pairs end on the same height
+proc pack_tracks {nets spans partner} {
+  set lanes {}
+  set lane_of [dict create]
+  foreach net $nets {
+    if {[dict exists $lane_of $net]} continue
+    set other [dict get $partner $net]
+    set group [list $net]
+    if {$other ne $net && [lsearch $nets $other] >= 0 && ![dict exists $lane_of $other]
+        && ![overlap [dict get $spans $net] [dict get $spans $other]]} {
+      lappend group $other
+    }
+    set lane 0
+    while 1 {
+      set free 1
+      if {$lane < [llength $lanes]} {
+        foreach member $group {
+          foreach taken [lindex $lanes $lane] {
+            if {[overlap [dict get $spans $member] $taken]} {set free 0}
+          }
+        }
+      }
+      if {$free} break
+      incr lane
+    }
+    if {$lane == [llength $lanes]} {lappend lanes {}}
+    foreach member $group {
+      lset lanes $lane [concat [lindex $lanes $lane] [list [dict get $spans $member]]]
+      dict set lane_of $member $lane
+    }
+  }
+  return [list $lane_of [llength $lanes]]
+}
+
+proc overlap {a b} {
+  return [expr {[lindex $a 0] < [lindex $b 1] + 0.5 && [lindex $b 0] < [lindex $a 1] + 0.5}]
+}
+
+proc row_gap {row} {
+  global device_gap
+  foreach item $row {if {[lindex $item 0] eq "mim"} {return 1.5}}
+  return $device_gap
+}
+
+# rows of devices, each above a band of metal3 tracks, with metal2 risers that join the bands and carry
+# the ports out through the bottom edge, on the left of a cell or on the centre line of a mirrored one
 proc draw_cell {cell} {
-  global cells ports track_pitch track_width riser_pitch device_gap gate_bar
+  global cells ports mirrored track_pitch track_width riser_pitch device_gap gate_bar
   upvar #0 pinout($cell) pinout
   set rows $cells($cell)
+  set mirror [expr {[lsearch $mirrored $cell] >= 0}]
 
   set bands {}
   foreach row $rows {
@@ -347,13 +473,74 @@ proc draw_cell {cell} {
     }
   }
   set risers [lsort -command by_order $risers]
-  set left [expr {[llength $risers] * $riser_pitch + 1.0}]
 
-  # capacitor units sit on one grid whatever their sides
-  set grid 0.0
-  if {$cell eq "caps"} {
-    foreach row $rows {foreach item $row {set grid [expr {max($grid, [lindex [footprint $item] 0])}]}}
+  # mirror partners: the same pin of the items at i and n-1-i of a row
+  set partner [dict create]
+  foreach nets $bands {foreach net $nets {dict set partner $net $net}}
+  if {$mirror} {
+    set paired [dict create]
+    foreach row $rows {
+      set count [llength $row]
+      if {$count % 2} {error "$cell: a mirrored row needs an even count of items"}
+      for {set i 0} {$i < $count / 2} {incr i} {
+        set first [lindex $row $i]
+        set second [lindex $row end-$i]
+        lassign [footprint $first] half up down first_pins
+        lassign [footprint $second] other_half other_up other_down second_pins
+        if {[lindex $first 0] ne [lindex $second 0] || $half != $other_half || $up != $other_up} {
+          error "$cell: [lindex $first 1] and [lindex $second 1] are not mirror images"
+        }
+        foreach a $first_pins b $second_pins {
+          foreach {net other} [list [lindex $a 0] [lindex $b 0] [lindex $b 0] [lindex $a 0]] {
+            if {[dict exists $paired $net] && [dict get $paired $net] ne $other} {
+              error "$cell: $net has two mirror partners"
+            }
+            dict set paired $net $other
+            dict set partner $net $other
+          }
+        }
+      }
+    }
+
+    # each pair of risers at equal distances from the centre line, the shared nets between them
+    set first {}
+    set shared {}
+    set second {}
+    foreach net $risers {
+      set other [dict get $partner $net]
+      if {$other eq $net} {
+        lappend shared $net
+      } elseif {[by_order $net $other] < 0} {
+        lappend first $net
+        set second [linsert $second 0 $other]
+      }
+    }
+    set risers [concat $first $shared $second]
+
+    set spine [expr {[llength $risers] * $riser_pitch / 2.0}]
+    set widest 0.0
+    foreach row $rows {
+      set gap [row_gap $row]
+      set width $gap
+      foreach item [lrange $row [expr {[llength $row] / 2}] end] {
+        set width [expr {$width + 2 * [lindex [footprint $item] 0] + $gap}]
+      }
+      set widest [expr {max($widest, $width)}]
+    }
+    set centre [expr {$spine + $widest}]
   }
+
+  set riser_x [dict create]
+  set i 0
+  foreach net $risers {
+    if {$mirror} {
+      dict set riser_x $net [expr {$centre + ($i - ([llength $risers] - 1) / 2.0) * $riser_pitch}]
+    } else {
+      dict set riser_x $net [expr {0.5 + $i * $riser_pitch}]
+    }
+    incr i
+  }
+  set left [expr {[llength $risers] * $riser_pitch + 1.0}]
 
   load $cell
   set top 0.0
@@ -361,30 +548,60 @@ proc draw_cell {cell} {
   set track_y [dict create]
   set index 0
   foreach row $rows nets $bands {
-    set x $left
     set bottom $top
     set pins {}
     set nwell_x {}
     set nwell_y {}
-    set gap $device_gap
     set row_up 0.0
     foreach item $row {set row_up [expr {max($row_up, [lindex [footprint $item] 1])}]}
-    foreach item $row {
+
+    # centres and flips along the row
+    set placed {}
+    if {$mirror} {
+      set gap [row_gap $row]
+      set count [llength $row]
+      set x [expr {$centre + $spine + $gap}]
+      set centres {}
+      foreach item [lrange $row [expr {$count / 2}] end] {
+        set half [lindex [footprint $item] 0]
+        lappend centres [expr {$x + $half}]
+        set x [expr {$x + 2 * $half + $gap}]
+      }
+      for {set i 0} {$i < $count} {incr i} {
+        if {$i < $count / 2} {
+          lappend placed [list [lindex $row $i] [expr {2 * $centre - [lindex $centres end-$i]}] 1]
+        } else {
+          lappend placed [list [lindex $row $i] [lindex $centres [expr {$i - $count / 2}]] 0]
+        }
+      }
+      set x [expr {2 * $centre}]
+    } else {
+      set x $left
+      set gap $device_gap
+      foreach item $row {
+        set half [lindex [footprint $item] 0]
+        # metal3 keeps 1.34 um from an unrelated mim plate
+        if {[lindex $item 0] eq "mim"} {set gap 1.5}
+        lappend placed [list $item [expr {$x + $half}] 0]
+        set x [expr {$x + 2 * $half + $gap}]
+      }
+    }
+
+    foreach entry $placed {
+      lassign $entry item cx flip
       lassign [footprint $item] half up down itempins
-      set half [expr {max($half, $grid)}]
-      # metal3 keeps 1.34 um from an unrelated mim plate
-      if {[lindex $item 0] eq "mim"} {set gap 1.5}
-      set cx [expr {$x + $half}]
+      set dir [expr {$flip ? -1 : 1}]
+      set orient [expr {$flip ? "h" : ""}]
       set cy [expr {$top - $row_up}]
       if {[lindex $item 0] eq "hairpin"} {
         set step [expr {[lindex $item 2] + 1.9}]
         set top_end [expr {$cy + [lindex $item 3] / 2.0 + 1.0}]
-        place [device_cell $item] [expr {$cx - $step / 2}] $cy
-        place [device_cell $item] [expr {$cx + $step / 2}] $cy
+        place [device_cell $item] [expr {$cx - $step / 2}] $cy $orient
+        place [device_cell $item] [expr {$cx + $step / 2}] $cy $orient
         rect metal1 [expr {$cx - $step / 2 - 0.125}] [expr {$top_end - 0.2}] \
             [expr {$cx + $step / 2 + 0.125}] [expr {$top_end + 0.2}]
       } else {
-        place [device_cell $item] $cx $cy
+        place [device_cell $item] $cx $cy $orient
       }
       set bottom [expr {min($bottom, $cy - $down)}]
       if {[lindex $item 0] eq "mos" && [family [lindex $item 2]] eq "pfet"} {
@@ -393,21 +610,20 @@ proc draw_cell {cell} {
       }
       foreach pin $itempins {
         lassign $pin net px py layer
-        set px [expr {$cx + $px}]
+        set px [expr {$cx + $dir * $px}]
         set py [expr {$cy + $py}]
         if {$layer eq "gate"} {
           set f [family [lindex $item 2]]
           set w [lindex $item 3]
           set y1 [expr {$cy + $w / 2.0 + [lindex $gate_bar($f) 0]}]
           set y2 [expr {$cy + $w / 2.0 + [lindex $gate_bar($f) 1]}]
-          rect metal1 $cx $y1 [expr {$px + 0.13}] $y2
+          rect metal1 $cx $y1 [expr {$px + $dir * 0.13}] $y2
           # the lower gate contact alone is under the metal1 minimum area on short gates
           rect metal1 [expr {$cx - 0.2}] [expr {2 * $cy - $y2}] [expr {$cx + 0.2}] [expr {2 * $cy - $y1}]
           set layer m1
         }
         lappend pins [list $net $px $py $layer]
       }
-      set x [expr {$cx + $half + $gap}]
     }
     if {[llength $nwell_x] > 0} {
       set xs [lsort -real $nwell_x]
@@ -417,9 +633,23 @@ proc draw_cell {cell} {
     set right [expr {max($right, $x)}]
 
     set y [expr {$bottom - 0.5 - $gap - $track_width / 2.0}]
-    foreach net $nets {
-      dict set track_y $index $net $y
-      set y [expr {$y - $track_pitch}]
+    if {$mirror} {
+      set spans [dict create]
+      foreach net $nets {
+        set xs {}
+        foreach pin $pins {if {[lindex $pin 0] eq $net} {lappend xs [lindex $pin 1]}}
+        if {[dict exists $riser_x $net]} {lappend xs [dict get $riser_x $net]}
+        set xs [lsort -real $xs]
+        dict set spans $net [list [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]]
+      }
+      lassign [pack_tracks $nets $spans $partner] lane_of lanes
+      foreach net $nets {dict set track_y $index $net [expr {$y - [dict get $lane_of $net] * $track_pitch}]}
+      set y [expr {$y - $lanes * $track_pitch}]
+    } else {
+      foreach net $nets {
+        dict set track_y $index $net $y
+        set y [expr {$y - $track_pitch}]
+      }
     }
     foreach pin $pins {
       lassign $pin net px py layer
@@ -441,9 +671,8 @@ proc draw_cell {cell} {
   set cell_bottom $top
 
   set pinout {}
-  set i 0
   foreach net $risers {
-    set rx [expr {0.5 + $i * $riser_pitch}]
+    set rx [dict get $riser_x $net]
     set ys {}
     dict for {band nets} $track_y {
       if {[dict exists $nets $net]} {
@@ -460,7 +689,6 @@ proc draw_cell {cell} {
     } else {
       rect metal2 [expr {$rx - 0.13}] [lindex $ys 0] [expr {$rx + 0.13}] [lindex $ys end]
     }
-    incr i
   }
 
   # each track runs only as far as its own pins
@@ -476,6 +704,7 @@ proc draw_cell {cell} {
 }
 
 foreach cell {ota pfota pfmux splitsw caps} {draw_cell $cell}
+foreach cell {capsouter trimouter triminner} {draw_cell $cell}
 
 # top cell: transconductors above a channel of metal3 tracks, the rest flipped below it
 set upper {
@@ -489,13 +718,17 @@ set upper {
 set lower {
   pfmux {vdd vss vcm entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 n1p n1n n4p n4n sensep sensen fbp fbn}
   pfota {vdd vss ent sensep sensen fbp fbn nbias vcm}
-  caps {vss n1p n1n n2p n2n}
+  trimouter {vss n1p n1n tr0 tr1 tr2 tr3 tr4 tr5}
+  capsouter {vss n1p n1n}
   splitsw {vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n a32p a32n}
+  caps {vss n2p n2n}
+  triminner {vss n2p n2n tr0 tr1 tr2 tr3 tr4 tr5}
 }
 set core_ports {vdd vss en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 nbias vcm inp inn
-  n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn}
+  n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn tr0 tr1 tr2 tr3 tr4 tr5}
 set channel_nets {inp inn ginp ginn a23p a23n n3p n3n a32p a32n n4p n4n sensep sensen fbp fbn
-  kp1 kn1 kp4 kn4 sn1 sn1b sn4 sn4b tie rt rtb ent entb nbias en vcm n1p vdd n1n vss n2p cut n2n}
+  kp1 kn1 kp4 kn4 sn1 sn1b sn4 sn4b tie rt rtb ent entb nbias en vcm tr0 tr1 tr2 tr3 tr4 tr5
+  n1p vdd n1n vss n2p cut n2n}
 
 load core
 set cell_gap 3.0
@@ -523,7 +756,7 @@ foreach {instance nets} $upper {
 set x 0.0
 foreach {cell nets} $lower {
   lassign $size($cell) width height
-  # node capacitors under xg21, where the tracks of n1 end and those of n2 begin
+  # n2's capacitors no further left than xg21, where the tracks of n2 begin
   if {$cell eq "caps"} {set x [expr {max($x, 3 * ([lindex $size(ota) 0] + $cell_gap))}]}
   # keep every riser clear of the risers coming down from above
   while 1 {
