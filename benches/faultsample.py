@@ -24,7 +24,8 @@ SCALES = (1e6, 1e-6, 1e3, 1e-6, 1e3)
 DRAWN = {"gin": ("xgin1", "xgin2"), "gt1": ("xgt1",), "g12": ("xg12",), "g21": ("xg21",), "g32": ("xg32",)}
 SCHEMATIC = {"g23": "xg23", "g34": "xg34", "g43": "xg43", "gt4": "xgt4"}
 
-# trim banks of section 2, whose MIM units belong to the node's integrating capacitor with its fixed units
+# a node's integrating capacitor is its fixed units with its trim bank, drawn in section 1 and schematic in section 2
+SECTION1_SIDES = {"c1": ("c1", "to0", "to1", "to2", "to3", "to4"), "c2": ("c2f", "ti0", "ti1", "ti2", "ti3", "ti4")}
 SECTION2_BANKS = {"c3": "triminner", "c4": "trimouter"}
 
 # devices that set a cell's transconductance and current, by name prefix; enable and off switches stay
@@ -183,11 +184,11 @@ def apply(copy, element, factor):
             "set ports(pfotaf) $ports(pfota)\n", "")
         layout.write_text(scaled)
         return
-    if element == "c1":
-        layout.write_text(scale_side(layout.read_text(), "c1", factor))
-        return
-    if element == "c2":
-        layout.write_text(scale_side(scale_side(layout.read_text(), "c2g", factor), "c2f", factor))
+    if element in SECTION1_SIDES:
+        script = layout.read_text()
+        for key in SECTION1_SIDES[element]:
+            script = scale_side(script, key, factor)
+        layout.write_text(script)
         return
     # section 2's banks are the only schematic instances of their cells, since the core's are extracted
     if element in ("c3", "c4"):

@@ -33,7 +33,7 @@ def target_count(section, cutoff, neighbour):
 
 def measure_corner(folder):
     parameters = model.characterise(folder)
-    values = {}
+    values = {f"param_{key}": parameters[key] for key in model.CARD_ORDER}
     for code in CODES:
         neighbour = code - 1 if code == LAST_CODE else code + 1
         cutoff = model.model_cutoff(folder, parameters, code, f"model_ac_code{code}")

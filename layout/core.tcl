@@ -1,6 +1,6 @@
 # capacitor sides in um
-set side(c1) 8.66
-set side(c2f) 21.99
+set side(c1) 8.72
+set side(c2f) 21.73
 set side(to0) 3.83
 set side(to1) 5.48
 set side(to2) 7.82

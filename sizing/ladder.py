@@ -28,6 +28,10 @@ OTHER = {"n1": 20e-15, "n2": 15e-15, "n3": 15e-15, "n4": 20e-15}
 # differential share of the wiring (between the rails plus half of each rail to ground) in the
 # extracted core; section 2 is drawn alike, so n3 takes n2's and n4 takes n1's
 WIRING = {"n1": 305e-15, "n2": 327e-15, "n3": 327e-15, "n4": 305e-15}
+# what the model testbench read on each node at typical beyond this estimate, with the trim banks drawn
+# and section 2's wire estimates taken from the new extraction; it centres the cutoff between the slow and fast corners
+EXCESS = {"n1": -4.9e-15, "n2": 46.3e-15, "n3": 24.3e-15, "n4": -28.3e-15}
+
 # no grounded fixed units: the cells' compensation holds every common-mode loop at trim code 0, and the
 # trim banks ground 1 to 2.4 pF a side at the default code, which slowed the wake-up by 0.4 us beside them
 GROUNDED_SIDE = 20.0
@@ -49,7 +53,7 @@ def side_for(capacitance):
 
 def parasitic(node):
     extra = ADC_LOAD if node == "n4" else 0.0
-    return OUTPUTS[node] * CELL_OUTPUT + INPUTS[node] * CELL_INPUT + OTHER[node] + WIRING[node] + extra
+    return OUTPUTS[node] * CELL_OUTPUT + INPUTS[node] * CELL_INPUT + OTHER[node] + WIRING[node] + EXCESS[node] + extra
 
 
 def totals():

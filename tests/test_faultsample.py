@@ -93,14 +93,31 @@ def test_every_case_applies_to_the_project(tmp_path):
         if element is None:
             continue
         copy = tmp_path / name
-        for part in ("layout/core.tcl", "cells/ota.spice", "cells/pfota.spice", "top/filter.spice",
-                     faultsample.CONFIG):
+        for part in FAULT_PARTS + (faultsample.CONFIG,):
             (copy / part).parent.mkdir(parents=True, exist_ok=True)
             (copy / part).write_text((ROOT / part).read_text())
         faultsample.apply(copy, element, factor)
-        changed = [part for part in ("layout/core.tcl", "cells/ota.spice", "cells/pfota.spice", "top/filter.spice")
-                   if (copy / part).read_text() != (ROOT / part).read_text()]
+        changed = [part for part in FAULT_PARTS if (copy / part).read_text() != (ROOT / part).read_text()]
         assert changed, name
+        # a capacitor fault moves the node's bank with its fixed units
+        if element in ("c1", "c2"):
+            keys = faultsample.SECTION1_SIDES[element]
+            assert all(f"set side({key}) {drawn_side(ROOT, key)}" not in (copy / "layout/core.tcl").read_text()
+                       for key in keys), name
+        if element in ("c3", "c4"):
+            assert (copy / "cells" / f"{faultsample.SECTION2_BANKS[element]}.spice").read_text() != (
+                ROOT / "cells" / f"{faultsample.SECTION2_BANKS[element]}.spice").read_text(), name
+
+
+FAULT_PARTS = ("layout/core.tcl", "cells/ota.spice", "cells/pfota.spice", "cells/trimouter.spice",
+               "cells/triminner.spice", "top/filter.spice")
+
+
+def drawn_side(root, key):
+    for line in (root / "layout/core.tcl").read_text().splitlines():
+        if line.startswith(f"set side({key}) "):
+            return line.split()[-1]
+    raise AssertionError(f"no side({key}) in the layout script")
 
 
 CASE_SEQUENCER = ROOT / "tests" / "cases" / "sequencer_fine.sv"

@@ -80,3 +80,12 @@ def test_compare_catches_a_wrong_size(tmp_path):
     path.write_text("xa d g s b sky130_fd_pr__nfet_01v8 w=4 l=0.15\n")
     with pytest.raises(AssertionError):
         compare({"xa": {"w": 2.0, "l": 0.15}}, path)
+
+
+def test_trim_banks_match_their_sizing_script():
+    import trim
+    sizes = trim.sizes()
+    for cell in trim.BANKS:
+        expected = {name.split(".", 1)[1]: size for name, size in sizes.items() if name.startswith(f"{cell}.")}
+        assert len(expected) == 4 * (trim.BITS + 1)
+        compare(expected, ROOT / "cells" / f"{cell}.spice")

@@ -20,12 +20,12 @@ xg34 vdd vss en n3p n3n outp outn nbias vcm ota
 xgt4 vdd vss en outp outn outn outp nbias vcm ota
 
 * node capacitors: two anti-parallel fixed units and a trim bank on each node
-xcfn3_1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=21.99 l=21.99
-xcfn3_2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=21.99 l=21.99
+xcfn3_1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=21.85 l=21.85
+xcfn3_2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=21.85 l=21.85
 xtrim3 vss n3p n3n tr0 tr1 tr2 tr3 tr4 tr5 triminner
 
-xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.31 l=9.31
-xcfn4_2 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.31 l=9.31
+xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
+xcfn4_2 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
 xtrim4 vss outp outn tr0 tr1 tr2 tr3 tr4 tr5 trimouter
 
 * amplitude threshold and the comparator behind its preamplifier
@@ -34,12 +34,12 @@ xpre vdd vss ent nbias sensep sensen thp thn cmpp cmpn preamp
 xcmp vdd vss clkc cmpp cmpn cmp strongarm
 
 * wire estimates of section 2, taken from the extracted core: n3 as n2, n4 as n1, each cell as xg12 (otawires)
-cwn3p n3p vss 336f
-cwn3n n3n vss 325f
-cwn3 n3p n3n 162f
+cwn3p n3p vss 264f
+cwn3n n3n vss 262f
+cwn3 n3p n3n 126f
 cwn4p outp vss 443f
-cwn4n outn vss 464f
-cwn4 outp outn 79f
+cwn4n outn vss 456f
+cwn4 outp outn 44f
 cwa23p a23p vss 5f
 cwa23n a23n vss 5f
 cwrt rt vss 20f
