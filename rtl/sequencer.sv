@@ -17,13 +17,21 @@ module sequencer #(
   parameter int AMP_DIFF         = 9,
   parameter int ROUTE_SETTLE     = 40,
   parameter int CODE_SETTLE      = 4,
-  parameter int OBSERVE_CYCLES   = 64
+  parameter int OBSERVE_CYCLES   = 64,
+  parameter int TRIM_DEFAULT     = 32,
+  parameter int SEARCH_FINE_BITS = 2,
+  // 32-period target counts at codes 0 and 63. They come from the model, and
+  // these defaults are provisional.
+  parameter int TARGET_LOW       = 380,
+  parameter int TARGET_HIGH      = 398
 ) (
   input  logic       clk,
   input  logic       en,
   input  logic       start,
   input  logic       cmp,
   input  logic       fine,
+  input  logic       tune,
+  input  logic       por_n,
   output logic       test,
   output logic       sel,
   output logic       kick,
@@ -40,7 +48,9 @@ module sequencer #(
   output logic [5:0] amp1,
   output logic [5:0] amp2,
   output logic [7:0] count1,
-  output logic [7:0] count2
+  output logic [7:0] count2,
+  output logic [5:0] trim,
+  output logic       tuned
 );
 
   localparam int TOGGLES     = 4;
@@ -57,6 +67,10 @@ module sequencer #(
   localparam int OBSERVE_END  = CODE_SETTLE + OBSERVE_CYCLES - 1;
   localparam int DELAY_LONGEST = ROUTE_SETTLE > OBSERVE_END ? ROUTE_SETTLE : OBSERVE_END;
   localparam int DELAY_BITS   = $clog2(DELAY_LONGEST + 1);
+
+  localparam int TRIM_BITS    = 6;
+  localparam int TRIM_TOP     = 2 ** TRIM_BITS - 1;
+  localparam int SCALED_BITS  = COUNT_BITS + 2;
 
   localparam logic [TIMER_BITS-1:0] KICK_FIRST = TIMER_BITS'(WAIT_CYCLES - 1);
   localparam logic [TIMER_BITS-1:0] KICK_LAST  = TIMER_BITS'(WAIT_CYCLES + KICK_CYCLES - 1);
@@ -94,6 +108,12 @@ module sequencer #(
   if (ROUTE_SETTLE < 1 || CODE_SETTLE < 3 || OBSERVE_CYCLES < 1) begin : g_delays
     $error("ROUTE_SETTLE and OBSERVE_CYCLES must be positive and CODE_SETTLE must cover the synchroniser");
   end
+  if (TARGET_LOW < 1 || TARGET_LOW > 1019 || TARGET_HIGH < 1 || TARGET_HIGH > 1019) begin : g_target_range
+    $error("TARGET_LOW and TARGET_HIGH must lie between 1 and 1019 to leave the 10-bit counters room to stop without wrapping");
+  end
+  if (TRIM_DEFAULT < 0 || TRIM_DEFAULT > TRIM_TOP || SEARCH_FINE_BITS < 0 || SEARCH_FINE_BITS > TRIM_BITS) begin : g_trim
+    $error("TRIM_DEFAULT must be a 6-bit code and SEARCH_FINE_BITS at most 6");
+  end
 
   typedef enum logic [3:0] {
     IDLE,
@@ -120,6 +140,7 @@ module sequencer #(
   logic                    rst_n;
   logic [2:0]              cmp_sync;
   logic                    fine_mode;
+  logic                    tune_mode;
   logic                    valid1;
   logic                    valid2;
   logic [TIMER_BITS-1:0]   timer;
@@ -131,6 +152,8 @@ module sequencer #(
   logic [COUNT_BITS-1:0]   cycles2;
   logic [2:0]              trial_bit;
   logic [4:0]              kept;
+  logic [TRIM_BITS-1:0]    trial;
+  logic [TRIM_BITS-1:0]    stored;
   logic                    seen;
   logic [2:0]              check;
   logic [3:0]              step;
@@ -201,15 +224,53 @@ module sequencer #(
   assign qualified = toggles_next == TOGGLE_BITS'(TOGGLES);
   assign timed_out = timer == TIMER_END;
 
+  // cutoff search
+  logic [TRIM_TOP:0][COUNT_BITS-1:0] targets;
+  logic [COUNT_BITS-1:0]             target, scaled_count;
+  logic [SCALED_BITS-1:0]            scaled_next;
+  logic [TRIM_BITS-1:0]              bit_mask, kept_trial;
+  logic                              coarse, over_target;
+
+  // target table, rounded to the nearest count
+  for (genvar entry = 0; entry <= TRIM_TOP; entry++) begin : g_target
+    localparam int SPAN = TARGET_HIGH - TARGET_LOW;
+    localparam int OFFSET = (2 * SPAN * entry + (SPAN < 0 ? -TRIM_TOP : TRIM_TOP)) / (2 * TRIM_TOP);
+    assign targets[entry] = COUNT_BITS'(TARGET_LOW + OFFSET);
+  end
+
+  assign coarse       = trial_bit >= 3'(SEARCH_FINE_BITS);
+  assign bit_mask     = TRIM_BITS'(1) << trial_bit;
+  assign target       = targets[trial];
+  assign scaled_next  = coarse ? {cycles1 + 1'b1, 2'b00} : SCALED_BITS'(cycles1 + 1'b1);
+  assign scaled_count = coarse ? {cycles1[COUNT_BITS-3:0], 2'b00} : cycles1;
+  assign over_target  = scaled_next > SCALED_BITS'(target);
+  assign kept_trial   = over_target ? trial & ~bit_mask : trial;
+
   // period counts of the selected section
   logic [COUNT_BITS-1:0] count, routed;
-  logic                  overflow, route_overflow, last_edge;
+  logic                  overflow, route_overflow, long_count, last_edge;
 
   assign count          = sel ? cycles2 : cycles1;
   assign routed         = sel ? rcount2 : rcount1;
   assign overflow       = count == (fine_mode ? FINE_HIGH : COUNT_HIGH);
   assign route_overflow = routed == FINE_HIGH;
-  assign last_edge      = cmp_rise && edges == EDGE_BITS'(fine_mode ? FINE_PERIODS - 1 : PERIODS - 1);
+  assign long_count     = fine_mode || (tune_mode && !coarse);
+  assign last_edge      = cmp_rise && edges == EDGE_BITS'(long_count ? FINE_PERIODS - 1 : PERIODS - 1);
+
+  // trim code register
+  logic decided, store;
+
+  assign decided = state == MEASURE && tune_mode && (last_edge || over_target);
+  assign store   = decided && trial_bit == '0;
+  assign trim    = tune_mode && test ? trial : stored;
+
+  // por_n is not synchronised. Outside the cycle that ends a search the
+  // register's input equals its output, so a release close to a clock edge
+  // leaves the default code in place.
+  always_ff @(posedge gated_clk or negedge por_n) begin
+    if (!por_n)     stored <= TRIM_BITS'(TRIM_DEFAULT);
+    else if (store) stored <= kept_trial;
+  end
 
   // amplitude trials
   logic       observing, trial_end, keep;
@@ -233,7 +294,7 @@ module sequencer #(
       // edge, but fails as soon as a long gap breaks the run
       LISTEN:  finish = timed_out && !qualified;
       MEASURE: begin
-        finish  = overflow || (last_edge && !fine_mode);
+        finish  = !tune_mode && (overflow || (last_edge && !fine_mode));
         success = !overflow && last_edge;
       end
       ROUTE_SYNC, ROUTE_MEASURE: finish = route_overflow;
@@ -291,9 +352,9 @@ module sequencer #(
   assign fine_both    = valid1 && valid2 && !ratio_bad && amp_close;
 
   // results, the short counts in the specification's mode and the long ones in fine mode
-  assign count1  = fine_mode ? '0 : cycles1[7:0];
-  assign count2  = fine_mode ? '0 : cycles2[7:0];
-  assign fcount1 = fine_mode ? cycles1 : '0;
+  assign count1  = fine_mode || tune_mode ? '0 : cycles1[7:0];
+  assign count2  = fine_mode || tune_mode ? '0 : cycles2[7:0];
+  assign fcount1 = tune_mode ? scaled_count : fine_mode ? cycles1 : '0;
   assign fcount2 = fine_mode ? cycles2 : '0;
 
   // sequence
@@ -316,6 +377,9 @@ module sequencer #(
       amp1       <= '0;
       amp2       <= '0;
       fine_mode  <= 1'b0;
+      tune_mode  <= 1'b0;
+      tuned      <= 1'b0;
+      trial      <= '0;
       valid1     <= 1'b0;
       valid2     <= 1'b0;
       timer      <= '0;
@@ -346,7 +410,10 @@ module sequencer #(
             rcount2   <= '0;
             amp1      <= '0;
             amp2      <= '0;
-            fine_mode <= fine;
+            fine_mode <= fine && !tune;
+            tune_mode <= tune;
+            trial     <= TRIM_BITS'(1) << (TRIM_BITS - 1);
+            trial_bit <= 3'(TRIM_BITS - 1);
             valid1    <= 1'b0;
             valid2    <= 1'b0;
             timer     <= '0;
@@ -389,6 +456,21 @@ module sequencer #(
             state <= ROUTE_WAIT;
             route <= 1'b1;
             delay <= '0;
+          end
+
+          // a count past the target drops the bit without waiting for the last edge
+          if (decided) begin
+            if (trial_bit != '0) begin
+              state     <= SETTLE;
+              trial     <= kept_trial | (bit_mask >> 1);
+              trial_bit <= trial_bit - 1'b1;
+              cycles1   <= '0;
+              timer     <= '0;
+            end else begin
+              state  <= JUDGE;
+              test   <= 1'b0;
+              valid1 <= 1'b1;
+            end
           end
         end
 
@@ -483,7 +565,9 @@ module sequencer #(
         JUDGE: begin
           state <= REPORT;
           done  <= 1'b1;
-          if (fine_mode) begin
+          if (tune_mode) begin
+            tuned <= valid1;
+          end else if (fine_mode) begin
             pass1 <= valid1 && fine_window1 && !route_bad1 && amp_ok1 && fine_both;
             pass2 <= valid2 && fine_window2 && !route_bad2 && amp_ok2 && fine_both;
           end else begin
@@ -496,6 +580,7 @@ module sequencer #(
           if (!start_level) begin
             state <= IDLE;
             done  <= 1'b0;
+            tuned <= 1'b0;
             pass1 <= 1'b0;
             pass2 <= 1'b0;
           end
@@ -512,7 +597,10 @@ module sequencer #(
         pol   <= 1'b0;
         code  <= '0;
 
-        if (!sel) begin
+        if (tune_mode) begin
+          state <= JUDGE;
+          test  <= 1'b0;
+        end else if (!sel) begin
           state   <= SETTLE;
           sel     <= 1'b1;
           cycles2 <= '0;

@@ -5,6 +5,12 @@ module sequencer_tb;
   localparam real CLOCK_PERIOD = 50.0;
   localparam int  RUN_CYCLES   = 1000;
   localparam int  FINE_CYCLES  = 8000;
+  localparam int  TUNE_CYCLES  = 8000;
+
+  localparam int  TRIM_DEFAULT     = 32;
+  localparam int  SEARCH_FINE_BITS = 2;
+  localparam int  TARGET_LOW       = 380;
+  localparam int  TARGET_HIGH      = 398;
   localparam real SINE_STEP    = 5.0;
 
   logic       clk = 1'b0;
@@ -12,6 +18,10 @@ module sequencer_tb;
   logic       start = 1'b0;
   logic       cmp = 1'b0;
   logic       fine = 1'b0;
+  logic       tune = 1'b0;
+  logic       por_n;
+  logic       tuned;
+  logic [5:0] trim;
   logic       test, sel, kick, done, pass1, pass2, route, pol;
   logic [4:0] code;
   logic [7:0] count1, count2;
@@ -24,7 +34,8 @@ module sequencer_tb;
   bit x_reported = 1'b0;
 
   // the fine-mode edge cases below are drawn for these windows, so that every rule is tested at both
-  // edges whatever defaults the model's budget gives; the defaults themselves are judged around the model
+  // edges whatever defaults the model's budget gives; the defaults themselves are judged around the model.
+  // The search's edge cases are drawn for these targets in the same way.
   sequencer #(
     .FINE_COUNT_MIN  (300),
     .FINE_COUNT_MAX  (600),
@@ -34,13 +45,19 @@ module sequencer_tb;
     .ROUTE_RATIO_HIGH(760),
     .AMP_MIN         (8),
     .AMP_MAX         (50),
-    .AMP_DIFF        (6)
+    .AMP_DIFF        (6),
+    .TRIM_DEFAULT    (TRIM_DEFAULT),
+    .SEARCH_FINE_BITS(SEARCH_FINE_BITS),
+    .TARGET_LOW      (TARGET_LOW),
+    .TARGET_HIGH     (TARGET_HIGH)
   ) dut (
     .clk   (clk),
     .en    (en),
     .start (start),
     .cmp    (cmp),
     .fine   (fine),
+    .tune   (tune),
+    .por_n  (por_n),
     .test   (test),
     .sel    (sel),
     .kick   (kick),
@@ -57,7 +74,9 @@ module sequencer_tb;
     .amp1   (amp1),
     .amp2   (amp2),
     .count1 (count1),
-    .count2 (count2)
+    .count2 (count2),
+    .trim   (trim),
+    .tuned  (tuned)
   );
 
   assign outputs = {amp2, amp1, rcount2, rcount1, fcount2, fcount1, code, pol, route,
@@ -145,11 +164,51 @@ module sequencer_tb;
     return (distance <= 1.0e-12) ? 1.0 : distance;
   endfunction
 
+  // section 1 under the cutoff search
+  // the period follows the trim code as C0 + code * unit would, given as
+  // 32-period counts at code 0 and per code step, so that each trial's count is
+  // a whole number of cycles. Edges are placed on absolute times, so the
+  // rounding of delays to 1 ps does not build up.
+  bit tune_model = 1'b0;
+  int tune_base;
+  int tune_step;
+  int tune_dead;
+
+  function automatic int tune_counts(input int trim_code);
+    return tune_base + tune_step * trim_code;
+  endfunction
+
+  function automatic bit tune_alive(input int trim_code);
+    return tune_dead < 0 || trim_code < tune_dead;
+  endfunction
+
+  task automatic tune_drive(input int unsigned token);
+    realtime edge_at;
+
+    cmp = 1'b0;
+    #(onset[0]);
+    edge_at = $realtime;
+    while (token == selection) begin
+      if (tune_alive(trim)) begin
+        cmp = ~cmp;
+        edge_at = edge_at + CLOCK_PERIOD * tune_counts(trim) / 64.0;
+        #(edge_at - $realtime);
+      end else begin
+        #(CLOCK_PERIOD);
+        edge_at = $realtime;
+      end
+    end
+  endtask
+
   always @(test or sel) begin
     selection++;
     if (test === 1'b1) begin
       selected_at[sel] = $realtime;
-      if (sine_model) begin
+      if (tune_model) begin
+        fork
+          tune_drive(selection);
+        join_none
+      end else if (sine_model) begin
         fork
           sine_drive(sel, selection);
         join_none
@@ -181,12 +240,12 @@ module sequencer_tb;
   endfunction
 
   task automatic check_reset_outputs(input string label);
-    check(!unknown(outputs), $sformatf("%s: an output is unknown", label));
-    check(outputs === '0, $sformatf("%s: outputs not at their reset values", label));
+    check(!unknown(outputs) && !unknown({tuned, trim}), $sformatf("%s: an output is unknown", label));
+    check(outputs === '0 && tuned === 1'b0, $sformatf("%s: outputs not at their reset values", label));
   endtask
 
   always @(negedge clk) begin
-    if (reset_seen && !x_reported && unknown(outputs)) begin
+    if (reset_seen && !x_reported && (unknown(outputs) || unknown({tuned, trim}))) begin
       x_reported = 1'b1;
       failures++;
       $display("miss: an output went unknown at %0t", $realtime);
@@ -341,6 +400,169 @@ module sequencer_tb;
     set_section(1, 625.0, 1291.9, -1, 1'b0);
   endtask
 
+  // cutoff search
+  function automatic int target_count(input int trim_code);
+    return TARGET_LOW + $rtoi($floor((TARGET_HIGH - TARGET_LOW) * trim_code / 63.0 + 0.5));
+  endfunction
+
+  task automatic set_tune(input int base, input int step, input int dead);
+    tune_base = base;
+    tune_step = step;
+    tune_dead = dead;
+    onset[0]  = 1317.3;
+  endtask
+
+  // the search as the rule makes it on the model's counts
+  int    planned_trials[6];
+  bit    planned_keeps[6];
+  int    planned_length;
+  int    planned_code;
+  int    planned_count;
+  bit    planned_tuned;
+  string planned_edges;
+
+  task automatic plan_search(input string name, input int held);
+    int kept, trial, counts, goal, scaled;
+    bit coarse;
+
+    kept = 0;
+    planned_length = 0;
+    planned_edges = "";
+    planned_tuned = 1'b1;
+    planned_count = 0;
+    for (int position = 5; position >= 0; position--) begin
+      trial  = kept | (1 << position);
+      counts = tune_counts(trial);
+      goal   = target_count(trial);
+      coarse = position >= SEARCH_FINE_BITS;
+      planned_trials[planned_length] = trial;
+      planned_length++;
+      if (!tune_alive(trial)) begin
+        planned_tuned = 1'b0;
+        planned_count = 0;
+        break;
+      end
+
+      // an 8-period count is exact only for a multiple of 4
+      check(!coarse || counts % 4 == 0,
+            $sformatf("%s: trial %0d counts %0d, not a whole 8-period count", name, trial, counts));
+      if (counts == goal)     planned_edges = {planned_edges, coarse ? " keep8" : " keep32"};
+      if (counts == goal + 1) planned_edges = {planned_edges, coarse ? " drop8" : " drop32"};
+
+      planned_keeps[planned_length - 1] = counts <= goal;
+      if (counts <= goal) begin
+        kept   = trial;
+        scaled = counts;
+      end else if (coarse) begin
+        scaled = 4 * (goal / 4 + 1);
+      end else begin
+        scaled = goal + 1;
+      end
+      planned_count = scaled < counts ? scaled : counts;
+    end
+    planned_code = planned_tuned ? kept : held;
+  endtask
+
+  // trial codes as the sequencer drives them, and the drives it must leave alone
+  // fixed arrays rather than queues, which Icarus does not pass or compare reliably
+  bit    tune_watch = 1'b0;
+  int    seen_trials[6];
+  int    seen_length = 0;
+  int    extra_trials = 0;
+  int    stray_drives = 0;
+  int    trial_rises[64];
+  string seen_list, planned_list;
+
+  // rising edges of cmp in each trial, to tell an 8-period count from a 32-period one
+  always @(posedge cmp) begin
+    if (tune_watch && test === 1'b1) trial_rises[trim]++;
+  end
+
+  always @(negedge clk) begin
+    if (tune_watch && test === 1'b1) begin
+      if (seen_length == 0 || seen_trials[seen_length - 1] != trim) begin
+        if (seen_length < 6) begin
+          seen_trials[seen_length] = trim;
+          seen_length++;
+        end else begin
+          extra_trials++;
+        end
+      end
+      if (sel !== 1'b0 || route !== 1'b0 || pol !== 1'b0 || code !== 5'd0) stray_drives++;
+    end
+  end
+
+  // one cutoff search, checked against the plan; edge names the decision the case is drawn for
+  task automatic run_tune(input string name, input string edge_name);
+    bit finished = 1'b0;
+    int held;
+
+    held = trim;
+    plan_search(name, held);
+    check(edge_name == "" || planned_edges.len() > 0 && planned_edges.substr(1, planned_edges.len() - 1) == edge_name,
+          $sformatf("%s: drawn for%s, which the plan does not reach alone", name, planned_edges));
+
+    tune_model   = 1'b1;
+    tune         = 1'b1;
+    tune_watch   = 1'b1;
+    stray_drives = 0;
+    extra_trials = 0;
+    seen_length  = 0;
+    foreach (trial_rises[index]) trial_rises[index] = 0;
+    @(negedge clk);
+    start = 1'b1;
+    repeat (2) @(negedge clk);
+    expect_running = 1'b1;
+    missed_edges   = 0;
+    for (int cycle = 0; cycle < TUNE_CYCLES && !finished; cycle++) begin
+      @(negedge clk);
+      finished = done;
+    end
+    tune_watch = 1'b0;
+
+    seen_list    = "";
+    planned_list = "";
+    for (int index = 0; index < seen_length; index++) seen_list = {seen_list, $sformatf(" %0d", seen_trials[index])};
+    for (int index = 0; index < planned_length; index++)
+      planned_list = {planned_list, $sformatf(" %0d", planned_trials[index])};
+    $display("%-28s done=%0b tuned=%0b trim=%0d fcount1=%0d trials%s",
+             name, done, tuned, trim, fcount1, seen_list);
+    check(finished, $sformatf("%s: done never rose", name));
+    check(test == 1'b0 && kick == 1'b0, $sformatf("%s: a drive still asserted at done", name));
+    check(tuned == planned_tuned, $sformatf("%s: tuned is %0b", name, tuned));
+    check(trim == planned_code, $sformatf("%s: trim %0d, expected %0d", name, trim, planned_code));
+    check(fcount1 == planned_count, $sformatf("%s: fcount1 %0d, expected %0d", name, fcount1, planned_count));
+    check(seen_list == planned_list && extra_trials == 0 && seen_length > 0,
+          $sformatf("%s: trials%s, expected%s", name, seen_list, planned_list));
+    // settling, the kick and qualification take a few periods besides the count
+    for (int index = 0; index < planned_length && index < seen_length; index++) begin
+      if (5 - index >= SEARCH_FINE_BITS)
+        check(trial_rises[planned_trials[index]] <= 20,
+              $sformatf("%s: trial %0d ran %0d periods, more than an 8-period count needs", name,
+                        planned_trials[index], trial_rises[planned_trials[index]]));
+      else if (planned_keeps[index])
+        check(trial_rises[planned_trials[index]] >= 32,
+              $sformatf("%s: trial %0d kept after %0d periods", name, planned_trials[index],
+                        trial_rises[planned_trials[index]]));
+    end
+    check(stray_drives == 0, $sformatf("%s: sel, route or the threshold driven in %0d cycles", name, stray_drives));
+    check(pass1 == 1'b0 && pass2 == 1'b0 && count1 == 8'd0 && count2 == 8'd0 && fcount2 == 10'd0
+          && rcount1 == 10'd0 && rcount2 == 10'd0 && amp1 == 6'd0 && amp2 == 6'd0,
+          $sformatf("%s: a self-test result is not zero", name));
+
+    repeat (20) @(negedge clk);
+    check(done == 1'b1 && tuned == planned_tuned, $sformatf("%s: done or tuned fell while start was high", name));
+    expect_running = 1'b0;
+    start = 1'b0;
+    check(missed_edges == 0, $sformatf("%s: %0d raw edges without a gated edge before start fell", name, missed_edges));
+    repeat (5) @(negedge clk);
+    check(done == 1'b0 && tuned == 1'b0, $sformatf("%s: done or tuned kept after start fell", name));
+    check(trim == planned_code, $sformatf("%s: trim %0d after start fell", name, trim));
+    repeat (5) @(negedge clk);
+    tune       = 1'b0;
+    tune_model = 1'b0;
+  endtask
+
   int good_low, good_high;
   int waited, edges_at_start;
   bit gate_moved;
@@ -351,12 +573,17 @@ module sequencer_tb;
 
     // power-up with en low
     #2 en = 1'b0;
+    por_n = 1'b0;
     #11;
     check_reset_outputs("reset");
-    repeat (4) @(negedge clk);
+    check(trim === 6'(TRIM_DEFAULT), $sformatf("reset: trim %0d, expected the default", trim));
+    repeat (2) @(negedge clk);
+    por_n = 1'b1;
+    repeat (2) @(negedge clk);
     en = 1'b1;
     repeat (4) @(negedge clk);
     check_reset_outputs("after reset release");
+    check(trim === 6'(TRIM_DEFAULT), $sformatf("after reset release: trim %0d, expected the default", trim));
     reset_seen = 1'b1;
     check_gate_still("en high and idle after reset", 100);
 
@@ -670,6 +897,106 @@ module sequencer_tb;
     run_case("good after fine mode", 1'b1, 1'b1, good_low, good_high, good_low, good_high);
     check(fcount1 == 10'd0 && rcount1 == 10'd0 && amp1 == 6'd0, "fine results kept into a short test");
     check_gate_still("idle at the end", 100);
+
+    // cutoff search
+    set_tune(248, 4, -1);
+    run_tune("tune search", "");
+    check(planned_code == 35, $sformatf("tune search: planned code %0d", planned_code));
+    check_gate_still("tune search", 100);
+
+    // en low after a search keeps the code, and en high without start leaves the clock stopped
+    en = 1'b0;
+    repeat (10) @(negedge clk);
+    check(trim === 6'd35, $sformatf("tune en low: trim %0d", trim));
+    check_reset_outputs("tune en low");
+    check_gate_still("tune en low", 20);
+    en = 1'b1;
+    repeat (4) @(negedge clk);
+    check_reset_outputs("tune en high");
+    check_gate_still("tune en high without start", 200);
+    $display("%-28s trim=%0d", "tune code held over en", trim);
+    check(trim === 6'd35, $sformatf("tune en high without start: trim %0d", trim));
+
+    set_tune(248, 4, 0);
+    run_tune("tune section dead", "");
+
+    set_tune(248, 4, 48);
+    run_tune("tune dies mid-search", "");
+
+    set_tune(356, 5, -1);
+    run_tune("tune second search", "");
+    check(planned_code == 5, $sformatf("tune second search: planned code %0d", planned_code));
+
+    set_tune(196, 3, -1);
+    run_tune("tune fast section", "");
+    check(planned_code == 63, $sformatf("tune fast section: planned code %0d", planned_code));
+
+    set_tune(304, 3, -1);
+    run_tune("tune 8-period edge keeps", "keep8");
+
+    set_tune(272, 3, -1);
+    run_tune("tune 8-period edge drops", "drop8");
+
+    set_tune(296, 3, -1);
+    run_tune("tune 32-period edge keeps", "keep32");
+
+    set_tune(300, 3, -1);
+    run_tune("tune 32-period edge drops", "drop32");
+
+    set_tune(248, 4, -1);
+    fine = 1'b1;
+    run_tune("tune with fine high", "");
+    fine = 1'b0;
+
+    // en dropped during a search keeps the old code
+    set_tune(356, 5, -1);
+    tune_model = 1'b1;
+    tune       = 1'b1;
+    @(negedge clk);
+    start = 1'b1;
+    for (int cycle = 0; cycle < TUNE_CYCLES && !(test && trim == 6'd16); cycle++) @(negedge clk);
+    check(test && trim == 6'd16, "tune en drop: second trial never driven");
+    en = 1'b0;
+    #1;
+    $display("%-28s trim=%0d", "tune en drop mid-search", trim);
+    check(trim === 6'd35, $sformatf("tune en drop: trim %0d with en low", trim));
+    check_reset_outputs("tune en drop");
+    start = 1'b0;
+    tune  = 1'b0;
+    tune_model = 1'b0;
+    repeat (3) @(negedge clk);
+    en = 1'b1;
+    repeat (4) @(negedge clk);
+    check(trim === 6'd35, $sformatf("tune en drop: trim %0d after en rose", trim));
+
+    // power-on reset with en high and with en low
+    por_n = 1'b0;
+    #1;
+    check(trim === 6'(TRIM_DEFAULT), $sformatf("por_n with en high: trim %0d", trim));
+    repeat (2) @(negedge clk);
+    por_n = 1'b1;
+    repeat (2) @(negedge clk);
+    $display("%-28s trim=%0d", "por_n to the default", trim);
+    check(trim === 6'(TRIM_DEFAULT), $sformatf("por_n released: trim %0d", trim));
+    check_reset_outputs("por_n");
+
+    set_tune(356, 5, -1);
+    run_tune("tune from the default", "");
+    en = 1'b0;
+    por_n = 1'b0;
+    repeat (2) @(negedge clk);
+    por_n = 1'b1;
+    repeat (2) @(negedge clk);
+    check(trim === 6'(TRIM_DEFAULT), $sformatf("por_n with en low: trim %0d", trim));
+    en = 1'b1;
+    repeat (4) @(negedge clk);
+
+    // the specification's self-test after a search
+    good_sections();
+    run_case("good after tune", 1'b1, 1'b1, good_low, good_high, good_low, good_high);
+    check(fcount1 == 10'd0 && tuned == 1'b0, "search results kept into a short test");
+    check(trim === 6'(TRIM_DEFAULT), $sformatf("good after tune: trim %0d", trim));
+    check_gate_still("idle after the search cases", 100);
 
     $display("failures = %0d", failures);
     $finish;
