@@ -153,7 +153,7 @@ module sequencer #(
   logic [2:0]              trial_bit;
   logic [4:0]              kept;
   logic [TRIM_BITS-1:0]    trial;
-  logic [TRIM_BITS-1:0]    stored;
+  logic [TRIM_BITS-1:0]    stored_flips;
   logic                    seen;
   logic [2:0]              check;
   logic [3:0]              step;
@@ -258,18 +258,24 @@ module sequencer #(
   assign last_edge      = cmp_rise && edges == EDGE_BITS'(long_count ? FINE_PERIODS - 1 : PERIODS - 1);
 
   // trim code register
-  logic decided, store;
+  localparam logic [TRIM_BITS-1:0] DEFAULT_CODE = TRIM_BITS'(TRIM_DEFAULT);
+
+  logic                 decided, store;
+  logic [TRIM_BITS-1:0] stored;
 
   assign decided = state == MEASURE && tune_mode && (last_edge || over_target);
   assign store   = decided && trial_bit == '0;
+  assign stored  = stored_flips ^ DEFAULT_CODE;
   assign trim    = tune_mode && test ? trial : stored;
 
-  // por_n is not synchronised. Outside the cycle that ends a search the
-  // register's input equals its output, so a release close to a clock edge
-  // leaves the default code in place.
+  // the register holds the bits in which the code differs from the default, so
+  // that it resets to zero, because Verilator in d_cosim starts every register
+  // at zero with por_n already low and never sees a reset edge. por_n needs no
+  // synchroniser, because outside the cycle that ends a search the register's
+  // input equals its output.
   always_ff @(posedge gated_clk or negedge por_n) begin
-    if (!por_n)     stored <= TRIM_BITS'(TRIM_DEFAULT);
-    else if (store) stored <= kept_trial;
+    if (!por_n)     stored_flips <= '0;
+    else if (store) stored_flips <= kept_trial ^ DEFAULT_CODE;
   end
 
   // amplitude trials
