@@ -32,13 +32,14 @@ venx enx 0 pwl(0 0 100n 0 101n {{vdd}})
 vclkx clkx 0 pulse(0 {{vdd}} 0 1n 1n 24n 50n)
 vstart startx 0 pwl(0 0 {START_TIME:g} 0 {START_TIME + 1e-9:g} {{vccd}})
 vfine finex 0 {{vccd}}
+vpor porx 0 pwl(0 0 {logicmodel.POR_TIME:g} 0 {logicmodel.POR_TIME + 1e-9:g} {{vccd}})
 
 * sequencer inputs
-abridgein [clkx enx startx cmpbuf finex] [dclk den dstart dcmp dfine] sense
+abridgein [clkx enx startx cmpbuf finex porx] [dclk den dstart dcmp dfine dpor] sense
 .model sense adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
 * sequencer, most significant bit first on both vectors
-aseq [dfine dcmp dstart den dclk]
+aseq [dpor dfine dcmp dstart den dclk]
 + [{outputs}] sequencer
 .model sequencer d_cosim(simulation="{logicmodel.FINE_COSIM}" delay=10p)
 

@@ -14,6 +14,7 @@ COSIM = ROOT / "build" / "cosim" / "sequencer_cosim.so"
 OSDI = ROOT / "build" / "model" / "filter.osdi"
 RUN_TIME = 34e-6
 START_TIME = 2e-6
+POR_TIME = 50e-9
 COUNT_SLACK = 2
 RECORD = ("done", "pass1", "pass2", "count1", "count2")
 
@@ -42,11 +43,12 @@ vroute route 0 0
 nsection1 inp inn out1p out1n sense1p sense1n kick1 0 route fmodel1
 nsection2 inp inn out2p out2n sense2p sense2n kick2 0 route fmodel2
 
-* bench clock, enable and start
+* bench clock, enable, start and power-on reset
 vclock clockx 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 venable enablex 0 pwl(0 0 100n 0 101n {vdd})
 vstart startx 0 pwl(0 0 {START_TIME} 0 {START_TIME + 1e-9} {vdd})
-abridgein [clockx enablex startx] [dclock denable dstart] logic
+vpor porx 0 pwl(0 0 {POR_TIME} 0 {POR_TIME + 1e-9} {vdd})
+abridgein [clockx enablex startx porx] [dclock denable dstart dpor] logic
 .model logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 
 * comparators on the sense pins
@@ -69,8 +71,9 @@ abridgekick [dkick1 dkick2] [kick1 kick2] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=200p t_fall=200p)
 
 * sequencer, most significant output bit first
-aseq [dcmp dstart denable dclock]
-+ [dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc1_7 dc1_6 dc1_5 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0
+aseq [dpor dcmp dstart denable dclock]
++ [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
++  dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc1_7 dc1_6 dc1_5 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0
 +  dpass2 dpass1 ddone dkick dsel dtest] sequencer
 .model sequencer d_cosim(simulation="{COSIM}" delay=10p)
 
@@ -181,12 +184,13 @@ vinn inn 0 {vcm - 0.1}
 nsection1 inp inn out1p out1n sense1p sense1n kick1 0 route fmodel1
 nsection2 inp inn out2p out2n sense2p sense2n kick2 0 route fmodel2
 
-* bench clock, enable, start and fine
+* bench clock, enable, start, fine and power-on reset
 vclock clockx 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 venable enablex 0 pwl(0 0 100n 0 101n {vdd})
 vstart startx 0 pwl(0 0 {START_TIME} 0 {START_TIME + 1e-9} {vdd})
 vfine finex 0 {vdd}
-abridgein [clockx enablex startx finex] [dclock denable dstart dfine] logic
+vpor porx 0 pwl(0 0 {POR_TIME} 0 {POR_TIME + 1e-9} {vdd})
+abridgein [clockx enablex startx finex porx] [dclock denable dstart dfine dpor] logic
 .model logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 
 * threshold of code steps, positive for pol low and negative for pol high
@@ -214,7 +218,7 @@ abridgekick [dkick1 dkick2 droute] [kick1 kick2 route] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=200p t_fall=200p)
 
 * sequencer, most significant bit first on both vectors
-aseq [dfine dcmp dstart denable dclock]
+aseq [dpor dfine dcmp dstart denable dclock]
 + [{outputs}] sequencer
 .model sequencer d_cosim(simulation="{FINE_COSIM}" delay=10p)
 

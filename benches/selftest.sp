@@ -9,14 +9,16 @@ vvccd vccd 0 {vccd}
 venx enx 0 pwl(0 0 100n 0 101n {vdd})
 vclkx clkx 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 vstart startx 0 pwl(0 0 2u 0 2.001u {vccd})
+vpor porx 0 pwl(0 0 50n 0 51n {vccd})
 
 * sequencer inputs
-abridgein [clkx enx startx cmpbuf] [dclk den dstart dcmp] sense
+abridgein [clkx enx startx cmpbuf porx] [dclk den dstart dcmp dpor] sense
 .model sense adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
 * sequencer, most significant output bit first
-aseq [dcmp dstart den dclk]
-+ [dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc1_7 dc1_6 dc1_5 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0
+aseq [dpor dcmp dstart den dclk]
++ [dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
++  dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0 dc1_7 dc1_6 dc1_5 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0
 +  dpass2 dpass1 ddone dkick dsel dtest] sequencer
 .model sequencer d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=10p)
 

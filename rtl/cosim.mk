@@ -2,7 +2,7 @@ COSIM_DIR       := build/cosim
 COSIM_SOURCES   := rtl/clock_gate.sv rtl/sequencer.sv
 COSIM_VLNGGEN   ?= vlnggen
 COSIM_VERILATOR ?= -Wall -j 2
-COSIM_LIBS      := $(COSIM_DIR)/sequencer_cosim.so $(COSIM_DIR)/sequencer_fine_cosim.so
+COSIM_LIBS      := $(COSIM_DIR)/sequencer_cosim.so $(COSIM_DIR)/sequencer_fine_cosim.so $(COSIM_DIR)/sequencer_tune_cosim.so
 
 .PHONY: cosim cosim-clean
 

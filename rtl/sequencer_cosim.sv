@@ -1,16 +1,18 @@
 module sequencer_cosim (
-  input  logic [3:0]  in,
-  output logic [21:0] out
+  input  logic [4:0]  in,
+  output logic [27:0] out
 );
 
-  // the fine-mode results stay inside
+  // the fine-mode results and the search verdict stay inside
   /* verilator lint_off PINCONNECTEMPTY */
   sequencer core (
     .clk    (in[0]),
     .en     (in[1]),
     .start  (in[2]),
     .cmp    (in[3]),
+    .por_n  (in[4]),
     .fine   (1'b0),
+    .tune   (1'b0),
     .test   (out[0]),
     .sel    (out[1]),
     .kick   (out[2]),
@@ -27,7 +29,9 @@ module sequencer_cosim (
     .amp1   (),
     .amp2   (),
     .count1 (out[13:6]),
-    .count2 (out[21:14])
+    .count2 (out[21:14]),
+    .trim   (out[27:22]),
+    .tuned  ()
   );
   /* verilator lint_on PINCONNECTEMPTY */
 

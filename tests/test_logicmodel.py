@@ -82,6 +82,19 @@ def test_fine_record_garbled(text):
         logicmodel.read_fine_record(text)
 
 
+def test_deck_orders_the_vectors():
+    text = logicmodel.deck("title", "* card1", "* card2", 1.8, 0.9)
+    lines = text.splitlines()
+    start = lines.index("aseq [dpor dcmp dstart denable dclock]")
+    nodes = " ".join(line.lstrip("+") for line in lines[start + 1:start + 4]).strip(" []").split("] sequencer")[0].split()
+    assert len(nodes) == 28
+    # out[27] first, so the trim code leads and test (out[0]) is last
+    assert nodes[:6] == ["dtrim5", "dtrim4", "dtrim3", "dtrim2", "dtrim1", "dtrim0"]
+    assert nodes[-1] == "dtest" and nodes[-4] == "ddone" and nodes[27 - 6] == "dc1_0"
+    assert "vpor porx 0 pwl(0 0 5e-08 0 5.1e-08 1.8)" in text
+    assert "[clockx enablex startx porx] [dclock denable dstart dpor]" in text
+
+
 def test_fine_deck_orders_the_vectors():
     text = logicmodel.fine_deck("title", "* card1", "* card2", 1.8, 0.9, 0.01)
     outputs = next(line for line in text.splitlines() if line.startswith("+ [do80"))
@@ -90,7 +103,8 @@ def test_fine_deck_orders_the_vectors():
     # out[80] first, so out[0] (test) is last and route sits at out[22]
     assert nodes[-1] == "dtest" and nodes[-2] == "dsel" and nodes[-3] == "dkick"
     assert nodes[80 - 22] == "droute" and nodes[80 - 23] == "dpol" and nodes[80 - 28] == "dcode4"
-    assert "aseq [dfine dcmp dstart denable dclock]" in text
+    assert "aseq [dpor dfine dcmp dstart denable dclock]" in text
+    assert "vpor porx 0 pwl(0 0 5e-08 0 5.1e-08 1.8)" in text
     assert "let amp2 = 1*v(r_amp2_0)[last] + 2*v(r_amp2_1)[last]" in text
     assert "(1 - 2*v(polarity)) * (16*v(c4)" in text and "* 0.01\n" in text
 
