@@ -17,8 +17,9 @@ LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.li
 POWER_PINS = {"VPWR": "vccd", "VPB": "vccd", "VGND": "vss", "VNB": "vss"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "GCLK", "COUT", "SUM"}
 
-# deck timing: en low, then en high and idle, then one self-test started
+# deck timing: por_n and en low, then por_n high, then en high and idle, then one self-test started
 # each window is a whole number of clock periods
+POR_AT = 0.2e-6
 EN_AT = 1.2e-6
 START_AT = 2.4e-6
 STOP = 2.8e-6
@@ -219,11 +220,12 @@ write_verilog -noattr -noexpr -nohex -nodec {netlist}
 def sequencer_deck(gates):
     name, ports, _, _ = gates
     directions = dict(ports)
-    inputs = {"clk", "en", "start", "cmp", "fine"}
+    inputs = {"clk", "en", "start", "cmp", "fine", "tune", "por_n"}
     if {port for port, kind in ports if kind == "input"} != inputs:
-        raise NetlistError("the sequencer's inputs are not clk, en, start, cmp and fine")
-    if "test" not in directions:
-        raise NetlistError("the sequencer has no test output")
+        raise NetlistError("the sequencer's inputs are not clk, en, start, cmp, fine, tune and por_n")
+    for output in ("test", "trim_5"):
+        if directions.get(output) != "output":
+            raise NetlistError(f"the sequencer has no {output} output")
     port_list = " ".join(port for port, _ in ports)
     return f"""sequencer supply current on vccd
 {model.kit_includes()}.include sequencer_gates.spice
@@ -236,6 +238,8 @@ venx enx 0 pwl(0 0 {EN_AT} 0 {EN_AT + 1e-9} {{vccd}})
 vstartx startx 0 pwl(0 0 {START_AT} 0 {START_AT + 1e-9} {{vccd}})
 vcmpx cmpx 0 0
 vfinex finex 0 0
+vtunex tunex 0 0
+vporx porx 0 pwl(0 0 {POR_AT} 0 {POR_AT + 1e-9} {{vccd}})
 
 * inputs through kit buffers on their own supply
 xbclk clkx 0 0 drive drive clk sky130_fd_sc_hd__buf_2
@@ -243,22 +247,27 @@ xben enx 0 0 drive drive en sky130_fd_sc_hd__buf_2
 xbstart startx 0 0 drive drive start sky130_fd_sc_hd__buf_2
 xbcmp cmpx 0 0 drive drive cmp sky130_fd_sc_hd__buf_2
 xbfine finex 0 0 drive drive fine sky130_fd_sc_hd__buf_2
+xbtune tunex 0 0 drive drive tune sky130_fd_sc_hd__buf_2
+xbpor porx 0 0 drive drive por_n sky130_fd_sc_hd__buf_2
 
 xseq {port_list} vccd 0 {name}_gates
 
 .control
 set num_threads=1
-save i(vvccd) vccd test
+save i(vvccd) vccd test trim_5
 tran 1n {STOP} 0 5n uic
 let supply = 0
 let test_idle = 1
 let test_busy = 0
+let trim_idle = 0
 meas tran supply avg v(vccd) from={WINDOWS['idle'][0]} to={WINDOWS['idle'][1]}
 meas tran test_idle max v(test) from={WINDOWS['idle'][0]} to={WINDOWS['idle'][1]}
 meas tran test_busy find v(test) at={STOP}
+meas tran trim_idle min v(trim_5) from={WINDOWS['idle'][0]} to={WINDOWS['idle'][1]}
 echo "supply_v = $&supply"
 echo "test_idle_v = $&test_idle"
 echo "test_busy_v = $&test_busy"
+echo "trim_idle_v = $&trim_idle"
 """ + "".join(f"""let i_{window} = 1
 meas tran i_{window} avg i(vvccd) from={start} to={stop}
 if i_{window} < 0
@@ -292,10 +301,14 @@ def main():
     # the sequencer alone, then the filter's two power decks side by side
     output = model.simulate(folder, "seqpower", sequencer_deck(gates))
     found = model.figures(output)
-    supply, test_idle, test_busy = require(found, ["supply_v", "test_idle_v", "test_busy_v"], "seqpower")
+    supply, test_idle, test_busy, trim_idle = require(
+        found, ["supply_v", "test_idle_v", "test_busy_v", "trim_idle_v"], "seqpower")
     off, idle, busy = require(found, ["vccd_off_ua", "vccd_idle_ua", "vccd_busy_ua"], "seqpower")
     if test_idle > supply / 2 or test_busy < supply / 2:
         raise NetlistError("the gate-level sequencer did not start its self-test as the RTL does")
+    # the default code 32 has its top bit set
+    if trim_idle < supply / 2:
+        raise NetlistError("the gate-level sequencer did not take the default trim code from por_n")
 
     model.simulate_together(folder, {"power": filter_deck("power"), "pdown": filter_deck("pdown")})
     power = model.figures((folder / "power.log").read_text())
