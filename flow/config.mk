@@ -10,10 +10,12 @@ export SDC_FILE        = $(FLOW_DIR)/constraint.sdc
 export VERILOG_DEFINES = -DSKY130_HD
 
 # floorplan
-# about 1400 cells and 11200 um2 after synthesis, so a 139 um square core is
-# about 60% full once taps, port buffers and the clock tree are in
-export DIE_AREA      = 0 0 150 150
-export CORE_AREA     = 5.52 5.44 144.9 144.64
+# the cutoff search brings synthesis to about 1640 cells and 12600 um2, which
+# would fill the former 139 um core past PLACE_DENSITY, so the core grows to
+# 154 um square and is about 58% full once taps, port buffers and the clock
+# tree are in
+export DIE_AREA      = 0 0 165 165
+export CORE_AREA     = 5.52 5.44 159.62 159.56
 export PLACE_DENSITY = 0.6
 
 # the stock flow repairs one corner, so give it both ends
