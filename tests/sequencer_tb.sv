@@ -495,7 +495,7 @@ module sequencer_tb;
   // one cutoff search, checked against the plan; edge names the decision the case is drawn for
   task automatic run_tune(input string name, input string edge_name);
     bit finished = 1'b0;
-    int held;
+    int held, cycles;
 
     held = trim;
     plan_search(name, held);
@@ -514,8 +514,10 @@ module sequencer_tb;
     repeat (2) @(negedge clk);
     expect_running = 1'b1;
     missed_edges   = 0;
-    for (int cycle = 0; cycle < TUNE_CYCLES && !finished; cycle++) begin
+    cycles = 2;
+    while (cycles < TUNE_CYCLES && !finished) begin
       @(negedge clk);
+      cycles++;
       finished = done;
     end
     tune_watch = 1'b0;
@@ -525,8 +527,8 @@ module sequencer_tb;
     for (int index = 0; index < seen_length; index++) seen_list = {seen_list, $sformatf(" %0d", seen_trials[index])};
     for (int index = 0; index < planned_length; index++)
       planned_list = {planned_list, $sformatf(" %0d", planned_trials[index])};
-    $display("%-28s done=%0b tuned=%0b trim=%0d fcount1=%0d trials%s",
-             name, done, tuned, trim, fcount1, seen_list);
+    $display("%-28s done=%0b tuned=%0b trim=%0d fcount1=%0d cycles=%0d trials%s",
+             name, done, tuned, trim, fcount1, cycles, seen_list);
     check(finished, $sformatf("%s: done never rose", name));
     check(test == 1'b0 && kick == 1'b0, $sformatf("%s: a drive still asserted at done", name));
     check(tuned == planned_tuned, $sformatf("%s: tuned is %0b", name, tuned));
