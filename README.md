@@ -123,7 +123,7 @@ Modes follow en, test and sel: off (en low), normal (test low), section 1 (test 
 | port | direction | function |
 | --- | --- | --- |
 | clk | input | 20 MHz clock |
-| en | input | low stops the clock and holds every register in reset |
+| en | input | low stops the clock and holds every register but the trim code in reset |
 | start | input | a rising edge starts one self-test; the clock runs from start until start falls after done |
 | fine | input | high at the start edge selects the fine mode; must be settled before start rises |
 | tune | input | high at the start edge selects the cutoff search instead of a self-test, and wins over fine; must be settled before start rises |
