@@ -60,12 +60,12 @@ seqpower: layout
 clean:
 	rm -rf build
 
-# whole circuit with the pfota unbiased: the sequencer must read fail for both sections
+# whole circuit with the pfota held off: the sequencer must read fail for both sections
 selftest-dead: cosim
 	rm -rf build/dead && mkdir -p build/dead
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/dead
 	mkdir -p build/dead/build && cp -r build/cosim build/dead/build/
-	cd build/dead && patch -p1 < tests/cases/pfota_unbiased.patch
+	cd build/dead && patch -p1 < tests/cases/pfota_off.patch
 	cd build/dead && signoff sim signoff/pavetestfilter.toml selftest --corner typical | tee selftest.log || true
 	grep -q 'sections_passed=0,' build/dead/selftest.log
 

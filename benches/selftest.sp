@@ -1,7 +1,6 @@
 whole-circuit self-test with the sequencer in d_cosim
 .include $ROOT/top/filter.spice
 .include $ROOT/benches/fixture.spice
-.include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
 
 vsp sp 0 {vdd/2 + 0.1}
@@ -23,12 +22,18 @@ aseq [dpor dcmp dstart den dclk]
 +  dpass2 dpass1 ddone dkick dsel dtest] sequencer
 .model sequencer d_cosim(simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=10p)
 
-* mode outputs through kit standard cells
-abridgeout [dtest dsel dkick] [atest asel akick] drive
+* mode outputs and the stored trim code through kit standard cells
+abridgeout [dtest dsel dkick dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5] [atest asel akick atrim0 atrim1 atrim2 atrim3 atrim4 atrim5] drive
 .model drive dac_bridge(out_low=0 out_high={vccd} out_undef={vccd/2} input_load=1f t_rise=200p t_fall=200p)
 xbtest atest 0 0 vccd vccd testx sky130_fd_sc_hd__buf_2
 xbsel asel 0 0 vccd vccd selx sky130_fd_sc_hd__buf_2
 xbkick akick 0 0 vccd vccd kickx sky130_fd_sc_hd__buf_2
+xbtrim0 atrim0 0 0 vccd vccd trim0x sky130_fd_sc_hd__buf_2
+xbtrim1 atrim1 0 0 vccd vccd trim1x sky130_fd_sc_hd__buf_2
+xbtrim2 atrim2 0 0 vccd vccd trim2x sky130_fd_sc_hd__buf_2
+xbtrim3 atrim3 0 0 vccd vccd trim3x sky130_fd_sc_hd__buf_2
+xbtrim4 atrim4 0 0 vccd vccd trim4x sky130_fd_sc_hd__buf_2
+xbtrim5 atrim5 0 0 vccd vccd trim5x sky130_fd_sc_hd__buf_2
 
 * verdicts and counts for the record
 abridgerec [ddone dpass1 dpass2 dc1_7 dc1_6 dc1_5 dc1_4 dc1_3 dc1_2 dc1_1 dc1_0 dc2_7 dc2_6 dc2_5 dc2_4 dc2_3 dc2_2 dc2_1 dc2_0]

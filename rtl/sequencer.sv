@@ -20,10 +20,12 @@ module sequencer #(
   parameter int OBSERVE_CYCLES   = 64,
   parameter int TRIM_DEFAULT     = 32,
   parameter int SEARCH_FINE_BITS = 2,
-  // 32-period target counts at codes 0 and 63. They come from the model, and
-  // these defaults are provisional.
-  parameter int TARGET_LOW       = 380,
-  parameter int TARGET_HIGH      = 398
+  // 32-period target counts at the knot codes, from the model (make targets)
+  parameter int TARGET_0         = 380,
+  parameter int TARGET_16        = 385,
+  parameter int TARGET_32        = 390,
+  parameter int TARGET_48        = 394,
+  parameter int TARGET_63        = 398
 ) (
   input  logic       clk,
   input  logic       en,
@@ -108,8 +110,9 @@ module sequencer #(
   if (ROUTE_SETTLE < 1 || CODE_SETTLE < 3 || OBSERVE_CYCLES < 1) begin : g_delays
     $error("ROUTE_SETTLE and OBSERVE_CYCLES must be positive and CODE_SETTLE must cover the synchroniser");
   end
-  if (TARGET_LOW < 1 || TARGET_LOW > 1019 || TARGET_HIGH < 1 || TARGET_HIGH > 1019) begin : g_target_range
-    $error("TARGET_LOW and TARGET_HIGH must lie between 1 and 1019 to leave the 10-bit counters room to stop without wrapping");
+  if (TARGET_0 < 1 || TARGET_16 < 1 || TARGET_32 < 1 || TARGET_48 < 1 || TARGET_63 < 1
+      || TARGET_0 > 1019 || TARGET_16 > 1019 || TARGET_32 > 1019 || TARGET_48 > 1019 || TARGET_63 > 1019) begin : g_target_range
+    $error("the targets must lie between 1 and 1019 to leave the 10-bit counters room to stop without wrapping");
   end
   if (TRIM_DEFAULT < 0 || TRIM_DEFAULT > TRIM_TOP || SEARCH_FINE_BITS < 0 || SEARCH_FINE_BITS > TRIM_BITS) begin : g_trim
     $error("TRIM_DEFAULT must be a 6-bit code and SEARCH_FINE_BITS at most 6");
@@ -231,11 +234,16 @@ module sequencer #(
   logic [TRIM_BITS-1:0]              bit_mask, kept_trial;
   logic                              coarse, over_target;
 
-  // target table, rounded to the nearest count
+  // target table, linear between the knots and rounded to the nearest count
   for (genvar entry = 0; entry <= TRIM_TOP; entry++) begin : g_target
-    localparam int SPAN = TARGET_HIGH - TARGET_LOW;
-    localparam int OFFSET = (2 * SPAN * entry + (SPAN < 0 ? -TRIM_TOP : TRIM_TOP)) / (2 * TRIM_TOP);
-    assign targets[entry] = COUNT_BITS'(TARGET_LOW + OFFSET);
+    localparam int LOW     = entry <= 16 ? 0 : entry <= 32 ? 16 : entry <= 48 ? 32 : 48;
+    localparam int HIGH    = entry <= 16 ? 16 : entry <= 32 ? 32 : entry <= 48 ? 48 : TRIM_TOP;
+    localparam int AT_LOW  = entry <= 16 ? TARGET_0 : entry <= 32 ? TARGET_16 : entry <= 48 ? TARGET_32 : TARGET_48;
+    localparam int AT_HIGH = entry <= 16 ? TARGET_16 : entry <= 32 ? TARGET_32 : entry <= 48 ? TARGET_48 : TARGET_63;
+    localparam int SPAN    = AT_HIGH - AT_LOW;
+    localparam int LENGTH  = HIGH - LOW;
+    localparam int OFFSET  = (2 * SPAN * (entry - LOW) + (SPAN < 0 ? -LENGTH : LENGTH)) / (2 * LENGTH);
+    assign targets[entry] = COUNT_BITS'(AT_LOW + OFFSET);
   end
 
   assign coarse       = trial_bit >= 3'(SEARCH_FINE_BITS);

@@ -9,8 +9,11 @@ module sequencer_tb;
 
   localparam int  TRIM_DEFAULT     = 32;
   localparam int  SEARCH_FINE_BITS = 2;
-  localparam int  TARGET_LOW       = 380;
-  localparam int  TARGET_HIGH      = 398;
+  localparam int  TARGET_0         = 380;
+  localparam int  TARGET_16        = 387;
+  localparam int  TARGET_32        = 390;
+  localparam int  TARGET_48        = 395;
+  localparam int  TARGET_63        = 398;
   localparam real SINE_STEP    = 5.0;
 
   logic       clk = 1'b0;
@@ -48,8 +51,11 @@ module sequencer_tb;
     .AMP_DIFF        (6),
     .TRIM_DEFAULT    (TRIM_DEFAULT),
     .SEARCH_FINE_BITS(SEARCH_FINE_BITS),
-    .TARGET_LOW      (TARGET_LOW),
-    .TARGET_HIGH     (TARGET_HIGH)
+    .TARGET_0        (TARGET_0),
+    .TARGET_16       (TARGET_16),
+    .TARGET_32       (TARGET_32),
+    .TARGET_48       (TARGET_48),
+    .TARGET_63       (TARGET_63)
   ) dut (
     .clk   (clk),
     .en    (en),
@@ -402,7 +408,11 @@ module sequencer_tb;
 
   // cutoff search
   function automatic int target_count(input int trim_code);
-    return TARGET_LOW + $rtoi($floor((TARGET_HIGH - TARGET_LOW) * trim_code / 63.0 + 0.5));
+    int knots[5] = '{0, 16, 32, 48, 63};
+    int values[5] = '{TARGET_0, TARGET_16, TARGET_32, TARGET_48, TARGET_63};
+    int segment = trim_code <= 16 ? 0 : trim_code <= 32 ? 1 : trim_code <= 48 ? 2 : 3;
+    real share = real'(trim_code - knots[segment]) / real'(knots[segment + 1] - knots[segment]);
+    return values[segment] + $rtoi($floor((values[segment + 1] - values[segment]) * share + 0.5));
   endfunction
 
   task automatic set_tune(input int base, input int step, input int dead);
@@ -933,16 +943,16 @@ module sequencer_tb;
     run_tune("tune fast section", "");
     check(planned_code == 63, $sformatf("tune fast section: planned code %0d", planned_code));
 
-    set_tune(304, 3, -1);
+    set_tune(240, 3, -1);
     run_tune("tune 8-period edge keeps", "keep8");
 
-    set_tune(272, 3, -1);
+    set_tune(252, 3, -1);
     run_tune("tune 8-period edge drops", "drop8");
 
-    set_tune(296, 3, -1);
+    set_tune(212, 3, -1);
     run_tune("tune 32-period edge keeps", "keep32");
 
-    set_tune(300, 3, -1);
+    set_tune(216, 3, -1);
     run_tune("tune 32-period edge drops", "drop32");
 
     set_tune(248, 4, -1);
