@@ -72,7 +72,7 @@ selftest-dead: cosim
 # runs outside sign-off, three cores each
 # each prints its table and keeps the exit status of signoff, which fails on any missed row
 run_table = signoff sim $(1) -j 3 --out build/signoff/$(2); status=$$?; cat build/signoff/$(2)/spec/table.md; exit $$status
-CROSSING_BENCHES := ac wake osc startup cmfb cmfb_break pdown powerup selftest
+CROSSING_BENCHES := ac wake osc startup cmfb cmfb_break pdown powerup tune selftest
 
 crossings: layout cosim
 	$(call run_table,runs/crossings.toml $(CROSSING_BENCHES),crossings)

@@ -1,4 +1,4 @@
-"""Section 1 counts that mark a 2 MHz cutoff at each trim code, from the model at the corners."""
+"""Section 1 counts that mark a 2 MHz cutoff at each trim code, at the corners."""
 import os
 import sys
 from pathlib import Path
@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 import model
+import tune
 
 CUTOFF = 2.0e6
 CLOCK = 20e6
@@ -31,13 +32,22 @@ def target_count(section, cutoff, neighbour):
     return PERIODS * CLOCK / (CUTOFF * ratio) * (1 + step / 2), ratio, step
 
 
+def transistor_cutoff(folder, code):
+    found = model.figures(model.simulate(folder, f"ac_code{code}", tune.transistor_deck(code)))
+    if "f3db_mhz" not in found:
+        raise TargetError(f"the ac response at code {code} has no -3 dB point")
+    return found["f3db_mhz"] * 1e6
+
+
 def measure_corner(folder):
+    """Cutoff from the transistors' ac testbench at each code, section 1 from the model, which agrees with the
+    transistors' section within the model's own rows while its cutoff runs about 1% high."""
     parameters = model.characterise(folder)
     values = {f"param_{key}": parameters[key] for key in model.CARD_ORDER}
     for code in CODES:
         neighbour = code - 1 if code == LAST_CODE else code + 1
-        cutoff = model.model_cutoff(folder, parameters, code, f"model_ac_code{code}")
-        other = model.model_cutoff(folder, parameters, neighbour, f"model_ac_code{neighbour}")
+        cutoff = transistor_cutoff(folder, code)
+        other = transistor_cutoff(folder, neighbour)
         _, section, _ = model.model_oscillation(folder, parameters, 1, name=f"model_osc_code{code}", code=code)
         target, ratio, step = target_count(section, cutoff, other)
         values[f"fc_code{code}_mhz"] = cutoff * 1e-6
@@ -59,7 +69,8 @@ def interpolate(knots, code):
 
 
 def combine(corners):
-    """The sequencer's knot counts, each the mean over every corner, and the worst residual of any corner's code."""
+    """The sequencer's knot counts, each midway between the corners' extremes so that the worst corner misses
+    by the least, and the worst residual of any corner's code."""
     if not corners:
         raise TargetError("no corners")
     values = {}
@@ -69,7 +80,7 @@ def combine(corners):
             if key not in found:
                 raise TargetError(f"{name} lacks {key}")
             values.setdefault(code, []).append(found[key])
-    knots = {code: round(sum(values[code]) / len(values[code])) for code in KNOTS}
+    knots = {code: round((min(values[code]) + max(values[code])) / 2) for code in KNOTS}
     residual = max(abs(value - interpolate(knots, code)) / value for code in CODES for value in values[code])
     result = {f"TARGET_{code}": count for code, count in knots.items()}
     result["residual_pct"] = residual * 100

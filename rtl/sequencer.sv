@@ -21,11 +21,11 @@ module sequencer #(
   parameter int TRIM_DEFAULT     = 32,
   parameter int SEARCH_FINE_BITS = 2,
   // 32-period target counts at the knot codes, from the model (make targets)
-  parameter int TARGET_0         = 380,
-  parameter int TARGET_16        = 385,
-  parameter int TARGET_32        = 390,
-  parameter int TARGET_48        = 394,
-  parameter int TARGET_63        = 398
+  parameter int TARGET_0         = 407,
+  parameter int TARGET_16        = 404,
+  parameter int TARGET_32        = 402,
+  parameter int TARGET_48        = 401,
+  parameter int TARGET_63        = 400
 ) (
   input  logic       clk,
   input  logic       en,

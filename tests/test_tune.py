@@ -45,11 +45,13 @@ def test_interpolation_between_knots():
 def test_combine_takes_every_corner_and_reports_the_residual():
     flat = {f"target_code{code}": 350.0 for code in targets.CODES}
     bent = dict(flat, target_code24=357.0, target_code32=352.0)
-    result = targets.combine({"typical": flat, "slow_cold": bent})
+    high = dict(flat, target_code32=356.0)
+    result = targets.combine({"typical": flat, "slow_cold": bent, "fast_hot": high})
     assert result["TARGET_0"] == result["TARGET_63"] == 350
-    assert result["TARGET_32"] == 351
-    # code 24 lies between knots 350 and 351, so 357 misses it by 6.5 counts
-    assert result["residual_pct"] == pytest.approx(6.5 / 357 * 100, rel=0.01)
+    # midway between 350 and 356, whatever the third corner reads
+    assert result["TARGET_32"] == 353
+    # code 24 lies between knots 350 and 353, so 357 misses it by 5.5 counts
+    assert result["residual_pct"] == pytest.approx(5.5 / 357 * 100, rel=0.01)
     with pytest.raises(targets.TargetError):
         targets.combine({"typical": {"target_code0": 350.0}})
     with pytest.raises(targets.TargetError):
