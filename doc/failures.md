@@ -131,3 +131,15 @@ The fine-mode cases of the logic testbench were drawn for the first placeholder 
 ## Comparator at fast_hot near a threshold
 
 With the difference preamplifier in place, the thresh testbench found the comparator deciding DC inputs of a few millivolts inverted at fast_hot, so no trip point could be measured there. The plain preamplifier before it did the same. The StrongARM's tail (w=3.5, l=0.15) switched on within the 0.3 ns clock edge, its common source fell by 1.2 V and pulled both preamplifier outputs about 0.42 V down through the pair's gates, with 10 to 15 mV of differential disturbance against 1 to 6 mV of signal at a preamplifier gain of 0.21. The decision was then a race of a few tenths of a nanosecond, which the testbench's 1 ns step also resolved wrongly (a probe deck at 0.1 ns decided correctly). Capacitance on the preamplifier outputs (50 to 1000 fF), a differential capacitor and less degeneration each mended one corner and broke another. A tail of w=1 and l=0.5 (about 22 uA) mended fast_hot but left the decisions chattering over more than 5 mV at slow_cold. The tail is now w=1.75 and l=0.3 (about 52 uA at typical, sized by its on-current in sizing/logic.py), which spreads the integration over a few nanoseconds, and the thresh testbench meets its row at all three corners.
+
+## Wake-up slowed by the trim banks
+
+With the trim banks in place and n2 and n3 still holding their two grounded 20 um units a side, the wake testbench settled in 2.36 us at slow_cold on the schematic, against 1.78 us before. The banks ground 2.4 pF a side of n2 and n3 at the default code, so the common mode of the inner nodes rose later and the differential output overshot further. The grounded fixed units were removed and their capacitance moved into the floating units, because the cells' compensation alone holds every common-mode loop above 85 deg down to code 0. Settling then read 1.92 us at slow_cold on the schematic.
+
+## Search targets from the model's cutoff
+
+The first search targets took both the cutoff and section 1's frequency from the model. The model's cutoff runs about 1% above the transistors', so the search on the model chose a code that left the transistors' cutoff 1.5% low at typical. The targets now take the cutoff from the transistors' ac testbench at each code and section 1's frequency from the model, which agrees with the transistors' own oscillation within the model rows.
+
+## Model of section 1 at sf
+
+The search targets at sf, -40 C, 1.7 V with the passives high came out 7% above every other corner's. The model testbench read 65 uS of conductance and 4.42 pF on n2 in section 1 there, against 0.5 uS and 4.12 pF at slow_cold, while the transistors' own oscillation at sf runs at 0.810 of the cutoff like every other corner. The operating point there looks normal, and the cause is not found yet. sf is left out of the targets and listed.
