@@ -214,19 +214,46 @@ def simulate(folder, name, text):
     return times, values
 
 
-def narrow(window, levels, where, trip):
-    """The next window of a case, or its trip once the staircase is fine enough."""
+def judge(folder, round_number, segments, supply):
+    """The decisions on each segment's levels, from one transient of the whole round."""
+    times, values = simulate(folder, f"round{round_number}", deck(segments, supply))
+    judged = decisions(times, values, len(slots(segments)), supply)
+    result = []
+    position = 0
+    for _, _, levels in segments:
+        position += SETTLE
+        result.append(judged[position:position + len(levels)])
+        position += len(levels)
+    return result
+
+
+def narrow(window, levels, judged, reach):
+    """The next window of a case, or its trip and flip band once the staircase is fine enough."""
+    where, trip, band = locate(levels, judged)
     low, high = window
-    width = high - low
-    spacing = levels[1] - levels[0]
+    if where == "inside":
+        spacing = levels[1] - levels[0]
+        if spacing <= RESOLUTION * 1.001:
+            return None, trip, band
+        margin = max(2 * spacing, MARGIN)
+        return (trip - margin, trip + margin), None, None
+
+    # A trip judged outside can still lie in the outer quarter that locate read. The levels known to lie
+    # on its near side become the middle half of the next window, so the trip cannot fall in an outer quarter
+    # again and send the search back.
+    quarter = max(1, len(levels) // 4)
     if where == "above":
-        return (high, high + 4 * width), None
-    if where == "below":
-        return (low - 4 * width, low), None
-    if spacing <= RESOLUTION * 1.001:
-        return None, trip
-    margin = max(2 * spacing, MARGIN)
-    return (trip - margin, trip + margin), None
+        if high >= reach:
+            raise measure.MeasureError(f"the trip lies above the sense range of {reach * 1e3:.0f} mV")
+        lower = levels[-quarter]
+        upper = high if judged[-1] else lower + 2 * (high - low)
+    else:
+        if low <= -reach:
+            raise measure.MeasureError(f"the trip lies below the sense range of {-reach * 1e3:.0f} mV")
+        upper = levels[quarter - 1]
+        lower = low if not judged[0] else upper - 2 * (high - low)
+    half = (upper - lower) / 2
+    return (max(lower - half, -reach), min(upper + half, reach)), None, None
 
 
 def search(folder, windows, supply):
@@ -237,15 +264,8 @@ def search(folder, windows, supply):
         if not open_cases:
             return trips, bands
         segments = [(code, polarity, even_levels(*windows[(code, polarity)])) for code, polarity in open_cases]
-        timeline = slots(segments)
-        times, values = simulate(folder, f"round{round_number}", deck(segments, supply))
-        judged = decisions(times, values, len(timeline), supply)
-        position = 0
-        for code, polarity, levels in segments:
-            position += SETTLE
-            where, estimate, band = locate(levels, judged[position:position + len(levels)])
-            position += len(levels)
-            windows[(code, polarity)], trip = narrow(windows[(code, polarity)], levels, where, estimate)
+        for (code, polarity, levels), judged in zip(segments, judge(folder, round_number, segments, supply)):
+            windows[(code, polarity)], trip, band = narrow(windows[(code, polarity)], levels, judged, supply)
             if trip is not None:
                 trips[(code, polarity)] = trip
                 bands[(code, polarity)] = band

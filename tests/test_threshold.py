@@ -177,12 +177,35 @@ def test_levels_follow_the_resolution():
 
 def test_narrow_towards_the_trip():
     coarse = [index * 1e-3 for index in range(11)]
-    assert threshold.narrow((0.0, 10e-3), coarse, "above", None) == ((10e-3, 50e-3), None)
-    assert threshold.narrow((0.0, 10e-3), coarse, "below", None) == ((-40e-3, 0.0), None)
-    window, trip = threshold.narrow((0.0, 10e-3), coarse, "inside", 2.5e-3)
+    window, trip, _ = threshold.narrow((0.0, 10e-3), coarse, [level > 2e-3 for level in coarse], 1.8)
     assert window == (pytest.approx(2.5e-3 - threshold.MARGIN), pytest.approx(2.5e-3 + threshold.MARGIN)) and trip is None
     fine = [index * threshold.RESOLUTION for index in range(11)]
-    assert threshold.narrow((0.0, 10 * threshold.RESOLUTION), fine, "inside", 1.2e-3) == (None, 1.2e-3)
+    judged = [level > 1.1e-3 for level in fine]
+    assert threshold.narrow((0.0, 10 * threshold.RESOLUTION), fine, judged, 1.8) == (None, pytest.approx(1.125e-3), 0.0)
+
+
+def test_narrow_beyond_the_window():
+    coarse = [index * 1e-3 for index in range(12)]
+    above, _, _ = threshold.narrow((0.0, 11e-3), coarse, [False] * 12, 1.8)
+    below, _, _ = threshold.narrow((0.0, 11e-3), coarse, [True] * 12, 1.8)
+    assert above == (pytest.approx(-2e-3), pytest.approx(42e-3))
+    assert below == (pytest.approx(-31e-3), pytest.approx(13e-3))
+
+
+def test_trip_in_an_outer_quarter_stays_in_the_next_window():
+    coarse = [index * 1e-3 for index in range(12)]
+    for trip in (0.5e-3, 1.5e-3, 9.5e-3, 10.5e-3):
+        window, _, _ = threshold.narrow((0.0, 11e-3), coarse, [level > trip for level in coarse], 1.8)
+        levels = threshold.even_levels(*window)
+        assert threshold.locate(levels, [level > trip for level in levels])[0] == "inside", trip
+
+
+def test_search_stops_at_the_sense_range():
+    coarse = [1.0 + index * 0.1 for index in range(9)]
+    with pytest.raises(measure.MeasureError):
+        threshold.narrow((1.0, 1.8), coarse, [False] * 9, 1.8)
+    window, _, _ = threshold.narrow((0.2, 1.0), [0.2 + index * 0.1 for index in range(9)], [False] * 9, 1.8)
+    assert window[1] == pytest.approx(1.8)
 
 
 def test_first_windows_hold_the_nominal_trip():
@@ -207,3 +230,50 @@ def test_deck_drives_each_segment_code_and_polarity(monkeypatch):
         assert pwl_value(sources[name], second) == pytest.approx(at_second), name
     difference = pwl_value(sources["vspx"], second) - pwl_value(sources["vsnx"], second)
     assert difference == pytest.approx(3e-3)
+
+
+# search
+
+def synthetic(trips):
+    """A comparator that decides high above each case's trip, standing in for a round of transients."""
+    def judge(folder, round_number, segments, supply):
+        return [[level > trips[(code, polarity)] for level in levels] for code, polarity, levels in segments]
+    return judge
+
+
+def run_search(monkeypatch, trips):
+    monkeypatch.setattr(threshold, "judge", synthetic(trips))
+    windows = {case: threshold.first_window(*case) for case in trips}
+    return threshold.search(Path("."), windows, 1.9)
+
+
+def test_trip_at_the_first_window_edge_converges(monkeypatch):
+    # long string segment at fast_hot: each trip lies in an outer quarter of the first window
+    trips = line_trips(step=16e-3, offset=0.0)
+    trips[(8, "low")] = 0.196
+    trips[(8, "high")] = -0.196
+    trips[(16, "low")] = 0.343
+    found, bands = run_search(monkeypatch, trips)
+    for case, trip in trips.items():
+        assert found[case] == pytest.approx(trip, abs=threshold.RESOLUTION), case
+        assert bands[case] == 0.0
+    assert threshold.summary(found)["deviation_steps"] > 0.5
+
+
+def test_trip_outside_the_first_window_is_found(monkeypatch):
+    trips = line_trips()
+    trips[(1, "low")] = 0.15
+    trips[(16, "high")] = -0.02
+    for case in ((1, "low"), (16, "high")):
+        low, high = threshold.first_window(*case)
+        assert not low < trips[case] < high
+    found, _ = run_search(monkeypatch, trips)
+    for case, trip in trips.items():
+        assert found[case] == pytest.approx(trip, abs=threshold.RESOLUTION), case
+
+
+def test_search_reports_a_trip_it_cannot_reach(monkeypatch):
+    trips = line_trips()
+    trips[(31, "low")] = 5.0
+    with pytest.raises(measure.MeasureError):
+        run_search(monkeypatch, trips)

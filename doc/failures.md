@@ -131,3 +131,7 @@ The fine-mode cases of the logic testbench were drawn for the first placeholder 
 ## Comparator at fast_hot near a threshold
 
 With the difference preamplifier in place, the thresh testbench found the comparator deciding DC inputs of a few millivolts inverted at fast_hot, so no trip point could be measured there. The plain preamplifier before it did the same. The StrongARM's tail (w=3.5, l=0.15) switched on within the 0.3 ns clock edge, its common source fell by 1.2 V and pulled both preamplifier outputs about 0.42 V down through the pair's gates, with 10 to 15 mV of differential disturbance against 1 to 6 mV of signal at a preamplifier gain of 0.21. The decision was then a race of a few tenths of a nanosecond, which the testbench's 1 ns step also resolved wrongly (a probe deck at 0.1 ns decided correctly). Capacitance on the preamplifier outputs (50 to 1000 fF), a differential capacitor and less degeneration each mended one corner and broke another. A tail of w=1 and l=0.5 (about 22 uA) mended fast_hot but left the decisions chattering over more than 5 mV at slow_cold. The tail is now w=1.75 and l=0.3 (about 52 uA at typical, sized by its on-current in sizing/logic.py), which spreads the integration over a few nanoseconds, and the thresh testbench meets its row at all three corners.
+
+## Threshold search turned back at a window edge
+
+With the planted long string segment, the thresh testbench at fast_hot found no trip within eight rounds at code 8 of both polarities and at code 16 with the low polarity, so the threshold_linearity row erred instead of failing by its figure. Each of those trips lay in an outer quarter of its first window, where locate judges the trip outside once most of that quarter's decisions agree. The search then started the next window exactly at the old edge, the trip fell in the new window's first quarter and was judged on the other side, and the case went back and forth while its window grew fourfold each round. The levels known to lie on the near side of the trip now form the middle half of the next window, and a trip beyond a differential input of one supply voltage ends the search with an error. The faulted runs read 2.34, 2.31 and 2.36 steps at typical, slow_cold and fast_hot.
