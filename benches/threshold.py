@@ -26,6 +26,7 @@ CHATTER = 5e-3
 # the last rounds span this either side of the trip, so that the flips lie inside the staircase
 MARGIN = 4e-3
 ROUNDS = 8
+PROCESSES = 5
 SOURCE_RESISTANCE = "10k"
 SENSE_CAPACITANCE = "1p"
 
@@ -65,7 +66,7 @@ def sample_times(count):
     return [START + (index + 1) * PERIOD - 2e-9 for index in range(count)]
 
 
-def deck(segments, supply):
+def deck(segments, supply, record):
     timeline = slots(segments)
     stop = START + (len(timeline) + 1) * PERIOD
     levels = [slot[0] for slot in timeline]
@@ -111,7 +112,7 @@ set num_threads=1
 set wr_singlescale
 save cmp
 tran 0.5n {stop:.6g} 0 1n
-wrdata decisions.txt v(cmp)
+wrdata {record} v(cmp)
 .endc
 .end
 """
@@ -196,34 +197,61 @@ def summary(trips):
     return {"step_mv": step * 1e3, "deviation_steps": deviation, "offset_mv": offset * 1e3}
 
 
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed in {name}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.match(r"^\s*error\b", line, re.I) or "simulation(s) aborted" in line.lower():
-            raise measure.MeasureError(f"{name}: {line.strip()}")
-    target = folder / "decisions.txt"
-    if not target.exists():
-        raise measure.MeasureError(f"ngspice wrote no decisions in {name}")
-    times, values = measure.read_columns(target, 2)
-    target.rename(folder / f"{name}.txt")
-    return times, values
+def batches(segments, count=PROCESSES):
+    """The segments in order, split into at most count runs whose lengths differ by one at most."""
+    count = min(count, len(segments))
+    size, extra = divmod(len(segments), count)
+    result, start = [], 0
+    for index in range(count):
+        end = start + size + (1 if index < extra else 0)
+        result.append(segments[start:end])
+        start = end
+    return result
+
+
+def simulate_together(folder, decks):
+    """Every deck in its own ngspice process at once, failing if any of them fails or writes no decisions."""
+    running = {}
+    try:
+        for name, text in decks.items():
+            (folder / f"{name}.sp").write_text(text)
+            (folder / f"{name}.txt").unlink(missing_ok=True)
+            log = open(folder / f"{name}.log", "w")
+            running[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                              stderr=subprocess.STDOUT), log)
+    finally:
+        for process, log in running.values():
+            process.wait()
+            log.close()
+
+    records = {}
+    for name, (process, _) in running.items():
+        if process.returncode != 0:
+            raise measure.MeasureError(f"ngspice failed in {name}")
+        for line in (folder / f"{name}.log").read_text(errors="replace").splitlines():
+            if re.match(r"^\s*error\b", line, re.I) or "simulation(s) aborted" in line.lower():
+                raise measure.MeasureError(f"{name}: {line.strip()}")
+        target = folder / f"{name}.txt"
+        if not target.exists():
+            raise measure.MeasureError(f"ngspice wrote no decisions in {name}")
+        records[name] = measure.read_columns(target, 2)
+    return records
 
 
 def judge(folder, round_number, segments, supply):
-    """The decisions on each segment's levels, from one transient of the whole round."""
-    times, values = simulate(folder, f"round{round_number}", deck(segments, supply))
-    judged = decisions(times, values, len(slots(segments)), supply)
+    """The decisions on each segment's levels, from one round of transients side by side."""
+    groups = batches(segments)
+    names = [f"round{round_number}_{index}" for index in range(len(groups))]
+    records = simulate_together(folder, {name: deck(group, supply, f"{name}.txt")
+                                         for name, group in zip(names, groups)})
     result = []
-    position = 0
-    for _, _, levels in segments:
-        position += SETTLE
-        result.append(judged[position:position + len(levels)])
-        position += len(levels)
+    for name, group in zip(names, groups):
+        judged = decisions(*records[name], len(slots(group)), supply)
+        position = 0
+        for _, _, levels in group:
+            position += SETTLE
+            result.append(judged[position:position + len(levels)])
+            position += len(levels)
     return result
 
 
@@ -257,7 +285,7 @@ def narrow(window, levels, judged, reach):
 
 
 def search(folder, windows, supply):
-    """Trip point and flip band of every case, each round running every open case in one transient."""
+    """Trip point and flip band of every case, each round running the open cases as parallel transients."""
     trips, bands = {}, {}
     for round_number in range(ROUNDS):
         open_cases = [case for case in windows if case not in trips]

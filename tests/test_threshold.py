@@ -219,7 +219,8 @@ def test_deck_drives_each_segment_code_and_polarity(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     segments = [(19, "high", [0.0, 1e-3]), (8, "low", [2e-3, 3e-3])]
-    text = threshold.deck(segments, 1.8)
+    text = threshold.deck(segments, 1.8, "round0_0.txt")
+    assert "wrdata round0_0.txt v(cmp)" in text
     sources = {line.split()[0]: line[line.index("pwl(") + 4:-1] for line in text.splitlines() if "pwl(" in line}
     first = threshold.START + (threshold.SETTLE + 1) * threshold.PERIOD + 20e-9
     second = threshold.START + (2 * threshold.SETTLE + 3) * threshold.PERIOD + 20e-9
@@ -277,3 +278,61 @@ def test_search_reports_a_trip_it_cannot_reach(monkeypatch):
     trips[(31, "low")] = 5.0
     with pytest.raises(measure.MeasureError):
         run_search(monkeypatch, trips)
+
+
+# parallel transients
+
+def test_batches_keep_the_order_within_five_processes():
+    segments = [(code, polarity, [0.0, 1e-3]) for code in threshold.CODES for polarity in threshold.POLARITIES]
+    groups = threshold.batches(segments)
+    assert [[segment[:2] for segment in group] for group in groups] == \
+        [[(code, "low"), (code, "high")] for code in threshold.CODES]
+    assert [len(group) for group in threshold.batches(segments[:7])] == [2, 2, 1, 1, 1]
+    assert threshold.batches(segments[:3]) == [[segment] for segment in segments[:3]]
+
+
+def fake_ngspice(monkeypatch, script):
+    """ngspice replaced by a Python process that runs script with the deck's name."""
+    real = threshold.subprocess.Popen
+
+    def popen(command, **options):
+        return real([sys.executable, "-c", script, command[-1]], **options)
+    monkeypatch.setattr(threshold.subprocess, "Popen", popen)
+
+
+RECORD = """
+import sys
+name = sys.argv[1][:-3]
+{action}
+"""
+
+
+def test_parallel_transients_return_every_record(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, RECORD.format(action="open(name + '.txt', 'w').write('0 0\\n1e-6 1.8\\n')"))
+    records = threshold.simulate_together(tmp_path, {"round0_0": "a", "round0_1": "b"})
+    assert records == {"round0_0": [[0.0, 1e-6], [0.0, 1.8]], "round0_1": [[0.0, 1e-6], [0.0, 1.8]]}
+    assert (tmp_path / "round0_1.sp").read_text() == "b"
+
+
+def test_parallel_transients_fail_with_one_process(tmp_path, monkeypatch):
+    action = ("open(name + '.txt', 'w').write('0 0\\n1e-6 1.8\\n')\n"
+              "if name.endswith('_1'):\n    sys.exit(1)")
+    fake_ngspice(monkeypatch, RECORD.format(action=action))
+    with pytest.raises(measure.MeasureError, match="round0_1"):
+        threshold.simulate_together(tmp_path, {"round0_0": "a", "round0_1": "b", "round0_2": "c"})
+
+
+def test_parallel_transients_fail_on_an_error_line(tmp_path, monkeypatch):
+    action = ("open(name + '.txt', 'w').write('0 0\\n1e-6 1.8\\n')\n"
+              "if name.endswith('_0'):\n    print('Error: no such vector cmp')")
+    fake_ngspice(monkeypatch, RECORD.format(action=action))
+    with pytest.raises(measure.MeasureError, match="round0_0"):
+        threshold.simulate_together(tmp_path, {"round0_0": "a", "round0_1": "b"})
+
+
+def test_parallel_transients_fail_without_decisions(tmp_path, monkeypatch):
+    (tmp_path / "round1_1.txt").write_text("0 0\n1e-6 1.8\n")
+    action = "if not name.endswith('_1'):\n    open(name + '.txt', 'w').write('0 0\\n1e-6 1.8\\n')"
+    fake_ngspice(monkeypatch, RECORD.format(action=action))
+    with pytest.raises(measure.MeasureError, match="no decisions in round1_1"):
+        threshold.simulate_together(tmp_path, {"round1_0": "a", "round1_1": "b"})
