@@ -26,6 +26,7 @@ CHATTER = 5e-3
 # the last rounds span this either side of the trip, so that the flips lie inside the staircase
 MARGIN = 4e-3
 ROUNDS = 8
+PROCESSES = 5
 SOURCE_RESISTANCE = "10k"
 SENSE_CAPACITANCE = "1p"
 
@@ -65,7 +66,7 @@ def sample_times(count):
     return [START + (index + 1) * PERIOD - 2e-9 for index in range(count)]
 
 
-def deck(segments, supply):
+def deck(segments, supply, record):
     timeline = slots(segments)
     stop = START + (len(timeline) + 1) * PERIOD
     levels = [slot[0] for slot in timeline]
@@ -111,7 +112,7 @@ set num_threads=1
 set wr_singlescale
 save cmp
 tran 0.5n {stop:.6g} 0 1n
-wrdata decisions.txt v(cmp)
+wrdata {record} v(cmp)
 .endc
 .end
 """
@@ -196,56 +197,103 @@ def summary(trips):
     return {"step_mv": step * 1e3, "deviation_steps": deviation, "offset_mv": offset * 1e3}
 
 
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed in {name}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.match(r"^\s*error\b", line, re.I) or "simulation(s) aborted" in line.lower():
-            raise measure.MeasureError(f"{name}: {line.strip()}")
-    target = folder / "decisions.txt"
-    if not target.exists():
-        raise measure.MeasureError(f"ngspice wrote no decisions in {name}")
-    times, values = measure.read_columns(target, 2)
-    target.rename(folder / f"{name}.txt")
-    return times, values
+def batches(segments, count=PROCESSES):
+    """The segments in order, split into at most count runs whose lengths differ by one at most."""
+    count = min(count, len(segments))
+    size, extra = divmod(len(segments), count)
+    result, start = [], 0
+    for index in range(count):
+        end = start + size + (1 if index < extra else 0)
+        result.append(segments[start:end])
+        start = end
+    return result
 
 
-def narrow(window, levels, where, trip):
-    """The next window of a case, or its trip once the staircase is fine enough."""
+def simulate_together(folder, decks):
+    """Every deck in its own ngspice process at once, failing if any of them fails or writes no decisions."""
+    running = {}
+    try:
+        for name, text in decks.items():
+            (folder / f"{name}.sp").write_text(text)
+            (folder / f"{name}.txt").unlink(missing_ok=True)
+            log = open(folder / f"{name}.log", "w")
+            running[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                              stderr=subprocess.STDOUT), log)
+    finally:
+        for process, log in running.values():
+            process.wait()
+            log.close()
+
+    records = {}
+    for name, (process, _) in running.items():
+        if process.returncode != 0:
+            raise measure.MeasureError(f"ngspice failed in {name}")
+        for line in (folder / f"{name}.log").read_text(errors="replace").splitlines():
+            if re.match(r"^\s*error\b", line, re.I) or "simulation(s) aborted" in line.lower():
+                raise measure.MeasureError(f"{name}: {line.strip()}")
+        target = folder / f"{name}.txt"
+        if not target.exists():
+            raise measure.MeasureError(f"ngspice wrote no decisions in {name}")
+        records[name] = measure.read_columns(target, 2)
+    return records
+
+
+def judge(folder, round_number, segments, supply):
+    """The decisions on each segment's levels, from one round of transients side by side."""
+    groups = batches(segments)
+    names = [f"round{round_number}_{index}" for index in range(len(groups))]
+    records = simulate_together(folder, {name: deck(group, supply, f"{name}.txt")
+                                         for name, group in zip(names, groups)})
+    result = []
+    for name, group in zip(names, groups):
+        judged = decisions(*records[name], len(slots(group)), supply)
+        position = 0
+        for _, _, levels in group:
+            position += SETTLE
+            result.append(judged[position:position + len(levels)])
+            position += len(levels)
+    return result
+
+
+def narrow(window, levels, judged, reach):
+    """The next window of a case, or its trip and flip band once the staircase is fine enough."""
+    where, trip, band = locate(levels, judged)
     low, high = window
-    width = high - low
-    spacing = levels[1] - levels[0]
+    if where == "inside":
+        spacing = levels[1] - levels[0]
+        if spacing <= RESOLUTION * 1.001:
+            return None, trip, band
+        margin = max(2 * spacing, MARGIN)
+        return (trip - margin, trip + margin), None, None
+
+    # A trip judged outside can still lie in the outer quarter that locate read. The levels known to lie
+    # on its near side become the middle half of the next window, so the trip cannot fall in an outer quarter
+    # again and send the search back.
+    quarter = max(1, len(levels) // 4)
     if where == "above":
-        return (high, high + 4 * width), None
-    if where == "below":
-        return (low - 4 * width, low), None
-    if spacing <= RESOLUTION * 1.001:
-        return None, trip
-    margin = max(2 * spacing, MARGIN)
-    return (trip - margin, trip + margin), None
+        if high >= reach:
+            raise measure.MeasureError(f"the trip lies above the sense range of {reach * 1e3:.0f} mV")
+        lower = levels[-quarter]
+        upper = high if judged[-1] else lower + 2 * (high - low)
+    else:
+        if low <= -reach:
+            raise measure.MeasureError(f"the trip lies below the sense range of {-reach * 1e3:.0f} mV")
+        upper = levels[quarter - 1]
+        lower = low if not judged[0] else upper - 2 * (high - low)
+    half = (upper - lower) / 2
+    return (max(lower - half, -reach), min(upper + half, reach)), None, None
 
 
 def search(folder, windows, supply):
-    """Trip point and flip band of every case, each round running every open case in one transient."""
+    """Trip point and flip band of every case, each round running the open cases as parallel transients."""
     trips, bands = {}, {}
     for round_number in range(ROUNDS):
         open_cases = [case for case in windows if case not in trips]
         if not open_cases:
             return trips, bands
         segments = [(code, polarity, even_levels(*windows[(code, polarity)])) for code, polarity in open_cases]
-        timeline = slots(segments)
-        times, values = simulate(folder, f"round{round_number}", deck(segments, supply))
-        judged = decisions(times, values, len(timeline), supply)
-        position = 0
-        for code, polarity, levels in segments:
-            position += SETTLE
-            where, estimate, band = locate(levels, judged[position:position + len(levels)])
-            position += len(levels)
-            windows[(code, polarity)], trip = narrow(windows[(code, polarity)], levels, where, estimate)
+        for (code, polarity, levels), judged in zip(segments, judge(folder, round_number, segments, supply)):
+            windows[(code, polarity)], trip, band = narrow(windows[(code, polarity)], levels, judged, supply)
             if trip is not None:
                 trips[(code, polarity)] = trip
                 bands[(code, polarity)] = band

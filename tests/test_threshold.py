@@ -177,12 +177,35 @@ def test_levels_follow_the_resolution():
 
 def test_narrow_towards_the_trip():
     coarse = [index * 1e-3 for index in range(11)]
-    assert threshold.narrow((0.0, 10e-3), coarse, "above", None) == ((10e-3, 50e-3), None)
-    assert threshold.narrow((0.0, 10e-3), coarse, "below", None) == ((-40e-3, 0.0), None)
-    window, trip = threshold.narrow((0.0, 10e-3), coarse, "inside", 2.5e-3)
+    window, trip, _ = threshold.narrow((0.0, 10e-3), coarse, [level > 2e-3 for level in coarse], 1.8)
     assert window == (pytest.approx(2.5e-3 - threshold.MARGIN), pytest.approx(2.5e-3 + threshold.MARGIN)) and trip is None
     fine = [index * threshold.RESOLUTION for index in range(11)]
-    assert threshold.narrow((0.0, 10 * threshold.RESOLUTION), fine, "inside", 1.2e-3) == (None, 1.2e-3)
+    judged = [level > 1.1e-3 for level in fine]
+    assert threshold.narrow((0.0, 10 * threshold.RESOLUTION), fine, judged, 1.8) == (None, pytest.approx(1.125e-3), 0.0)
+
+
+def test_narrow_beyond_the_window():
+    coarse = [index * 1e-3 for index in range(12)]
+    above, _, _ = threshold.narrow((0.0, 11e-3), coarse, [False] * 12, 1.8)
+    below, _, _ = threshold.narrow((0.0, 11e-3), coarse, [True] * 12, 1.8)
+    assert above == (pytest.approx(-2e-3), pytest.approx(42e-3))
+    assert below == (pytest.approx(-31e-3), pytest.approx(13e-3))
+
+
+def test_trip_in_an_outer_quarter_stays_in_the_next_window():
+    coarse = [index * 1e-3 for index in range(12)]
+    for trip in (0.5e-3, 1.5e-3, 9.5e-3, 10.5e-3):
+        window, _, _ = threshold.narrow((0.0, 11e-3), coarse, [level > trip for level in coarse], 1.8)
+        levels = threshold.even_levels(*window)
+        assert threshold.locate(levels, [level > trip for level in levels])[0] == "inside", trip
+
+
+def test_search_stops_at_the_sense_range():
+    coarse = [1.0 + index * 0.1 for index in range(9)]
+    with pytest.raises(measure.MeasureError):
+        threshold.narrow((1.0, 1.8), coarse, [False] * 9, 1.8)
+    window, _, _ = threshold.narrow((0.2, 1.0), [0.2 + index * 0.1 for index in range(9)], [False] * 9, 1.8)
+    assert window[1] == pytest.approx(1.8)
 
 
 def test_first_windows_hold_the_nominal_trip():
@@ -196,7 +219,8 @@ def test_deck_drives_each_segment_code_and_polarity(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     segments = [(19, "high", [0.0, 1e-3]), (8, "low", [2e-3, 3e-3])]
-    text = threshold.deck(segments, 1.8)
+    text = threshold.deck(segments, 1.8, "round0_0.txt")
+    assert "wrdata round0_0.txt v(cmp)" in text
     sources = {line.split()[0]: line[line.index("pwl(") + 4:-1] for line in text.splitlines() if "pwl(" in line}
     first = threshold.START + (threshold.SETTLE + 1) * threshold.PERIOD + 20e-9
     second = threshold.START + (2 * threshold.SETTLE + 3) * threshold.PERIOD + 20e-9
@@ -207,3 +231,108 @@ def test_deck_drives_each_segment_code_and_polarity(monkeypatch):
         assert pwl_value(sources[name], second) == pytest.approx(at_second), name
     difference = pwl_value(sources["vspx"], second) - pwl_value(sources["vsnx"], second)
     assert difference == pytest.approx(3e-3)
+
+
+# search
+
+def synthetic(trips):
+    """A comparator that decides high above each case's trip, standing in for a round of transients."""
+    def judge(folder, round_number, segments, supply):
+        return [[level > trips[(code, polarity)] for level in levels] for code, polarity, levels in segments]
+    return judge
+
+
+def run_search(monkeypatch, trips):
+    monkeypatch.setattr(threshold, "judge", synthetic(trips))
+    windows = {case: threshold.first_window(*case) for case in trips}
+    return threshold.search(Path("."), windows, 1.9)
+
+
+def test_trip_at_the_first_window_edge_converges(monkeypatch):
+    # long string segment at fast_hot: each trip lies in an outer quarter of the first window
+    trips = line_trips(step=16e-3, offset=0.0)
+    trips[(8, "low")] = 0.196
+    trips[(8, "high")] = -0.196
+    trips[(16, "low")] = 0.343
+    found, bands = run_search(monkeypatch, trips)
+    for case, trip in trips.items():
+        assert found[case] == pytest.approx(trip, abs=threshold.RESOLUTION), case
+        assert bands[case] == 0.0
+    assert threshold.summary(found)["deviation_steps"] > 0.5
+
+
+def test_trip_outside_the_first_window_is_found(monkeypatch):
+    trips = line_trips()
+    trips[(1, "low")] = 0.15
+    trips[(16, "high")] = -0.02
+    for case in ((1, "low"), (16, "high")):
+        low, high = threshold.first_window(*case)
+        assert not low < trips[case] < high
+    found, _ = run_search(monkeypatch, trips)
+    for case, trip in trips.items():
+        assert found[case] == pytest.approx(trip, abs=threshold.RESOLUTION), case
+
+
+def test_search_reports_a_trip_it_cannot_reach(monkeypatch):
+    trips = line_trips()
+    trips[(31, "low")] = 5.0
+    with pytest.raises(measure.MeasureError):
+        run_search(monkeypatch, trips)
+
+
+# parallel transients
+
+def test_batches_keep_the_order_within_five_processes():
+    segments = [(code, polarity, [0.0, 1e-3]) for code in threshold.CODES for polarity in threshold.POLARITIES]
+    groups = threshold.batches(segments)
+    assert [[segment[:2] for segment in group] for group in groups] == \
+        [[(code, "low"), (code, "high")] for code in threshold.CODES]
+    assert [len(group) for group in threshold.batches(segments[:7])] == [2, 2, 1, 1, 1]
+    assert threshold.batches(segments[:3]) == [[segment] for segment in segments[:3]]
+
+
+def fake_ngspice(monkeypatch, script):
+    """ngspice replaced by a Python process that runs script with the deck's name."""
+    real = threshold.subprocess.Popen
+
+    def popen(command, **options):
+        return real([sys.executable, "-c", script, command[-1]], **options)
+    monkeypatch.setattr(threshold.subprocess, "Popen", popen)
+
+
+RECORD = """
+import sys
+name = sys.argv[1][:-3]
+{action}
+"""
+
+
+def test_parallel_transients_return_every_record(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, RECORD.format(action="open(name + '.txt', 'w').write('0 0\\n1e-6 1.8\\n')"))
+    records = threshold.simulate_together(tmp_path, {"round0_0": "a", "round0_1": "b"})
+    assert records == {"round0_0": [[0.0, 1e-6], [0.0, 1.8]], "round0_1": [[0.0, 1e-6], [0.0, 1.8]]}
+    assert (tmp_path / "round0_1.sp").read_text() == "b"
+
+
+def test_parallel_transients_fail_with_one_process(tmp_path, monkeypatch):
+    action = ("open(name + '.txt', 'w').write('0 0\\n1e-6 1.8\\n')\n"
+              "if name.endswith('_1'):\n    sys.exit(1)")
+    fake_ngspice(monkeypatch, RECORD.format(action=action))
+    with pytest.raises(measure.MeasureError, match="round0_1"):
+        threshold.simulate_together(tmp_path, {"round0_0": "a", "round0_1": "b", "round0_2": "c"})
+
+
+def test_parallel_transients_fail_on_an_error_line(tmp_path, monkeypatch):
+    action = ("open(name + '.txt', 'w').write('0 0\\n1e-6 1.8\\n')\n"
+              "if name.endswith('_0'):\n    print('Error: no such vector cmp')")
+    fake_ngspice(monkeypatch, RECORD.format(action=action))
+    with pytest.raises(measure.MeasureError, match="round0_0"):
+        threshold.simulate_together(tmp_path, {"round0_0": "a", "round0_1": "b"})
+
+
+def test_parallel_transients_fail_without_decisions(tmp_path, monkeypatch):
+    (tmp_path / "round1_1.txt").write_text("0 0\n1e-6 1.8\n")
+    action = "if not name.endswith('_1'):\n    open(name + '.txt', 'w').write('0 0\\n1e-6 1.8\\n')"
+    fake_ngspice(monkeypatch, RECORD.format(action=action))
+    with pytest.raises(measure.MeasureError, match="no decisions in round1_1"):
+        threshold.simulate_together(tmp_path, {"round1_0": "a", "round1_1": "b"})

@@ -143,3 +143,7 @@ The first search targets took both the cutoff and section 1's frequency from the
 ## Model of section 1 at sf
 
 The search targets at sf, -40 C, 1.7 V with the passives high came out 7% above every other corner's. The model testbench read 65 uS of conductance and 4.42 pF on n2 in section 1 there, against 0.5 uS and 4.12 pF at slow_cold, while the transistors' own oscillation at sf runs at 0.810 of the cutoff like every other corner. The operating point there looks normal, and the cause is not found yet. sf is left out of the targets and listed.
+
+## Threshold search turned back at a window edge
+
+With the planted long string segment, the thresh testbench at fast_hot found no trip within eight rounds at code 8 of both polarities and at code 16 with the low polarity, so the threshold_linearity row erred instead of failing by its figure. Each of those trips lay in an outer quarter of its first window, where locate judges the trip outside once most of that quarter's decisions agree. The search then started the next window exactly at the old edge, the trip fell in the new window's first quarter and was judged on the other side, and the case went back and forth while its window grew fourfold each round. The levels known to lie on the near side of the trip now form the middle half of the next window, and a trip beyond a differential input of one supply voltage ends the search with an error. The faulted runs read 2.34, 2.31 and 2.36 steps at typical, slow_cold and fast_hot.
