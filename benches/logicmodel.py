@@ -40,8 +40,9 @@ vsupply vdd 0 {vdd}
 vinp inp 0 {vcm + 0.1}
 vinn inn 0 {vcm - 0.1}
 vroute route 0 0
-nsection1 inp inn out1p out1n sense1p sense1n kick1 0 route fmodel1
-nsection2 inp inn out2p out2n sense2p sense2n kick2 0 route fmodel2
+vtrim trim 0 {model.TRIM_DEFAULT}
+nsection1 inp inn out1p out1n sense1p sense1n kick1 0 route trim fmodel1
+nsection2 inp inn out2p out2n sense2p sense2n kick2 0 route trim fmodel2
 
 * bench clock, enable, start and power-on reset
 vclock clockx 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
@@ -181,8 +182,9 @@ def fine_deck(title, card1, card2, vdd, vcm, step):
 vsupply vdd 0 {vdd}
 vinp inp 0 {vcm + 0.1}
 vinn inn 0 {vcm - 0.1}
-nsection1 inp inn out1p out1n sense1p sense1n kick1 0 route fmodel1
-nsection2 inp inn out2p out2n sense2p sense2n kick2 0 route fmodel2
+vtrim trim 0 {model.TRIM_DEFAULT}
+nsection1 inp inn out1p out1n sense1p sense1n kick1 0 route trim fmodel1
+nsection2 inp inn out2p out2n sense2p sense2n kick2 0 route trim fmodel2
 
 * bench clock, enable, start, fine and power-on reset
 vclock clockx 0 pulse(0 {vdd} 0 1n 1n 24n 50n)

@@ -138,7 +138,8 @@ module sequencer #(
   logic                    gated_clk;
   logic                    gate_enable;
   logic                    wake;
-  logic                    wake_seen;
+  logic                    start_caught;
+  logic                    start_seen;
   logic [1:0]              reset_sync;
   logic                    rst_n;
   logic [2:0]              cmp_sync;
@@ -168,10 +169,17 @@ module sequencer #(
   // start capture and clock gate
   // wake is taken on the falling edge, so an asynchronous start has half a
   // period to settle before the gate's latch closes on the rising edge. It
-  // also holds the gate open while the reset synchroniser is released.
+  // also holds the gate open while the reset synchroniser is released. The
+  // start edge is read from start alone, because a flop released by rst_n
+  // just ahead of its clock would otherwise take that held wake for a start.
   always_ff @(negedge clk or negedge en) begin
-    if (!en) wake <= 1'b0;
-    else     wake <= start | ~&reset_sync;
+    if (!en) begin
+      wake         <= 1'b0;
+      start_caught <= 1'b0;
+    end else begin
+      wake         <= start | ~&reset_sync;
+      start_caught <= start;
+    end
   end
 
   assign gate_enable = wake | (state != IDLE);
@@ -193,10 +201,10 @@ module sequencer #(
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       cmp_sync  <= '0;
-      wake_seen <= 1'b0;
+      start_seen <= 1'b0;
     end else begin
       cmp_sync  <= {cmp_sync[1:0], cmp};
-      wake_seen <= wake;
+      start_seen <= start_caught;
     end
   end
 
@@ -205,8 +213,8 @@ module sequencer #(
   assign cmp_toggle  = cmp_sync[1] ^ cmp_sync[2];
   assign cmp_rise    = cmp_sync[1] & ~cmp_sync[2];
   assign cmp_level   = cmp_sync[1];
-  assign start_level = wake;
-  assign start_rise  = wake & ~wake_seen;
+  assign start_level = start_caught;
+  assign start_rise  = start_caught & ~start_seen;
 
   // toggle qualification
   logic [TOGGLE_BITS-1:0] toggles_next;

@@ -132,3 +132,21 @@ def test_fine_judge_agrees_and_disagrees():
 def test_fine_judge_skips_a_dead_section():
     dead = [{"fcount": None, "rcount": None, "amp": 0}, PREDICTED[1]]
     assert logicmodel.judge_fine(fine_record(pass1=0, pass2=0, fcount1=0, amp1=0), False, dead) == []
+
+
+def model_pins():
+    import re
+    text = (Path(__file__).resolve().parents[1] / "model" / "filter.va").read_text()
+    return len(re.search(r"^module filter\(([^)]*)\);", text, re.M).group(1).split(","))
+
+
+def test_every_model_instance_carries_every_pin():
+    import tune
+    card = ".model fmodel1 filter mode=1\n.model fmodel2 filter mode=2"
+    decks = [logicmodel.deck("title", card, "", 1.8, 0.9), tune.deck(".model fmodel filter mode=1", 1.8, 0.9)]
+    decks.append(logicmodel.fine_deck("title", card, "", 1.8, 0.9, 0.012))
+    for text in decks:
+        instances = [line.split() for line in text.splitlines() if line[:1].lower() == "n"]
+        assert instances
+        for fields in instances:
+            assert len(fields) - 2 == model_pins(), fields
