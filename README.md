@@ -151,9 +151,9 @@ In the fine mode each section is selected, kicked and qualified in the same way,
 
 | rule | window | fails on |
 | --- | --- | --- |
-| 32-period count | 266 to 573 | a dead or far-off section |
-| fcount2 over fcount1, times 1024 | 1007 to 1062 | the section ratio, which the node capacitors move by 4.5 to 10% |
-| rcount over fcount of each section, times 1024 | 706 to 750 | G32 and G23, and the integrators of the routed path |
+| 32-period count | 266 to 567 | a dead or far-off section |
+| fcount2 over fcount1, times 1024 | 995 to 1044 | the section ratio, which the node capacitors move by 4.5 to 10% |
+| rcount over fcount of each section, times 1024 | 707 to 750 | G32 and G23, and the integrators of the routed path |
 | amplitude code of each section | 26 to 42 | the pfota |
 | difference of the two sections' codes | at most 9 | Gt1 and Gt4 |
 
