@@ -210,9 +210,9 @@ The self-test's coverage was reviewed on the elements themselves, and the plan's
    * - 29
      - n1 was the least symmetric node of the drawn core: en coupled 46 fF into n1p and 22 fF into n1n, C1 is one floating unit with its bottom plate on n1n, and no MOS row has end dummies
      - degrades the wake-up and the section ratio
-     - vcm placed between en and n1p in the channel; C1 and the end dummies wait for the rebuild of n1 in the tuning loop
+     - vcm placed between en and n1p in the channel; C1 redrawn as two anti-parallel units with n1's trim bank; the end dummies wait for the ladder to be drawn as a whole
      - capacitance of the extracted core
-     - run, 21.9 and 22.0 fF from en; C1 and the dummies open (signoff/pending)
+     - run, C1 two anti-parallel units; n1n still about 30 fF heavier to vss than n1p, and the dummies open (signoff/pending)
    * - 30
      - tying a cut cell's inputs to its own output adds about 2.4 Gm of loss at n1, so section 1 would not oscillate
      - blocks osc_start_s1
@@ -243,3 +243,27 @@ The self-test's coverage was reviewed on the elements themselves, and the plan's
      - StrongARM tail of w=1.75 and l=0.3, about 52 uA, so that the pair integrates over a few nanoseconds
      - thresh testbench at three corners; osc and selftest
      - run, 0.027, 0.054 and 0.010 step from the line at typical, slow_cold and fast_hot
+   * - 35
+     - a trim code cleared with the sequencer's other registers is lost every frame, a register outside that reset is unknown at power-up, and a clock stopped at done never sees start fall
+     - blocks the tuning loop in use
+     - the stored code has a power-on reset (por_n) to the default code 32, is not cleared by en and loads only at the end of a successful search; the clock runs while en is high and a test or search is started or busy, through the report until start falls
+     - logic testbench (search, en low and back, a failed search, por_n) and the reset test driving por_n; seqpower checks the default code on the gate-level netlist
+     - run, 0 failures and 0 unknown outputs
+   * - 36
+     - five linear bits step 2.6% at the low end of a 1.805 range, n1's MIM (48% of the node) leaves too little fixed capacitance for the switchable share, grounded trim units move the common-mode poles and the wake-up, and n1's fixed test-mode load moves the section-to-cutoff ratio across the code
+     - degrades the trimmed cutoff and every locked row at the new default
+     - six bits, one step 1% of each node's capacitance with its parasitics (0.68 to 1.31 of it), bank units switched at their grounded plate, n1 to n4 rebuilt from fixed anti-parallel units and their banks; the search targets come per code from the model at the corners and crossings, with 32-period counts for the last two bits; cmfb and hd3 rows at codes 0 and 63
+     - tune testbench at the three corners and the crossings; make targets; rows hd3_trim_ends and cmfb_phase_margin_trim_ends; make tune-search
+     - run, see the datasheet's section Cutoff trim; sf is listed (signoff/pending)
+   * - 37
+     - with the banks grounding up to 2.4 pF a side of n2 and n3 at the default code beside their two grounded 20 um units, settling at slow_cold rose from 1.78 to 2.36 us on the schematic
+     - degrades settling
+     - the grounded fixed units were removed, since the cells' compensation holds every common-mode loop down to code 0
+     - wake and cmfb testbenches at the three corners, cmfb at codes 0 and 63, the crossings
+     - run, 1.92 us at slow_cold on the schematic and at most 2.30 us at the crossings with the core extracted
+   * - 38
+     - the sequencer left idle without a start in the seqpower testbench's gate-level netlist, because the wake that holds the clock gate open while the reset is released was read as a start edge by a flop released just ahead of its clock
+     - blocks the sequencer's supply rows and, on silicon, could start a self-test at enable
+     - the start edge is read from a falling-edge copy of start alone, apart from the wake that opens the gate
+     - seqpower testbench on the synthesised netlist; logic testbench
+     - run, idle with test low on the gate-level netlist

@@ -147,3 +147,7 @@ The search targets at sf, -40 C, 1.7 V with the passives high came out 7% above 
 ## Threshold search turned back at a window edge
 
 With the planted long string segment, the thresh testbench at fast_hot found no trip within eight rounds at code 8 of both polarities and at code 16 with the low polarity, so the threshold_linearity row erred instead of failing by its figure. Each of those trips lay in an outer quarter of its first window, where locate judges the trip outside once most of that quarter's decisions agree. The search then started the next window exactly at the old edge, the trip fell in the new window's first quarter and was judged on the other side, and the case went back and forth while its window grew fourfold each round. The levels known to lie on the near side of the trip now form the middle half of the next window, and a trip beyond a differential input of one supply voltage ends the search with an error. The faulted runs read 2.34, 2.31 and 2.36 steps at typical, slow_cold and fast_hot.
+
+## Start read from the reset's wake
+
+Once the search was added, the seqpower testbench found the synthesised sequencer in test mode with no start, drawing 17.7 uA on vccd while idle. wake holds the clock gate open while the reset synchroniser is released, and the start edge was read from the same wake. A state flop released by rst_n just ahead of its own clock took that held wake for a start, which the RTL's zero-delay reset never shows and which an earlier netlist had won by chance. The start edge is now read from a falling-edge copy of start alone, and wake only opens the gate.
