@@ -123,16 +123,30 @@ def read_record(text):
     return record
 
 
-def judge(record, expected_pass, counts):
+def at_edge(record, counts, windows, verdict):
+    """A reading one count from the prediction on each section, on the other side of a window edge:
+    the sequencer's own counts give its verdict by the rule, and the model's continuous frequency
+    and the sampled count have only parted by a count."""
+    if windows is None or None in counts:
+        return False
+    measured = [record["count1"], record["count2"]]
+    if any(abs(read - predicted) > 1 for read, predicted in zip(measured, counts)):
+        return False
+    own = coverage.sequencer_verdict(measured[0], measured[1], True, True, windows)
+    return all(own) == verdict and (record["pass1"], record["pass2"]) == tuple(int(value) for value in own)
+
+
+def judge(record, expected_pass, counts, windows=None):
     """The ways in which the sequencer's reading differs from the prediction, as short texts.
 
     counts holds the predicted count of each section, or None where the section is not
-    predicted to start or its count would pass the window's top."""
+    predicted to start or its count would pass the window's top. With the sequencer's windows
+    given, a reading that lies at an edge within one count of the prediction stands."""
     faults = []
     if record["done"] != 1:
         return ["the sequencer did not finish"]
     verdict = record["pass1"] == 1 and record["pass2"] == 1
-    if verdict != expected_pass:
+    if verdict != expected_pass and not at_edge(record, counts, windows, verdict):
         faults.append(f"read {'pass' if verdict else 'fail'}, predicted {'pass' if expected_pass else 'fail'}")
     for section, predicted in enumerate(counts, 1):
         measured = record[f"count{section}"]
@@ -337,9 +351,10 @@ def main(arguments):
         card1 = model.model_card("fmodel1", parameters, 1, deviations)
         card2 = model.model_card("fmodel2", parameters, 2, deviations)
         record = simulate(folder, tag, card1, card2, vdd, vcm)
-        faults = judge(record, expected, counts)
+        faults = judge(record, expected, counts, windows)
         failures += len(faults) > 0
-        status = "; ".join(faults) if faults else "as predicted"
+        edge = not faults and (record["pass1"] == 1 and record["pass2"] == 1) != expected
+        status = "; ".join(faults) if faults else ("at an edge, by its own counts" if edge else "as predicted")
         print(f"{name}: verdicts {record['pass1']} {record['pass2']}, "
               f"counts {record['count1']} {record['count2']}, {status}")
     print(f"failures = {failures}")

@@ -55,6 +55,27 @@ def test_judge_count_slack():
     assert logicmodel.judge(record(count2=0, pass2=0), False, [103, None]) == []
 
 
+EDGE_WINDOWS = {"COUNT_MIN": 75, "COUNT_MAX": 150, "RATIO_DIV": 16}
+
+
+def test_judge_reading_at_a_ratio_edge():
+    # the model puts the sections at 91 and 84, one count outside the one-sixteenth edge; the sequencer
+    # counts 90 and 85, inside it, and reads pass by its own counts
+    assert logicmodel.judge(record(count1=90, count2=85), False, [91, 84], EDGE_WINDOWS) == []
+    assert logicmodel.judge(record(count1=91, count2=84, pass1=0, pass2=0), True, [90, 85], EDGE_WINDOWS) == []
+    # without the windows the same reading is a miss
+    assert len(logicmodel.judge(record(count1=90, count2=85), False, [91, 84])) == 1
+
+
+def test_judge_edge_needs_the_rule_and_one_count():
+    # counts two away from the prediction
+    assert len(logicmodel.judge(record(count1=89, count2=85), False, [91, 84], EDGE_WINDOWS)) == 1
+    # a verdict that the sequencer's own counts do not give
+    assert len(logicmodel.judge(record(count1=91, count2=84), False, [91, 84], EDGE_WINDOWS)) == 1
+    # a section predicted dead is never at an edge
+    assert len(logicmodel.judge(record(count1=90, count2=85), False, [91, None], EDGE_WINDOWS)) == 1
+
+
 def test_judge_unfinished():
     assert logicmodel.judge(record(done=0), True, [103, 105]) == ["the sequencer did not finish"]
 

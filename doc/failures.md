@@ -151,3 +151,7 @@ With the planted long string segment, the thresh testbench at fast_hot found no 
 ## Start read from the reset's wake
 
 Once the search was added, the seqpower testbench found the synthesised sequencer in test mode with no start, drawing 17.7 uA on vccd while idle. wake holds the clock gate open while the reset synchroniser is released, and the start edge was read from the same wake. A state flop released by rst_n just ahead of its own clock took that held wake for a start, which the RTL's zero-delay reset never shows and which an earlier netlist had won by chance. The start edge is now read from a falling-edge copy of start alone, and wake only opens the gate.
+
+## Sequencer around the model at a ratio edge
+
+With the trim banks, the logicmodel testbench read C1 +20% and C3 +20% at slow_cold as failing where the model predicts a pass, and the earlier fast_hot reading of C2 +20% went the other way. In each case the model's continuous frequency put the two sections one count on one side of the one-sixteenth edge and the sequencer's sampled counts one count on the other. A reading now stands when each count lies within one of the prediction and the sequencer's verdict is what the rule gives for its own counts, and the testbench prints it as at an edge.
