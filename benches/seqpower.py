@@ -17,13 +17,15 @@ LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.li
 POWER_PINS = {"VPWR": "vccd", "VPB": "vccd", "VGND": "vss", "VNB": "vss"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "GCLK", "COUT", "SUM"}
 
-# deck timing: por_n and en low, then por_n high, then en high and idle, then one self-test started
-# each window is a whole number of clock periods
-POR_AT = 0.2e-6
-EN_AT = 1.2e-6
-START_AT = 2.4e-6
-STOP = 2.8e-6
-WINDOWS = {"off": (0.4e-6, 1.2e-6), "idle": (1.6e-6, 2.4e-6), "busy": (2.5e-6, 2.8e-6)}
+# deck timing: por_n and en low, then por_n high, then en high and idle, then one self-test started.
+# Each window is a whole number of clock periods and ends a period before the next input edge,
+# because the average runs to the first time point past its end, and that point may fall on the
+# edge's milliampere spike: the off window once ended on en's edge and read 8.2 uA for 0.95 uA.
+POR_AT = 0.1e-6
+EN_AT = 0.65e-6
+START_AT = 1.25e-6
+STOP = 1.65e-6
+WINDOWS = {"off": (0.2e-6, 0.6e-6), "idle": (0.8e-6, 1.2e-6), "busy": (1.35e-6, 1.65e-6)}
 
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)(?:\s*\[\d+\])?"
 

@@ -108,3 +108,14 @@ def test_missing_figure_fails():
     assert seqpower.require({"a": 1.0, "b": 2.0}, ["b", "a"], "deck") == [2.0, 1.0]
     with pytest.raises(seqpower.NetlistError):
         seqpower.require({"a": 1.0}, ["a", "b"], "deck")
+
+
+def test_windows_clear_of_input_edges():
+    period = 50e-9
+    edges = [seqpower.POR_AT, seqpower.EN_AT, seqpower.START_AT]
+    for start, stop in seqpower.WINDOWS.values():
+        periods = (stop - start) / period
+        assert abs(periods - round(periods)) < 1e-6 and round(periods) >= 6
+        # no edge inside a window or within one period after its end
+        assert not any(start - period < edge < stop + period for edge in edges)
+    assert seqpower.WINDOWS["busy"][1] <= seqpower.STOP

@@ -123,3 +123,24 @@ The crossings sf_cold_rc_high (sf, 1.7 V, -40 C, resistors and capacitors high) 
 | power-up after a supply ramp, differential output (mV) | 150 to 250 | 188.8 | 189.1 | powerup |
 
 At sf the regular-threshold PMOS diodes of each cell's common-mode feedback take about 1.33 V, so the sense devices keep only 19 mV (cmo side) and 64 mV (cmc side) from drain to source, read on G34 at the end of the wake record. That is why the output common mode sits 14.3 mV from vcm there. Every row is met, and the repair of that headroom is listed in signoff/pending. The cutoff at fs_hot_rc_high is the fourth passive crossing that misses the window untrimmed, beside the three in the section Misses.
+
+## Crossings with the trim banks
+
+The trim banks changed every node's capacitance, so each crossing was run again with `make crossings` on revision 06d4c7c, with the core extracted and its banks drawn, section 2 a schematic with its banks and wire estimates, and the filter at the default code 32. The tune testbench, added to the run with the banks, lets the sequencer search the code around the model in d_cosim at each crossing and reads the transistors' cutoff at the chosen code. The self-test and the broken-loop margin were not run.
+
+| figure | limit | slow_cold | fast_hot_1v7 | fast_hot_rc_high | slow_cold_rc_low | slow_hot_rc_high | sf_cold_rc_high | fs_hot_rc_high | testbench |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| -3 dB cutoff, code 32 (MHz) | 1.5 to 2.5 | 1.559 | 2.378 | **1.449** | **2.602** | **1.472** | 1.557 | **1.456** | ac |
+| code chosen by the search | none | 10 | 51 | 7 | 61 | 7 | 4 | 6 | tune |
+| -3 dB cutoff at that code (MHz) | 1.94 to 2.06 | 2.017 | 1.999 | 1.952 | 2.019 | 1.980 | **2.197** | 1.985 | tune |
+| settling after enable (us) | at most 3 | 1.530 | 1.922 | 1.926 | 0.684 | 2.251 | 2.072 | 2.295 | wake |
+| section 1 start (us) | at most 5 | 0.604 | 0.339 | 0.543 | 0.333 | 0.571 | 0.534 | 0.606 | osc |
+| section 2 start (us) | at most 5 | 1.032 | 0.434 | 1.140 | 0.870 | 1.535 | 1.834 | 0.276 | osc |
+| section ratio, s2 over s1 | 0.9375 to 1.0667 | 1.0160 | 1.0072 | 1.0002 | 1.0111 | 1.0075 | 1.0014 | 1.0093 | osc |
+| common-mode margin, injected (deg) | at least 45 | 94.6 | 90.9 | 96.3 | 85.7 | 95.9 | 97.0 | 96.8 | cmfb |
+| bias current, slow ramp over fast enable | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | startup |
+| power-down current (nA) | at most 2000 | not run | 2.5 | 2.5 | not run | 3.5 | not run | not run | pdown |
+| power-up after a supply ramp, differential output (mV) | 150 to 250 | 189.3 | 188.5 | 188.8 | 189.7 | 189.1 | 188.8 | 189.1 | powerup |
+| power-up after a supply ramp, output common mode less vcm (mV) | -150 to 150 | -5.9 | -7.8 | 0.2 | -2.3 | -5.2 | 14.3 | -6.4 | powerup |
+
+Figures in bold miss their limit. Untrimmed, the cutoff misses at the four passive crossings as before the banks, within 1.3% of the earlier figures. The search brings every crossing but sf_cold_rc_high within 2.4% of 2 MHz, at codes from 4 to 61 that stay inside the 6-bit range with room at both ends. At sf_cold_rc_high the model's section 1 runs at 0.741 of the cutoff where the transistors' own oscillation runs at 0.810, so the search stops at a code that leaves the transistors 9.8% high; this is listed in signoff/pending. The section ratio now lies 0.02 to 1.6% above 1 at every crossing, where before the banks it lay 0.1 to 1.8% below; with the banks each node's fixed side was sized again against its extracted or estimated wiring (sizing/ladder.py), and this run does not separate the causes of the shift.

@@ -155,3 +155,7 @@ Once the search was added, the seqpower testbench found the synthesised sequence
 ## Sequencer around the model at a ratio edge
 
 With the trim banks, the logicmodel testbench read C1 +20% and C3 +20% at slow_cold as failing where the model predicts a pass, and the earlier fast_hot reading of C2 +20% went the other way. In each case the model's continuous frequency put the two sections one count on one side of the one-sixteenth edge and the sequencer's sampled counts one count on the other. A reading now stands when each count lies within one of the prediction and the sequencer's verdict is what the rule gives for its own counts, and the testbench prints it as at an edge.
+
+## Power-down current read on en's edge
+
+The seqpower testbench read 8.19 uA on vccd with en low at fast_hot, where the power-down row allows 2 uA for the whole IP. Every 100 ns of that window averaged 0.89 to 1.03 uA when saved point by point. The window ended on the instant that en rose, and ngspice's average runs to the first time point past its end, which fell on the rising edge's spike of several milliamperes. Each window now ends one clock period before the next input edge, a test holds that rule, and the deck is shortened to 1.65 us.
