@@ -33,7 +33,7 @@ def target_count(section, cutoff, neighbour):
 
 
 def transistor_cutoff(folder, code):
-    found = model.figures(model.simulate(folder, f"ac_code{code}", tune.transistor_deck(code)))
+    found = model.figures(model.simulate(folder, f"ac_code{code}", tune.transistor_deck("ac", code)))
     if "f3db_mhz" not in found:
         raise TargetError(f"the ac response at code {code} has no -3 dB point")
     return found["f3db_mhz"] * 1e6

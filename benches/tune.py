@@ -16,6 +16,10 @@ START_TIME = 2e-6
 RUN_TIME = 160e-6
 RECORD = ("done", "tuned", "code", "count")
 BITS = 6
+TARGET = 2.0e6
+# the wake testbench enables at 100 ns and holds 200 mV differential at its input
+WAKE_ENABLE = 100e-9
+WAKE_OUTPUT = 0.2
 
 
 def deck(card, vdd, vcm):
@@ -106,12 +110,42 @@ def read_record(text):
     return record
 
 
-def transistor_deck(code):
-    """The ac testbench with the trim code altered before its first run."""
-    body, count = re.subn(r"^\.control$", f".control\nalterparam code={code}\nreset", model.bench_body("ac"), flags=re.M)
+def transistor_deck(bench, code):
+    """A testbench of benches/ with the trim code altered before its first run."""
+    body, count = re.subn(r"^\.control$", f".control\nalterparam code={code}\nreset", model.bench_body(bench), flags=re.M)
     if count != 1:
-        raise measure.MeasureError("benches/ac.sp has no single control block")
-    return f"ac response in normal mode at trim code {code}\n{model.kit_includes()}{body}"
+        raise measure.MeasureError(f"benches/{bench}.sp has no single control block")
+    return f"{bench} testbench at trim code {code}\n{model.kit_includes()}{body}"
+
+
+def best_code(cutoff_at, target=TARGET):
+    """The code whose cutoff lies nearest the target, for a cutoff that falls as the code rises.
+
+    Bisection for the last code at or above the target, so that a few model runs suffice."""
+    low, high = 0, 2 ** BITS - 1
+    top, bottom = cutoff_at(low), cutoff_at(high)
+    if not top > bottom:
+        raise measure.MeasureError(f"the cutoff does not fall from code {low} to code {high}")
+    if top <= target:
+        return low
+    if bottom >= target:
+        return high
+    # cutoff_at(low) > target > cutoff_at(high)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if cutoff_at(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    return low if cutoff_at(low) - target <= target - cutoff_at(high) else high
+
+
+def settling(folder, expected):
+    """Settling of the wake testbench's record, read as its own post-processor reads it."""
+    time, outp, outn, _ = measure.read_columns(Path(folder) / "wake.txt", 4)
+    differential = [p - n for p, n in zip(outp, outn)]
+    measure.check_final(differential, expected, 0.25)
+    return measure.settle_time(time, differential, 2e-3, WAKE_ENABLE)
 
 
 def main(arguments):
@@ -133,15 +167,29 @@ def main(arguments):
     print(f"last_count = {record['count']}")
 
     fc_default = model.model_cutoff(folder, parameters)
-    fc_model = model.model_cutoff(folder, parameters, record["code"], "model_ac_trimmed")
-    found = model.figures(model.simulate(folder, "ac_trimmed", transistor_deck(record["code"])))
+    cutoffs = {}
+
+    def cutoff_at(code):
+        if code not in cutoffs:
+            cutoffs[code] = model.model_cutoff(folder, parameters, code, f"model_ac_code{code}")
+        return cutoffs[code]
+
+    fc_model = cutoff_at(record["code"])
+    best = best_code(cutoff_at)
+    print(f"best_code = {best}")
+    print(f"code_steps = {abs(record['code'] - best)}")
+
+    # the transistors at the chosen code: the cutoff, and the wake-up of a later frame
+    model.simulate_together(folder, {"ac_trimmed": transistor_deck("ac", record["code"]),
+                                     "wake_trimmed": transistor_deck("wake", record["code"])})
+    found = model.figures((folder / "ac_trimmed.log").read_text())
     if "f3db_mhz" not in found:
         raise measure.MeasureError("the transistor ac response at the chosen code has no -3 dB point")
     print(f"fc_model_default_mhz = {fc_default * 1e-6:.5f}")
     print(f"fc_model_mhz = {fc_model * 1e-6:.5f}")
     print(f"fc_mhz = {found['f3db_mhz']:.5f}")
     print(f"fc_err_pct = {model.error_pct(found['f3db_mhz'] * 1e6, fc_model):.3f}")
-
+    print(f"settle_us = {settling(folder, WAKE_OUTPUT) * 1e6:.4f}")
 
 if __name__ == "__main__":
     try:

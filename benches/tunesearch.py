@@ -79,7 +79,7 @@ def main(arguments):
     record = tune.read_record(model.simulate(folder, "search", deck()))
     if record["done"] != 1:
         raise measure.MeasureError("the search did not finish within the run")
-    found = model.figures(model.simulate(folder, "ac_trimmed", tune.transistor_deck(record["code"])))
+    found = model.figures(model.simulate(folder, "ac_trimmed", tune.transistor_deck("ac", record["code"])))
     if "f3db_mhz" not in found:
         raise measure.MeasureError("the ac response at the chosen code has no -3 dB point")
     print(f"tuned = {record['tuned']}")

@@ -253,7 +253,7 @@ The self-test's coverage was reviewed on the elements themselves, and the plan's
      - five linear bits step 2.6% at the low end of a 1.805 range, n1's MIM (48% of the node) leaves too little fixed capacitance for the switchable share, grounded trim units move the common-mode poles and the wake-up, and n1's fixed test-mode load moves the section-to-cutoff ratio across the code
      - degrades the trimmed cutoff and every locked row at the new default
      - six bits, one step 1% of each node's capacitance with its parasitics (0.68 to 1.31 of it), bank units switched at their grounded plate, n1 to n4 rebuilt from fixed anti-parallel units and their banks; the search targets come per code from the model at the corners and crossings, with 32-period counts for the last two bits; cmfb and hd3 rows at codes 0 and 63
-     - tune testbench at the three corners and the crossings; make targets; rows hd3_trim_ends and cmfb_phase_margin_trim_ends; make tune-search
+     - tune testbench at the three corners and the crossings (rows search_tuned, trimmed_cutoff, search_code and trimmed_settling); make targets; rows hd3_trim_ends and cmfb_phase_margin_trim_ends; make tune-search
      - run, see the datasheet's section Cutoff trim; sf is listed (signoff/pending)
    * - 37
      - with the banks grounding up to 2.4 pF a side of n2 and n3 at the default code beside their two grounded 20 um units, settling at slow_cold rose from 1.78 to 2.36 us on the schematic

@@ -91,9 +91,68 @@ def test_garbled_or_missing_record_fails(text):
 def test_transistor_deck_alters_the_code(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    text = tune.transistor_deck(41)
+    text = tune.transistor_deck("ac", 41)
     assert ".control\nalterparam code=41\nreset\n" in text
     assert text.count(".control") == 1 and "f3db_mhz" in text
+    wake = tune.transistor_deck("wake", 7)
+    assert ".control\nalterparam code=7\nreset\n" in wake and "wrdata wake.txt" in wake
+
+
+# best code from the model
+
+def falling(step=0.01, default=2.2e6):
+    """A cutoff that falls by one step of the default capacitance per code, as the banks do."""
+    calls = []
+
+    def cutoff_at(code):
+        calls.append(code)
+        return default / (1 + step * (code - 32))
+    return cutoff_at, calls
+
+
+def test_best_code_is_the_nearest_to_2_mhz():
+    cutoff_at, calls = falling()
+    # 2.2 / (1 + 0.01 (c - 32)) = 2.0 at c = 42
+    assert tune.best_code(cutoff_at) == 42
+    assert len(calls) <= 10
+    slower, _ = falling(default=1.6e6)
+    # 1.6 / 2.0 = 0.8, c = 12
+    assert tune.best_code(slower) == 12
+
+
+def test_best_code_picks_the_nearer_neighbour_either_side():
+    # cutoffs straddle 2 MHz between codes 20 and 21; the nearer one wins, whichever it is
+    def shaped(near_low):
+        def cutoff_at(code):
+            if code <= 20:
+                return 2.0e6 + (1e3 if near_low else 9e3) + 10e3 * (20 - code)
+            return 2.0e6 - (9e3 if near_low else 1e3) - 10e3 * (code - 21)
+        return cutoff_at
+    assert tune.best_code(shaped(True)) == 20
+    assert tune.best_code(shaped(False)) == 21
+
+
+def test_best_code_at_the_ends_and_on_a_rising_cutoff():
+    assert tune.best_code(lambda code: 1.9e6 - 1e3 * code) == 0
+    assert tune.best_code(lambda code: 2.5e6 - 1e3 * code) == 63
+    with pytest.raises(measure.MeasureError):
+        tune.best_code(lambda code: 1.5e6 + 1e4 * code)
+
+
+def test_settling_reads_the_wake_record(tmp_path):
+    lines = []
+    for index in range(401):
+        time = index * 20e-9
+        # output reaches 200 mV differential 1 us after the 100 ns enable, then holds
+        differential = 0.0 if time < 1.1e-6 else 0.2
+        lines.append(f"{time:.6e} {0.9 + differential / 2:.6e} {0.9 - differential / 2:.6e} 0.9")
+    (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
+    assert tune.settling(tmp_path, 0.2) == pytest.approx(1.0e-6, abs=25e-9)
+    with pytest.raises(measure.MeasureError):
+        tune.settling(tmp_path, 0.4)
+    (tmp_path / "wake.txt").write_text("0 0.9\n")
+    with pytest.raises(measure.MeasureError):
+        tune.settling(tmp_path, 0.2)
 
 
 def test_search_deck_sums_the_code_onto_the_trim_pin():

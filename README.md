@@ -165,8 +165,8 @@ The target for code c is read from a constant table built at elaboration, linear
 
 Every node carries a trim bank beside its two fixed anti-parallel MIM units: on each side, binary-weighted MIM units (bit 5 is two copies of bit 4) with their top plate on the node and their bottom plate switched to vss by an nfet_01v8. One code step is 1% of the node's capacitance at the default code, so codes 0 and 63 hold 0.68 and 1.31 of it, beyond the RC spread of 0.757 to 1.366 of typical at the crossings. The banks of n1 and n4 (trimouter) and of n2 and n3 (triminner) are sized by sizing/trim.py, and the control buffers the six code bits on the analog supply. The banks ground 1 to 2.4 pF a side at the default code, which slowed the wake-up, so no node keeps the grounded fixed units that n2 and n3 had; the cells' compensation holds every common-mode loop down to code 0.
 
-In sign-off the search runs on the model inside d_cosim at each corner (tune testbench), and the ac testbench then runs on the transistors, with the core extracted, at the code that the search chose. The whole search on the transistors is the make target `make tune-search`.
+In sign-off the search runs on the model inside d_cosim at each corner (tune testbench), and the ac and wake testbenches then run on the transistors, with the core extracted, at the code that the search chose. The tune testbench also finds the code whose model cutoff lies nearest 2 MHz, by bisection on the model, and prints the search's distance from it in steps. Its rows are the project's own: the search ends with its code stored (search_tuned), the cutoff at the chosen code lies within 2 MHz plus or minus 3% (trimmed_cutoff), the code lies within one step of the model's best (search_code), and the wake-up at that code settles within 3 us (trimmed_settling). HD3 and the common-mode margin are also held at codes 0 and 63 (hd3_trim_ends at most -40 dBc, cmfb_phase_margin_trim_ends at least 45 deg). The whole search on the transistors is the make target `make tune-search`.
 
 ## Layout of the repository
 
-Sizes come from gm/ID tables swept from the PDK by the scripts in sizing/, and tests/test_sizing.py checks that the netlists hold the sizes those scripts give. The node capacitors in sizing/ladder.py subtract the wiring capacitance of the extracted core. The testbenches in benches/ are plain ngspice decks. benches/measure.py computes the settling time and output common mode, HD3, oscillation start, frequency, section ratio and comparator spikes from the decks' waveforms, benches/cmfb.py takes the common-mode phase margin of every node from its admittance under a common-mode current injection, and tests/ holds their tests. benches/model.py characterises the transconductors, the pfota's large-signal curve and every node's capacitance at the corner it is given, writes the model's parameters and compares the model's cutoff and oscillation frequencies with the transistors' own ac and osc runs. The model takes each node's MIM element apart from the rest of the node, from the netlist that is simulated, so that a capacitor fault moves the element alone. benches/coverage.py applies every single 20% deviation to the model and judges it by both of the sequencer's rules, with the windows read from rtl/sequencer.sv, and benches/logicmodel.py runs the sequencer in d_cosim around the model under the same cases, in the specification's mode (logicmodel) and in the fine mode (logicfine). benches/oscroute.py runs each section before and after its coupler is routed, benches/threshold.py finds the comparator's trip point at several threshold codes, benches/sensitivity.py prints every element's effect on the model's frequencies and amplitudes, benches/budget.py gives the good-part amplitude budget and the fine-mode windows, and benches/seqpower.py synthesises the sequencer with Yosys and simulates it as the PDK's standard-cell transistor netlists on vccd. benches/faultsample.py applies each fault to a copy of the project on transistors and judges the readings beside the model's. layout/core.tcl draws the core with the PDK's device generators in Magic. flow/ holds the sequencer's OpenROAD configuration, constraints and report readers. runs/ holds the configurations of the runs outside sign-off. Planted faults are patches in tests/faults/: four in circuits (one of them moves the model's agreement, one lengthens a threshold string segment), one in the layout script and two in the sequencer. The datasheet is doc/datasheet.rst.
+Sizes come from gm/ID tables swept from the PDK by the scripts in sizing/, and tests/test_sizing.py checks that the netlists hold the sizes those scripts give. The node capacitors in sizing/ladder.py subtract the wiring capacitance of the extracted core. The testbenches in benches/ are plain ngspice decks. benches/measure.py computes the settling time and output common mode, HD3, oscillation start, frequency, section ratio and comparator spikes from the decks' waveforms, benches/cmfb.py takes the common-mode phase margin of every node from its admittance under a common-mode current injection, and tests/ holds their tests. benches/model.py characterises the transconductors, the pfota's large-signal curve and every node's capacitance at the corner it is given, writes the model's parameters and compares the model's cutoff and oscillation frequencies with the transistors' own ac and osc runs. The model takes each node's MIM element apart from the rest of the node, from the netlist that is simulated, so that a capacitor fault moves the element alone. benches/coverage.py applies every single 20% deviation to the model and judges it by both of the sequencer's rules, with the windows read from rtl/sequencer.sv, and benches/logicmodel.py runs the sequencer in d_cosim around the model under the same cases, in the specification's mode (logicmodel) and in the fine mode (logicfine). benches/oscroute.py runs each section before and after its coupler is routed, benches/threshold.py finds the comparator's trip point at several threshold codes, benches/sensitivity.py prints every element's effect on the model's frequencies and amplitudes, benches/budget.py gives the good-part amplitude budget and the fine-mode windows, and benches/seqpower.py synthesises the sequencer with Yosys and simulates it as the PDK's standard-cell transistor netlists on vccd. benches/faultsample.py applies each fault to a copy of the project on transistors and judges the readings beside the model's. layout/core.tcl draws the core with the PDK's device generators in Magic. flow/ holds the sequencer's OpenROAD configuration, constraints and report readers. runs/ holds the configurations of the runs outside sign-off. Planted faults are patches in tests/faults/: four in circuits (one of them moves the model's agreement, one lengthens a threshold string segment), one in the layout script and two in the sequencer. The sequencer's search slip (a bit kept when the count passes its target) is planted twice: the logic testbench catches it, and so does the trimmed_cutoff row once the tune testbench's library is rebuilt from the patched RTL. The datasheet is doc/datasheet.rst.
