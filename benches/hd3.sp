@@ -4,6 +4,7 @@ third harmonic at 500 kHz and 200 mVpp differential
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
 .include $ROOT/benches/nodeset.spice
+.option klu
 
 vsp sp 0 dc {vdd/2} sin({vdd/2} 0.05 500k)
 vsn sn 0 dc {vdd/2} sin({vdd/2} -0.05 500k)

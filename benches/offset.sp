@@ -3,6 +3,7 @@ differential output offset with the inputs at the common mode
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
+.option klu
 
 vsp sp 0 {vdd/2}
 vsn sn 0 {vdd/2}

@@ -3,6 +3,7 @@ supply current with enable low and the clock running
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
+.option klu
 
 vsp sp 0 {vdd/2}
 vsn sn 0 {vdd/2}

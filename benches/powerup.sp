@@ -1,5 +1,6 @@
 power-up of the whole filter from a supply ramp and from an enable step at the low supply
 .include $ROOT/top/filter.spice
+.option klu
 
 * ramped=1 ramps the supply from 0 with en tied to it, ramped=0 holds the supply and steps en at tedge
 .param ramped=1 tramp=20u tedge=0.1u supply={vdd}

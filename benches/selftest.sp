@@ -2,6 +2,7 @@ whole-circuit self-test with the sequencer in d_cosim
 .include $ROOT/top/filter.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/hold.spice
+.option klu
 
 vsp sp 0 {vdd/2 + 0.1}
 vsn sn 0 {vdd/2 - 0.1}

@@ -79,6 +79,7 @@ def deck(segments, supply, record):
     return f"""comparator trip points against the threshold code
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
+.option klu
 vsup vdd 0 {{vdd}}
 
 * logic inputs with real edges through a driver resistance

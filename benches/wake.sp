@@ -3,6 +3,7 @@ wake-up from enable with a 200 mV differential input
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/hold.spice
+.option klu
 
 vsp sp 0 {vdd/2 + 0.1}
 vsn sn 0 {vdd/2 - 0.1}

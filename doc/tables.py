@@ -60,7 +60,10 @@ def load_rows(config):
 
 
 def read_values(path):
-    """values.csv of a signoff run as {(row, corner): (value, note, netlist)}."""
+    """values.csv of a signoff run as {(row, corner, at): (value, note, netlist)}.
+
+    at is the setting of a row with at = {...}, written after the corner ("typical code=0"),
+    and empty for every other row."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path} is missing")
@@ -73,16 +76,17 @@ def read_values(path):
         for number, record in enumerate(reader, 2):
             if any(record[column] is None for column in COLUMNS):
                 raise TableError(f"{path}:{number} is short")
-            corner, _, note = record["where"].partition(",")
-            if corner not in CORNERS:
-                raise TableError(f"{path}:{number} names an unknown corner {corner!r}")
+            place, _, note = record["where"].partition(",")
+            corner, _, at = place.strip().partition(" ")
+            if corner not in CORNERS or (at and not re.fullmatch(r"\w+=\S+( \w+=\S+)*", at)):
+                raise TableError(f"{path}:{number} names an unknown corner {place!r}")
             try:
                 value = float(record["value"])
             except ValueError:
                 raise TableError(f"{path}:{number} value {record['value']!r} is not a number") from None
-            key = (record["row"], corner)
+            key = (record["row"], corner, at)
             if key in values:
-                raise TableError(f"{path}:{number} repeats {record['row']} at {corner}")
+                raise TableError(f"{path}:{number} repeats {record['row']} at {place}")
             values[key] = (value, note.strip(), record["netlist"])
     if not values:
         raise TableError(f"{path} holds no figures")
@@ -157,7 +161,7 @@ def list_table(header, lines, widths):
 
 def check_rows(rows, values):
     known = {row["name"] for row in rows}
-    strangers = sorted({name for name, _ in values} - known)
+    strangers = sorted({name for name, _, _ in values} - known)
     if strangers:
         raise TableError(f"values.csv has rows that no configuration defines: {', '.join(strangers)}")
 
@@ -170,30 +174,40 @@ def row_corners(row):
 
 
 def rows_table(rows, values, extracted, table):
-    """One line per figure of the rows kept in this table, every row on that figure merged into its limit."""
-    figures = {}
+    """One line per figure of the rows kept in this table, every row on that figure merged into its limit.
+
+    A row with at = {...} takes a line of its own for each setting that the run holds."""
+    groups = {}
     for row in rows:
-        if TABLE_OF_BENCH.get(row["figure"].split(".")[0], "characteristics") == table:
-            figures.setdefault(row["figure"], []).append(row)
+        if TABLE_OF_BENCH.get(row["figure"].split(".")[0], "characteristics") != table:
+            continue
+        if "at" in row:
+            settings = sorted({at for name, _, at in values if name == row["name"] and at},
+                              key=lambda at: [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", at)])
+            for at in settings:
+                groups[(row["name"], at)] = ([row], at)
+        else:
+            groups.setdefault((row["figure"], ""), ([], ""))[0].append(row)
 
     lines = []
-    for figure, group in figures.items():
-        ran = any((row["name"], corner) in values for row in group for corner in CORNERS)
+    for (figure, _), (group, at) in groups.items():
+        ran = any((row["name"], corner, at) in values for row in group for corner in CORNERS)
         cells, netlists = [], set()
         for corner in CORNERS:
-            found = [values[(row["name"], corner)] for row in group if (row["name"], corner) in values]
+            found = [values[(row["name"], corner, at)] for row in group if (row["name"], corner, at) in values]
             specified = any(corner in row_corners(row) for row in group)
             if found:
                 value, note, netlist = found[0]
                 cells.append(number(value) + (f" ({note})" if note else ""))
                 netlists.add(netlist)
             elif specified and ran:
-                raise TableError(f"{figure} has no value at {corner}")
+                raise TableError(f"{figure} {at} has no value at {corner}".replace("  ", " "))
             else:
                 cells.append("not run" if specified else "")
         limit = "; ".join(dict.fromkeys(limit_text(row) for row in group))
-        source = source_text(figure.split(".")[0], netlists, extracted)
-        lines.append([group[0]["about"]] + cells + [limit, group[0].get("unit", ""), source])
+        source = source_text(group[0]["figure"].split(".")[0], netlists, extracted)
+        title = group[0]["about"] + (f" ({at.replace('=', ' ')})" if at else "")
+        lines.append([title] + cells + [limit, group[0].get("unit", ""), source])
     header = ["figure", "typical", "slow_cold", "fast_hot", "limit", "unit", "source"]
     return list_table(header, lines, [34, 10, 10, 10, 12, 7, 17])
 
@@ -237,24 +251,23 @@ def bench_table(run, bench, prefix=""):
 
 
 def powerdown_table(run, values):
-    """Supply current with en low: the analog supply at fast_hot and the sequencer's leakage on vccd."""
-    analog = values.get(("powerdown", "fast_hot"))
+    """Supply current with en low: the analog supply and the sequencer's transistors on vccd, at fast_hot."""
+    analog = values.get(("powerdown", "fast_hot", ""))
     if analog is None:
         raise TableError("the run holds no power-down current at fast_hot")
     analog_ua = analog[0]
-    folder = Path(run) / "spec" / "flow" / "typical"
-    if folder.is_dir():
-        figures = read_figures(folder)
-        if "leakage_uw" not in figures:
-            raise TableError("the flow printed no leakage_uw")
-        logic_ua = figures["leakage_uw"] / FLOW_LEAKAGE_VOLTS
-        logic, total = number(logic_ua), number(analog_ua + logic_ua)
-    else:
-        logic = total = "not run"
+    folder = Path(run) / "spec" / "seqpower" / "fast_hot"
+    if not folder.is_dir():
+        raise TableError("the run holds no seqpower testbench at fast_hot")
+    figures = read_figures(folder)
+    missing = [name for name in ("vccd_off_ua", "total_off_ua") if name not in figures]
+    if missing:
+        raise TableError(f"the seqpower testbench printed no {', '.join(missing)}")
     lines = [
-        ["analog supply vdd, 1.9 V, 85 C", number(analog_ua), "pdown testbench, extracted core in schematic filter"],
-        ["sequencer supply vccd, ff 1.95 V 100 C Liberty", logic, "flow, leakage of the routed sequencer"],
-        ["total", total, "limit 2 uA"],
+        ["analog supply vdd, ff, 1.9 V, 85 C", number(analog_ua), "pdown testbench, extracted core in schematic filter"],
+        ["sequencer supply vccd, ff, 1.9 V, 85 C", number(figures["vccd_off_ua"]),
+         "seqpower testbench, synthesised sequencer as kit cell transistors, en low and the clock running"],
+        ["total", number(figures["total_off_ua"]), "limit 2 uA (row total_powerdown, with the seqpower testbench's own vdd run)"],
     ]
     return list_table(["supply", "current (uA)", "source"], lines, [30, 12, 40])
 
