@@ -113,14 +113,19 @@ def test_a_corner_missing_from_a_run_row_fails(tmp_path):
         tables.rows_table(rows, tables.read_values(path), True, "characteristics")
 
 
-def test_powerdown_adds_the_sequencer_leakage(tmp_path):
+def test_powerdown_adds_the_sequencer_current(tmp_path):
     run = run_folder(tmp_path)
     values = tables.read_values(run / "spec" / "values.csv")
-    assert table_lines(tables.powerdown_table(run, values))[3][1] == "not run"
-    write_log(run, "flow", "typical", "violations = 0\nleakage_uw = 0.39\n", "command.log")
+    with pytest.raises(tables.TableError, match="no seqpower"):
+        tables.powerdown_table(run, values)
+    write_log(run, "seqpower", "fast_hot", "cells = 1243\nvccd_off_ua = 0.924\n", "command.log")
+    with pytest.raises(tables.TableError, match="total_off_ua"):
+        tables.powerdown_table(run, values)
+    write_log(run, "seqpower", "fast_hot", "vccd_off_ua = 0.924\ntotal_off_ua = 0.929\n", "command.log")
     lines = table_lines(tables.powerdown_table(run, values))
-    assert lines[2][1] == "0.2"
-    assert lines[3][1] == tables.number(0.00457344 + 0.2)
+    assert lines[1][1] == tables.number(0.00457344)
+    assert lines[2][1] == "0.924"
+    assert lines[3][1] == "0.929"
 
 
 def test_printed_figures_by_corner(tmp_path):
