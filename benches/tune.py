@@ -141,10 +141,14 @@ def best_code(cutoff_at, target=TARGET):
 
 
 def settling(folder, expected):
-    """Settling of the wake testbench's record, read as its own post-processor reads it."""
+    """Settling of the wake testbench's record to 2 mV of its own final value.
+
+    A dead or inverted output is refused. A passband gain that is off but alive is still
+    timed, so that a fault in the ladder reaches the cutoff row instead of ending the run."""
     time, outp, outn, _ = measure.read_columns(Path(folder) / "wake.txt", 4)
     differential = [p - n for p, n in zip(outp, outn)]
-    measure.check_final(differential, expected, 0.25)
+    if not 0.5 * expected <= differential[-1] <= 2 * expected:
+        raise measure.MeasureError(f"final value {differential[-1]:.3g} is not within half to twice {expected:.3g}")
     return measure.settle_time(time, differential, 2e-3, WAKE_ENABLE)
 
 

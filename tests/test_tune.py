@@ -148,8 +148,11 @@ def test_settling_reads_the_wake_record(tmp_path):
         lines.append(f"{time:.6e} {0.9 + differential / 2:.6e} {0.9 - differential / 2:.6e} 0.9")
     (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
     assert tune.settling(tmp_path, 0.2) == pytest.approx(1.0e-6, abs=25e-9)
-    with pytest.raises(measure.MeasureError):
-        tune.settling(tmp_path, 0.4)
+    # a gain 30% high is timed; an output under half or over twice the expected one, or inverted, is refused
+    assert tune.settling(tmp_path, 0.26) == pytest.approx(1.0e-6, abs=25e-9)
+    for expected in (0.5, 0.09, -0.2):
+        with pytest.raises(measure.MeasureError):
+            tune.settling(tmp_path, expected)
     (tmp_path / "wake.txt").write_text("0 0.9\n")
     with pytest.raises(measure.MeasureError):
         tune.settling(tmp_path, 0.2)

@@ -19,42 +19,46 @@ Section 1 (Gin x2, Gt1, G12, G21, G32, C1 and C2) is drawn in Magic together wit
 
 ## Results at typical
 
-Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 5275156, which ended in SIGNOFF PASS with all five planted faults caught. The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Model figures come from the Verilog-A model with parameters that the model testbench characterises at the same corner, and the logic figures from the RTL or the routed sequencer. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low). doc/datasheet.rst gives every figure at every corner.
+Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 6b95d51, unless its testbench column names another run. In that run every row was met, with the stretch row on fault coverage missed at fast_hot as listed in signoff/pending, and one planted fault (repeated_coupler) was not caught because the tune testbench stopped on the faulty circuit's passband gain; the testbench was mended after the run (the design failures page, section Wake-up check in the tune testbench). The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Model figures come from the Verilog-A model with parameters that the model testbench characterises at the same corner, and the logic figures from the RTL or the routed sequencer. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low). Every analog figure is taken at the default trim code 32 unless its row names a code. doc/datasheet.rst gives every figure at every corner.
 
 | figure | typical | worst corner | limit | testbench |
 | --- | --- | --- | --- | --- |
-| -3 dB cutoff | 1.889 MHz | 1.541 at slow_cold (2.378 at fast_hot) | 1.5 to 2.5 MHz | ac |
-| settling to 2 mV after enable, 200 mV input | 1.58 us | 1.90 us at slow_cold | at most 3 us | wake |
-| lowest output voltage during wake-up | -54.6 mV | -71.9 mV at slow_cold | at least -300 mV | wake |
-| supply less the highest output voltage during wake-up | 419 mV | 341 mV at fast_hot | at least -300 mV | wake |
+| -3 dB cutoff, untrimmed (code 32) | 1.909 MHz | 1.559 at slow_cold (2.404 at fast_hot) | 1.5 to 2.5 MHz | ac |
+| -3 dB cutoff at the code that the search chose around the model | 1.992 MHz (code 28) | 2.017 at slow_cold (code 10), 2.004 at fast_hot (code 52) | 1.94 to 2.06 MHz, the project's own | tune |
+| search's code from the code whose model cutoff lies nearest 2 MHz | 1 step | 1 step at every corner | at most 1 step, the project's own | tune |
+| whole search on transistors, whole circuit, core extracted | code 29, 1.970 MHz | typical only | 1.94 to 2.06 MHz | `make tune-search` on revision 57eb649 |
+| settling to 2 mV after enable, 200 mV input | 1.22 us | 1.53 us at slow_cold | at most 3 us | wake |
+| the same at the code that the search chose | 1.17 us | 1.52 us at slow_cold | at most 3 us, the project's own | tune |
+| lowest output voltage during wake-up | -47.0 mV | -63.9 mV at slow_cold | at least -300 mV | wake |
+| supply less the highest output voltage during wake-up | 666 mV | 666 mV at typical | at least -300 mV | wake |
 | HD3 at 200 mVpp, 500 kHz | -51.8 dBc | -44.5 dBc at slow_cold | at most -35 dBc (stretch -40) | hd3 |
+| HD3 at trim codes 0 and 63 | -55.4 and -50.6 dBc | -45.4 dBc at slow_cold, code 63 | at most -40 dBc, the project's own | hd3 |
 | output noise, 0.1 to 2 MHz | 146 uV rms | typical only | at most 300 uV rms | noise (.noise) |
-| output offset sigma, 30 fixed-seed samples | 3.61 mV | typical only | at most 8 mV | offset |
-| enabled power | 476 uW | typical only | at most 600 uW | power |
-| power-down current | | 4.6 nA at fast_hot | at most 2 uA | pdown |
-| sequencer on vccd as transistors, en high and idle / en low | 0.380 uA / 0.566 uA | 0.685 uA with en low at fast_hot | summed with vdd in total_power and total_powerdown | seqpower, on branch runs before the CI run |
-| section 1 start after selection | 0.42 us | 0.60 us at slow_cold | at most 5 us | osc |
-| section 2 start after selection | 1.20 us | 1.20 us at typical | at most 5 us | osc |
-| section 1 frequency against the model | -1.03% (1.554 against 1.571 MHz) | -1.03% at typical | within 15% | model |
-| section 2 frequency against the model | -1.13% (1.529 against 1.547 MHz) | -1.13% at typical | within 15% | model |
-| model cutoff against the transistors | -0.97% (1.889 against 1.907 MHz) | -1.09% at fast_hot | within 5% | model |
-| section 2 over section 1 frequency | 0.984 | 0.981 at fast_hot | 0.9375 to 1.0667 (the sequencer's window) | osc |
-| largest comparator spike on the sense bus, differential and common mode | 2.3 and 3.7 mV | 2.4 and 4.3 mV at fast_hot | | osc |
-| sequencer verdict, whole circuit | both pass, counts 102 and 104 | both pass at every corner (127 and 127 at slow_cold, 82 and 84 at fast_hot) | both pass | selftest |
+| output offset sigma, 30 fixed-seed samples | 3.90 mV | typical only | at most 8 mV | offset |
+| enabled power, vdd with the sequencer's vccd | 476 uW | typical only | at most 600 uW | power, seqpower |
+| power-down current, vdd with the sequencer's vccd | | 0.93 uA at fast_hot (vdd 5.2 nA) | at most 2 uA | pdown, seqpower |
+| sequencer on vccd as transistors, en high and idle / en low | 0.36 uA / 0.79 uA | 0.78 uA / 0.92 uA at fast_hot | summed with vdd in the two rows above | seqpower |
+| section 1 start after selection | 0.43 us | 0.60 us at slow_cold | at most 5 us | osc |
+| section 2 start after selection | 0.88 us | 1.03 us at slow_cold | at most 5 us | osc |
+| section 1 frequency, transistors against the model | +0.75% (1.544 against 1.532 MHz) | +1.14% at slow_cold | within 15% | model |
+| section 2 frequency, transistors against the model | +0.77% (1.550 against 1.539 MHz) | +1.17% at slow_cold | within 15% | model |
+| cutoff, transistors against the model | -0.94% (1.909 against 1.927 MHz) | -1.07% at fast_hot | within 5% | model |
+| amplitude, transistors against the model | -0.25% and +0.02% | -1.95% at slow_cold | within 10% | model |
+| section 2 over section 1 frequency | 1.004 | 1.016 at slow_cold | 0.9375 to 1.0667 (the sequencer's window) | osc |
+| sequencer verdict, whole circuit | both pass, counts 104 and 103 | both pass at every corner | both pass | selftest |
 | sequencer around the model, nominal and 28 single deviations | 0 failures | 0 at every corner | none | logicmodel |
-| model-predicted fault coverage, single 20% element-level deviations, fine mode | 92.86% (misses Gin +20% and -20%) | 89.29% at fast_hot (also misses the pfota at +20%) | at least 90% (stretch) | coverage, CI run of 00f230d |
-| the same under the specification's eight-period count | 42.86% | 42.86% at every corner | | coverage, CI run of 00f230d |
-| fine-mode sequencer around the model, nominal and 28 deviations | 0 failures | 0 at every corner | none | logicfine, CI run of 00f230d |
-| model amplitude against the transistors | -0.1% and 0.33% | -1.75% at slow_cold | within 10% | model, CI run of 00f230d |
-| threshold trip points, largest deviation from the line | 0.027 step | 0.054 step at slow_cold | at most 0.5 step | thresh, CI run of 00f230d |
-| whole circuit in the fine mode, transistors | both pass; fcount 414/419, rcount 298/299, codes 32/34 | typical only | both pass | make fine-selftest on revision 9bf891f |
-| common-mode phase margin, worst node and mode | 90.3 deg | 86.9 deg at fast_hot | at least 45 deg | cmfb |
+| model-predicted fault coverage, single 20% element-level deviations, fine mode | 92.86% (misses Gin +20% and -20%) | 89.29% at fast_hot (also misses the pfota at +20%) | at least 90% (stretch) | coverage |
+| fine-mode sequencer around the model, nominal and 28 deviations | 0 failures | 0 at every corner | none | logicfine |
+| threshold trip points, largest deviation from the line | 0.032 step | 0.114 step at slow_cold | at most 0.5 step | thresh |
+| whole circuit in the fine mode, transistors | both pass; fcount 414/419, rcount 298/299, codes 32/34 | typical only | both pass | make fine-selftest on revision 9bf891f, before the trim banks |
+| common-mode phase margin, worst node and mode | 91.0 deg | 87.7 deg at fast_hot | at least 45 deg | cmfb |
+| the same at trim codes 0 and 63 | 89.9 and 90.4 deg | 86.5 deg at fast_hot, code 0 | at least 45 deg, the project's own | cmfb |
 | bias current after a slow ramp against a fast enable | 1.000 | 1.000 at every corner | 0.95 to 1.05 | startup |
 | differential output after power-up, 200 mV input | 189.4 mV | 188.5 mV at fast_hot | 150 to 250 mV | powerup |
 | sequencer logic testbench and reset test | 0 failures, 0 unknown outputs | | none | seqbench, seqreset |
-| sequencer routed on sky130_fd_sc_hd: violations, setup and hold slack | 0, 37.06 ns, 0.109 ns | worst of ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate | 0, at least 0, at least 0 | flow |
+| sequencer routed on sky130_fd_sc_hd: violations, setup and hold slack | 0, 19.18 ns, 0.128 ns | worst of ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate | 0, at least 0, at least 0 | flow |
 
-The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 1 extracted, in test mode with bench-given bias and drives, starts within 0.41, 0.58 and 0.37 us of selection at typical, slow_cold and fast_hot (section1 testbench, SIGNOFF PASS in the same CI run). The core measures 447 by 290 um. During wake-up the outputs dip up to 72 mV below vss and the output common mode then overshoots vcm by up to 0.6 V (fast_hot) for about a microsecond before the settling row's 2 mV is reached, so an ADC must not sample them in that time. The fine mode's fault coverage and its miss list are in the datasheet, and the transistor fault sample (doc/faultsample.md) agrees with the model's verdicts in 27 of 29 cases. The CI run of 00f230d, on a clean clone, ended in SIGNOFF FAIL: the seqpower testbench lacked five standard cells that the synthesised sequencer maps onto (mended after the run and not yet rerun in CI), the logicmodel testbench read C2 +20% at fast_hot one count inside the ratio edge where the model predicts one count outside, and the planted threshold fault made the thresh testbench err at fast_hot instead of failing by its figure; the last two are on signoff/pending with their analysis. The crossings outside the sign-off corners, the section ratio under mismatch and the common-mode measures are recorded in doc/crossings.md. Figures still unmet are listed in signoff/pending, which CI prints: the cutoff at the three passive crossings and the coverage stretch row.
+The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 1 extracted, in test mode with bench-given bias and drives, starts within 0.41, 0.57 and 0.37 us of selection at typical, slow_cold and fast_hot (section1 testbench, SIGNOFF PASS in the same CI run). The core, with the trim banks of n1 and n2, measures 544 by 277 um. During wake-up the outputs dip up to 64 mV below vss and the output common mode overshoots vcm for about a microsecond before the settling row's 2 mV is reached, so an ADC must not sample them in that time. The fine mode's fault coverage and its miss list are in the datasheet, and the transistor fault sample (doc/faultsample.md), taken before the trim banks, agrees with the model's verdicts in 27 of 29 cases. The crossings outside the sign-off corners, with the cutoff search at each of them, the section ratio under mismatch and the common-mode measures are recorded in doc/crossings.md. Figures still unmet are listed in signoff/pending, which CI prints: among them the untrimmed cutoff at the four passive crossings, the trimmed cutoff at sf and the coverage stretch row at fast_hot.
 
 ![ac response](doc/ac.png)
 

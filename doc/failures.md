@@ -159,3 +159,7 @@ With the trim banks, the logicmodel testbench read C1 +20% and C3 +20% at slow_c
 ## Power-down current read on en's edge
 
 The seqpower testbench read 8.19 uA on vccd with en low at fast_hot, where the power-down row allows 2 uA for the whole IP. Every 100 ns of that window averaged 0.89 to 1.03 uA when saved point by point. The window ended on the instant that en rose, and ngspice's average runs to the first time point past its end, which fell on the rising edge's spike of several milliamperes. Each window now ends one clock period before the next input edge, a test holds that rule, and the deck is shortened to 1.65 us.
+
+## Wake-up check in the tune testbench
+
+Once the tune testbench also ran the wake-up at the chosen code, the planted repeated-coupler fault went uncaught: its ladder has a passband gain 30% high, the wake record's check refused a final output more than 25% from the expected 200 mV, and the testbench stopped before it printed the trimmed cutoff, which the fault moves to 2.23 MHz. The settling check in the tune testbench now refuses only a dead or inverted output (below half or above twice the expected value) and times the rest, so the fault reaches the trimmed-cutoff row; the wake testbench at the default code keeps its own 25% check.
