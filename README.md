@@ -19,7 +19,7 @@ Section 1 (Gin x2, Gt1, G12, G21, G32, C1 and C2) is drawn in Magic together wit
 
 ## Results at typical
 
-Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 6b95d51, unless its testbench column names another run. In that run every row was met, with the stretch row on fault coverage missed at fast_hot as listed in signoff/pending, and one planted fault (repeated_coupler) was not caught because the tune testbench stopped on the faulty circuit's passband gain; the testbench was mended after the run (the design failures page, section Wake-up check in the tune testbench). The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Model figures come from the Verilog-A model with parameters that the model testbench characterises at the same corner, and the logic figures from the RTL or the routed sequencer. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low). Every analog figure is taken at the default trim code 32 unless its row names a code. doc/datasheet.rst gives every figure at every corner.
+Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 6b95d51, unless its testbench column names another run. In that run every row was met, with the stretch row on fault coverage missed at fast_hot as listed in signoff/pending, and one planted fault (repeated_coupler) was not caught because the tune testbench stopped on the faulty circuit's passband gain; the testbench was mended after the run (the design failures page, section Wake-up check in the tune testbench), and the CI run of the mended revision, 6c1860d, ended in SIGNOFF PASS on both configurations with all eight planted faults caught, in 32 minutes on 8 cores. The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Model figures come from the Verilog-A model with parameters that the model testbench characterises at the same corner, and the logic figures from the RTL or the routed sequencer. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low). Every analog figure is taken at the default trim code 32 unless its row names a code. doc/datasheet.rst gives every figure at every corner.
 
 | figure | typical | worst corner | limit | testbench |
 | --- | --- | --- | --- | --- |
