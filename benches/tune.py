@@ -195,6 +195,7 @@ def main(arguments):
     print(f"fc_err_pct = {model.error_pct(found['f3db_mhz'] * 1e6, fc_model):.3f}")
     print(f"settle_us = {settling(folder, WAKE_OUTPUT) * 1e6:.4f}")
 
+
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])

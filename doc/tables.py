@@ -12,9 +12,6 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 TABLE_OF_BENCH = {"seqbench": "logic", "seqreset": "logic", "flow": "logic", "logicmodel": "logic", "coverage": "coverage"}
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
-# the flow reports leakage from the ff_100C_1v95 Liberty, so its power is taken at 1.95 V
-FLOW_LEAKAGE_VOLTS = 1.95
-
 # printed figures shown beside the rows: bench, figure, title
 PRINTED_TABLES = {
     "selftest": (
@@ -201,7 +198,7 @@ def rows_table(rows, values, extracted, table):
                 cells.append(number(value) + (f" ({note})" if note else ""))
                 netlists.add(netlist)
             elif specified and ran:
-                raise TableError(f"{figure} {at} has no value at {corner}".replace("  ", " "))
+                raise TableError(f"{figure}{' ' + at if at else ''} has no value at {corner}")
             else:
                 cells.append("not run" if specified else "")
         limit = "; ".join(dict.fromkeys(limit_text(row) for row in group))
