@@ -23,32 +23,32 @@ xt2a sb ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20
 xt2b sb ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bias unit, 5 ua
 
 * loads
-xp1a outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit, gm/id 8, 46 um2 per side
-xp1b outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
-xp1c outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
-xp3 outp cmo vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
-xp2a outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
-xp2b outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
-xp2c outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
-xp4 outn cmo vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit
+xp1a outp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ load unit, gm/id 7, 47 um2 per side
+xp1b outp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ load unit
+xp1c outp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ load unit
+xp3 outp cmo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ load unit
+xp2a outn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ load unit
+xp2b outn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ load unit
+xp2c outn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ load unit
+xp4 outn cmo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ load unit
 
 * common-mode feedback
 * The load takes three units from cmc and one from cmo, and the two diodes always share one
 * tail unit, so half of each load is fixed and the other half is steered by the loop.
 * Each sense device is degenerated so that the output common mode does not sag with the square
-* of the differential swing. The reference side runs 10% less resistance, because the diodes sit
-* at a larger drain voltage than the loads and draw that much more current.
+* of the differential swing. The reference side runs 5% less resistance, which centres the settled
+* output common mode between slow_cold and fast_hot.
 xs1 cmo outp s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves ct headroom for the degeneration drop
 xs2 cmo outn s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
 xs3 cmc vcm s3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
 xs4 cmc vcm s4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xs1
 xrs1 s1 ct vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, gm times r near 4
 xrs2 s2 ct vss sky130_fd_pr__res_high_po w=0.35 l=100 $ matches xrs1
-xrs3 s3 ct vss sky130_fd_pr__res_high_po w=0.35 l=90 $ reference side, 10% less
-xrs4 s4 ct vss sky130_fd_pr__res_high_po w=0.35 l=90 $ matches xrs3
+xrs3 s3 ct vss sky130_fd_pr__res_high_po w=0.35 l=95 $ reference side, 5% less
+xrs4 s4 ct vss sky130_fd_pr__res_high_po w=0.35 l=95 $ matches xrs3
 xt3 ct ng vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bias unit, 5 ua
-xp5 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit as diode
-xp6 cmo cmo vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=3 ad=1.1165 as=1.1165 pd=8.28 ps=8.28 $ load unit as diode
+xp5 cmc cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ load unit as diode, lvt so that the sense drains keep headroom at sf and -40 C
+xp6 cmo cmo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ load unit as diode
 
 * common-mode compensation
 xc1 outp cmc sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 ff, the degenerated sense leaves the loop slow enough for a small one

@@ -34,18 +34,18 @@ proc by_order {a b} {
 # mos: name type w l d g s b   res: name w l a b   hairpin: name w l a b   mim: name side top bottom
 set cells(ota) {
   {
-    {mos xp1a pfet_01v8 3.85 3 outp cmc vdd vdd}
-    {mos xp2a pfet_01v8 3.85 3 outn cmc vdd vdd}
-    {mos xp5 pfet_01v8 3.85 3 cmc cmc vdd vdd}
-    {mos xp6 pfet_01v8 3.85 3 cmo cmo vdd vdd}
-    {mos xp2b pfet_01v8 3.85 3 outn cmc vdd vdd}
-    {mos xp1b pfet_01v8 3.85 3 outp cmc vdd vdd}
+    {mos xp1a pfet_01v8_lvt 3.9 3 outp cmc vdd vdd}
+    {mos xp2a pfet_01v8_lvt 3.9 3 outn cmc vdd vdd}
+    {mos xp5 pfet_01v8_lvt 3.9 3 cmc cmc vdd vdd}
+    {mos xp6 pfet_01v8_lvt 3.9 3 cmo cmo vdd vdd}
+    {mos xp2b pfet_01v8_lvt 3.9 3 outn cmc vdd vdd}
+    {mos xp1b pfet_01v8_lvt 3.9 3 outp cmc vdd vdd}
   }
   {
-    {mos xp1c pfet_01v8 3.85 3 outp cmc vdd vdd}
-    {mos xp3 pfet_01v8 3.85 3 outp cmo vdd vdd}
-    {mos xp4 pfet_01v8 3.85 3 outn cmo vdd vdd}
-    {mos xp2c pfet_01v8 3.85 3 outn cmc vdd vdd}
+    {mos xp1c pfet_01v8_lvt 3.9 3 outp cmc vdd vdd}
+    {mos xp3 pfet_01v8_lvt 3.9 3 outp cmo vdd vdd}
+    {mos xp4 pfet_01v8_lvt 3.9 3 outn cmo vdd vdd}
+    {mos xp2c pfet_01v8_lvt 3.9 3 outn cmc vdd vdd}
     {mos xen2 pfet_01v8 0.84 0.5 enb en vdd vdd}
     {mos xoff1 pfet_01v8 0.42 0.5 cmc en vdd vdd}
     {mos xoff2 pfet_01v8 0.42 0.5 cmo en vdd vdd}
@@ -82,10 +82,10 @@ set cells(ota) {
     {res dummy3 0.35 25 vss vss}
     {hairpin xrs1a 0.35 25 s1 r1}
     {hairpin xrs2a 0.35 25 s2 r2}
-    {hairpin xrs3a 0.35 22.5 s3 r3}
-    {hairpin xrs4a 0.35 22.5 s4 r4}
-    {hairpin xrs4b 0.35 22.5 r4 ct}
-    {hairpin xrs3b 0.35 22.5 r3 ct}
+    {hairpin xrs3a 0.35 23.75 s3 r3}
+    {hairpin xrs4a 0.35 23.75 s4 r4}
+    {hairpin xrs4b 0.35 23.75 r4 ct}
+    {hairpin xrs3b 0.35 23.75 r3 ct}
     {hairpin xrs2b 0.35 25 r2 ct}
     {hairpin xrs1b 0.35 25 r1 ct}
     {res dummy4 0.35 25 vss vss}

@@ -9,6 +9,7 @@ CORNERS = {
     "typical": dict(process="tt", vdd=1.8, temp=27, rescap="nom"),
     "slow_cold": dict(process="ss", vdd=1.7, temp=-40, rescap="high"),
     "fast_hot": dict(process="ff", vdd=1.9, temp=85, rescap="low"),
+    "sf_cold_rc_high": dict(process="sf", vdd=1.7, temp=-40, rescap="high"),
 }
 
 

@@ -15,15 +15,23 @@ HD3_GM_ID_LIMIT = 21.0
 
 TAIL_UNIT = {"w": 10.0, "l": 4.0}
 
-LOAD_GM_ID = 8.0
+# lvt loads and diodes, since a regular diode takes about 1.4 V at sf and -40 C and leaves the sense
+# devices below saturation. gm/ID 7 keeps the unit near 3.9/3 um and takes back part of lvt's larger
+# threshold mismatch (about 1.9 times the regular device's).
+LOAD_DEVICE = "pfet_01v8_lvt"
+LOAD_GM_ID = 7.0
 LOAD_MIN_AREA = 45.0
 LOAD_LENGTHS = (2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
 LOAD_UNITS = 4
 
 SENSE = {"w": 4.0, "l": 1.0}
-# sense degeneration near 4 over gm, with the reference side 10% lower for the diodes' larger drain voltage
+SENSE_SHARE = 4
+SENSE_MIN_HEADROOM = 0.1
+HEADROOM_CORNERS = ("typical", "slow_cold", "fast_hot", "sf_cold_rc_high")
+# sense degeneration near 4 over gm, with the reference side 5% lower to centre the settled output
+# common mode between slow_cold and fast_hot in the wake testbench
 SENSE_RESISTOR = {"w": 0.35, "l": 100.0}
-REFERENCE_RESISTOR = {"w": 0.35, "l": 90.0}
+REFERENCE_RESISTOR = {"w": 0.35, "l": 95.0}
 COMPENSATION_SIDE = 8.0
 RESISTOR_WIDTH = 1.0
 RESISTOR_PIECES = 2
@@ -61,23 +69,60 @@ def body_ratio(density, vsb=0.3, step=0.04):
 
 def interpolate(rows, density):
     """gm/ID at a current density, on the strong side of the table."""
+    return at_density(rows, density)[2]
+
+
+def at_density(rows, density):
+    """Table row interpolated at a current density, on the strong side of the table."""
     rows = sorted((row for row in rows if row[0] > 0.2), key=lambda row: row[1])
     for low, high in zip(rows, rows[1:]):
         if low[1] <= density <= high[1]:
             share = (density - low[1]) / (high[1] - low[1])
-            return low[2] + share * (high[2] - low[2])
+            return [a + share * (b - a) for a, b in zip(low, high)]
     raise ValueError(f"current density {density:.3g} A/um outside the table")
 
 
 def load():
     """Shortest PMOS length whose load at LOAD_GM_ID reaches the offset area."""
     for length in LOAD_LENGTHS:
-        row = gmid.lookup(gmid.sweep("pfet_01v8", length, "typical", vds=0.9), LOAD_GM_ID)
+        row = gmid.lookup(gmid.sweep(LOAD_DEVICE, length, "typical", vds=0.9), LOAD_GM_ID)
         width = PAIR_CURRENT / row[1]
         if width * length >= LOAD_MIN_AREA:
             unit = round(width / LOAD_UNITS * 20) / 20
             return unit, length
     raise ValueError("no load length reaches the offset area")
+
+
+def diode_voltage(device, unit, length, corner):
+    """Source-gate voltage of one load unit as a diode, carrying its quarter of a side's current."""
+    density = PAIR_CURRENT / LOAD_UNITS / unit
+    voltage = 0.9
+    for _ in range(3):
+        voltage = at_density(gmid.sweep(device, length, corner, vds=voltage), density)[0]
+    return voltage
+
+
+def sense_headroom(device, unit, length, corner):
+    """Drain-source voltage less saturation voltage of a sense device at rest, with its gate at vcm.
+
+    Its drain sits one diode below vdd and its source one gate-source voltage below vcm."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    current = PAIR_CURRENT / 2 / SENSE_SHARE
+    rows = gmid.sweep("nfet_01v8_lvt", SENSE["l"], corner, vds=0.5, vsb=0.3)
+    sense = at_density(rows, current / SENSE["w"])
+    drain = vdd - diode_voltage(device, unit, length, corner)
+    source = vdd / 2 - sense[0]
+    return drain - source - sense[6]
+
+
+def headroom(unit, length):
+    """Sense headroom at each corner with the chosen loads; refuses a corner below the minimum."""
+    result = {corner: sense_headroom(LOAD_DEVICE, unit, length, corner) for corner in HEADROOM_CORNERS}
+    for corner, value in result.items():
+        if value < SENSE_MIN_HEADROOM:
+            raise ValueError(f"sense headroom {value * 1e3:.0f} mV at {corner} is below "
+                             f"{SENSE_MIN_HEADROOM * 1e3:.0f} mV")
+    return result
 
 
 def resistance(length, corner="typical"):
@@ -139,12 +184,18 @@ def main():
     width, gm, gm_id_slow, body = pair()
     unit, length = load()
     piece, total = degeneration(gm, body)
+    margins = headroom(unit, length)
     print(f"pair: w = {width} um, l = {PAIR_LENGTH} um, gm = {gm * 1e6:.1f} uS at typical, "
           f"gm/ID = {gm_id_slow:.1f} at slow_cold, gmb/gm = {body:.3f}")
     print(f"load: {LOAD_UNITS} units of w = {unit} um, l = {length} um per side "
           f"({LOAD_UNITS * unit * length:.1f} um2)")
     print(f"degeneration: {total / 1e3:.2f} kOhm as {RESISTOR_PIECES} pieces of "
           f"w = {RESISTOR_WIDTH} um, l = {piece} um")
+    regular = {corner: sense_headroom("pfet_01v8", unit, length, corner) for corner in HEADROOM_CORNERS}
+    print("sense vds - vdsat at rest, mV:")
+    for corner in HEADROOM_CORNERS:
+        print(f"  {corner:16s} {LOAD_DEVICE} {margins[corner] * 1e3:5.0f}   "
+              f"pfet_01v8 {regular[corner] * 1e3:5.0f}")
     for name, size in sizes().items():
         print(f"{name:6s} w = {size['w']:6.2f} l = {size['l']:6.2f}")
 
