@@ -204,9 +204,9 @@ The self-test's coverage was reviewed on the elements themselves, and the plan's
    * - 28
      - the crossings left out sf and fs; at sf, -40 C and 1.7 V the CMFB sense devices keep 19 and 64 mV from drain to source and the output common mode sits 14.3 mV off
      - degrades the common mode at sf
-     - sf and fs joined runs/crossings.toml; the sense-device headroom is not repaired yet
-     - ac, wake, osc, startup, cmfb, pdown and powerup at both crossings
-     - run, every row met at sf; at fs the cutoff reads 1.439 MHz (listed with the other passive crossings) and settling 2.45 us
+     - sf and fs joined runs/crossings.toml; the transconductor's loads and common-mode diodes became lvt, so the diode takes 0.91 V at sf instead of 1.33 V
+     - ac, wake, osc, startup, cmfb, pdown and powerup at both crossings; sense-device drain voltage read on G34 in the wake testbench at the corners and crossings
+     - run, every row met at sf; at fs the cutoff reads 1.439 MHz (listed with the other passive crossings); at revision 81582bc every sense device keeps at least 374 mV above its saturation voltage and the output common mode settles within 8.7 mV of vcm
    * - 29
      - n1 was the least symmetric node of the drawn core: en coupled 46 fF into n1p and 22 fF into n1n, C1 is one floating unit with its bottom plate on n1n, and no MOS row has end dummies
      - degrades the wake-up and the section ratio

@@ -122,7 +122,7 @@ The crossings sf_cold_rc_high (sf, 1.7 V, -40 C, resistors and capacitors high) 
 | power-down current (nA) | at most 2000 | 9.5 | 10.1 | pdown |
 | power-up after a supply ramp, differential output (mV) | 150 to 250 | 188.8 | 189.1 | powerup |
 
-At sf the regular-threshold PMOS diodes of each cell's common-mode feedback take about 1.33 V, so the sense devices keep only 19 mV (cmo side) and 64 mV (cmc side) from drain to source, read on G34 at the end of the wake record. That is why the output common mode sits 14.3 mV from vcm there. Every row is met, and the repair of that headroom is listed in signoff/pending. The cutoff at fs_hot_rc_high is the fourth passive crossing that misses the window untrimmed, beside the three in the section Misses.
+At sf the regular-threshold PMOS diodes of each cell's common-mode feedback took about 1.33 V, so the sense devices kept only 19 mV (cmo side) and 64 mV (cmc side) from drain to source, read on G34 at the end of the wake record, and the output common mode sat 14.3 mV from vcm. The loads and diodes are now lvt, whose diode takes 0.91 V there. Read the same way at revision 81582bc, the sense device on the high output keeps at least 374 mV above its saturation voltage at sf and 470 mV or more at the other corners and crossings, and the settled output common mode lies within 8.7 mV of vcm everywhere (-7.9 mV at sf). The cutoff at fs_hot_rc_high is the fourth passive crossing that misses the window untrimmed, beside the three in the section Misses.
 
 ## Crossings with the trim banks
 

@@ -163,3 +163,7 @@ The seqpower testbench read 8.19 uA on vccd with en low at fast_hot, where the p
 ## Wake-up check in the tune testbench
 
 Once the tune testbench also ran the wake-up at the chosen code, the planted repeated-coupler fault went uncaught: its ladder has a passband gain 30% high, the wake record's check refused a final output more than 25% from the expected 200 mV, and the testbench stopped before it printed the trimmed cutoff, which the fault moves to 2.23 MHz. The settling check in the tune testbench now refuses only a dead or inverted output (below half or above twice the expected value) and times the rest, so the fault reaches the trimmed-cutoff row; the wake testbench at the default code keeps its own 25% check.
+
+## Common-mode sense devices out of saturation at sf
+
+At sf, -40 C and 1.7 V with the passives high, the regular-threshold PMOS diodes of each transconductor's common-mode feedback took about 1.33 V. The sense devices kept 19 mV (cmo side) and 64 mV (cmc side) from drain to source, so the device on the high output sat 53 mV below saturation and the output common mode settled 14.3 mV above vcm. The loads and diodes are now pfet_01v8_lvt (3.9/3 um), whose diode takes 0.91 V there, and every sense device keeps at least 370 mV above its saturation voltage at every corner and crossing. With the lvt diodes the diode's drain sits below the loads' at typical and fast_hot, so the reference side's degeneration was shortened from 10% to 5% below the sense side, which centres the settled common mode between slow_cold and fast_hot. The lvt loads' larger threshold mismatch raised the offset sigma at typical from 3.90 to 5.25 mV, against the 8 mV limit. Longer loads (5.4/4 um) brought it back to 4.46 mV but cut the common-mode phase margin at fast_hot to 69.6 deg and slowed settling at fs to 2.12 us, so they were not kept.
