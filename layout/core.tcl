@@ -19,15 +19,34 @@ set track_width 0.5
 set riser_pitch 0.7
 set device_gap 0.6
 
-# track order in every band: inputs first, and each filter node between static nets
+# track order in every band, inputs first
 # the p nets of a mirrored cell come ahead of their n partners, which decides the side of each riser
 set track_order {bp0 bp1 bp2 bp3 bp4 bp5a bp5b np t0 t1 t2 t3 t4 t5
-  ginp ginn sensep sensen inp en inn ent entb cut tie rt rtb sn1 sn1b sn4 sn4b nbias ng vcm enb
+  ginp ginn sensep sensen inp inn en ent entb cut tie rt rtb sn1 sn1b sn4 sn4b nbias ng vcm enb
   tcp tcn ta tb src cp cn ct sa rm sb cmo pgate kp1 kn1 kp4 kn4 fbp fbn a23p a23n a32p a32n n3p n3n
-  n4p n4n cmc n1p outp vdd n1n outn vss n2p n2n nn bn0 bn1 bn2 bn3 bn4 bn5a bn5b}
+  n4p n4n cmc vdd n1p outp n1n outn vss n2p n2n nn bn0 bn1 bn2 bn3 bn4 bn5a bn5b}
 proc by_order {a b} {
   global track_order
   return [expr {[lsearch $track_order $a] - [lsearch $track_order $b]}]
+}
+
+# filter nodes, whose tracks and risers each run between vss ones in the cells and the channel
+set guarded {inp inn outp outn ginp ginn n1p n1n n2p n2n np nn}
+
+# lanes of a band, top down, with a shield lane wherever a guarded net has no vss lane beside it
+proc shielded {lanes} {
+  global guarded
+  set out {}
+  set open 0
+  foreach lane $lanes {
+    set held 0
+    foreach net $lane {if {[lsearch $guarded $net] >= 0} {set held 1}}
+    if {($held || $open) && $lane ne "vss" && [lindex $out end] ni {shield vss}} {lappend out shield}
+    lappend out $lane
+    set open $held
+  }
+  if {$open} {lappend out shield}
+  return $out
 }
 
 # cells as rows of devices, top to bottom
@@ -444,12 +463,39 @@ proc row_gap {row} {
   return $device_gap
 }
 
+# end dummies: the run of MOS devices in a row gets a copy of its end device at each end, with every
+# terminal on the rail of its body
+# each dummy is a device cell with its own diffusion and ring, so an lvt one beside an lvt switch holds
+# no voltage in power-down and leaks nothing
+proc dummy_for {item} {
+  lassign $item kind name type w l
+  set rail [expr {[family $type] eq "pfet" ? "vdd" : "vss"}]
+  return [list mos dummy $type $w $l $rail $rail $rail $rail]
+}
+
+proc with_dummies {row} {
+  set first -1
+  set last -1
+  set i 0
+  foreach item $row {
+    if {[lindex $item 0] eq "mos"} {
+      if {$first < 0} {set first $i}
+      set last $i
+    }
+    incr i
+  }
+  if {$first < 0} {return $row}
+  set row [linsert $row [expr {$last + 1}] [dummy_for [lindex $row $last]]]
+  return [linsert $row $first [dummy_for [lindex $row $first]]]
+}
+
 # rows of devices, each above a band of metal3 tracks, with metal2 risers that join the bands and carry
 # the ports out through the bottom edge, on the left of a cell or on the centre line of a mirrored one
 proc draw_cell {cell} {
   global cells ports mirrored track_pitch track_width riser_pitch device_gap gate_bar
   upvar #0 pinout($cell) pinout
-  set rows $cells($cell)
+  set rows {}
+  foreach row $cells($cell) {lappend rows [with_dummies $row]}
   set mirror [expr {[lsearch $mirrored $cell] >= 0}]
 
   set bands {}
@@ -517,7 +563,7 @@ proc draw_cell {cell} {
     }
     set risers [concat $first $shared $second]
 
-    set spine [expr {[llength $risers] * $riser_pitch / 2.0}]
+    set spine [expr {[llength [shielded $risers]] * $riser_pitch / 2.0}]
     set widest 0.0
     foreach row $rows {
       set gap [row_gap $row]
@@ -530,22 +576,27 @@ proc draw_cell {cell} {
     set centre [expr {$spine + $widest}]
   }
 
+  # risers of filter nodes run between vss risers too, which go on down through the channel
+  set columns [shielded $risers]
   set riser_x [dict create]
+  set shield_x {}
   set i 0
-  foreach net $risers {
+  foreach column $columns {
     if {$mirror} {
-      dict set riser_x $net [expr {$centre + ($i - ([llength $risers] - 1) / 2.0) * $riser_pitch}]
+      set x [expr {$centre + ($i - ([llength $columns] - 1) / 2.0) * $riser_pitch}]
     } else {
-      dict set riser_x $net [expr {0.5 + $i * $riser_pitch}]
+      set x [expr {0.5 + $i * $riser_pitch}]
     }
+    if {$column eq "shield"} {lappend shield_x $x} else {dict set riser_x $column $x}
     incr i
   }
-  set left [expr {[llength $risers] * $riser_pitch + 1.0}]
+  set left [expr {[llength $columns] * $riser_pitch + 1.0}]
 
   load $cell
   set top 0.0
   set right $left
   set track_y [dict create]
+  set shield_y [dict create]
   set index 0
   foreach row $rows nets $bands {
     set bottom $top
@@ -642,15 +693,32 @@ proc draw_cell {cell} {
         set xs [lsort -real $xs]
         dict set spans $net [list [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]]
       }
-      lassign [pack_tracks $nets $spans $partner] lane_of lanes
-      foreach net $nets {dict set track_y $index $net [expr {$y - [dict get $lane_of $net] * $track_pitch}]}
-      set y [expr {$y - $lanes * $track_pitch}]
-    } else {
+      lassign [pack_tracks $nets $spans $partner] lane_of count
+      set lanes [lrepeat $count {}]
       foreach net $nets {
-        dict set track_y $index $net $y
-        set y [expr {$y - $track_pitch}]
+        set lane [dict get $lane_of $net]
+        lset lanes $lane [concat [lindex $lanes $lane] [list $net]]
       }
+    } else {
+      set lanes {}
+      foreach net $nets {lappend lanes [list $net]}
     }
+    dict set shield_y $index {}
+    foreach lane [shielded $lanes] {
+      if {$lane eq "shield"} {
+        dict lappend shield_y $index $y
+      } else {
+        foreach net $lane {dict set track_y $index $net $y}
+      }
+      if {$lane eq "vss"} {set full($index) $y}
+      set y [expr {$y - $track_pitch}]
+    }
+
+    # shields and a lone vss track run the band's whole width
+    set extent [concat [dict get $riser_x vss] $shield_x]
+    foreach pin $pins {lappend extent [lindex $pin 1]}
+    set extent [lsort -real $extent]
+    set band_ends($index) [list [lindex $extent 0] [lindex $extent end]]
     foreach pin $pins {
       lassign $pin net px py layer
       set ty [dict get $track_y $index $net]
@@ -681,6 +749,12 @@ proc draw_cell {cell} {
         lappend reach($band,$net) $rx
         via2 $rx $y
       }
+      if {$net eq "vss"} {
+        foreach y [dict get $shield_y $band] {
+          lappend ys $y
+          via2 $rx $y
+        }
+      }
     }
     set ys [lsort -real $ys]
     if {[lsearch $ports($cell) $net] >= 0} {
@@ -691,12 +765,36 @@ proc draw_cell {cell} {
     }
   }
 
+  # vss risers among the others, joined by the shields and the full-width vss tracks
+  set rails [concat [array get full] $shield_y]
+  set highest $cell_bottom
+  dict for {band nets} $track_y {dict for {net y} $nets {set highest [expr {max($highest, $y)}]}}
+  foreach {band ys} $rails {foreach y $ys {set highest [expr {max($highest, $y)}]}}
+  foreach x $shield_x {
+    set joined 0
+    foreach {band ys} $rails {
+      foreach y $ys {
+        via2 $x $y
+        incr joined
+      }
+    }
+    if {!$joined} {error "$cell: a vss riser meets no vss track"}
+    rect metal2 [expr {$x - 0.13}] $cell_bottom [expr {$x + 0.13}] $highest
+    lappend pinout vss $x
+  }
+
   # each track runs only as far as its own pins
   dict for {band nets} $track_y {
     dict for {net y} $nets {
-      set xs [lsort -real $reach($band,$net)]
+      set xs $reach($band,$net)
+      if {$net eq "vss" && [info exists full($band)]} {set xs [concat $xs $band_ends($band)]}
+      set xs [lsort -real $xs]
       rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $track_width / 2}] \
           [expr {[lindex $xs end] + 0.3}] [expr {$y + $track_width / 2}]
+    }
+    foreach y [dict get $shield_y $band] {
+      lassign $band_ends($band) x1 x2
+      rect metal3 [expr {$x1 - 0.3}] [expr {$y - $track_width / 2}] [expr {$x2 + 0.3}] [expr {$y + $track_width / 2}]
     }
   }
   upvar #0 size($cell) size
@@ -716,10 +814,10 @@ set upper {
   xg32 {vdd vss en a32p a32n n2n n2p nbias vcm}
 }
 set lower {
+  capsouter {vss n1p n1n}
   pfmux {vdd vss vcm entb sn1 sn1b sn4 sn4b kp1 kn1 kp4 kn4 n1p n1n n4p n4n sensep sensen fbp fbn}
   pfota {vdd vss ent sensep sensen fbp fbn nbias vcm}
   trimouter {vss n1p n1n tr0 tr1 tr2 tr3 tr4 tr5}
-  capsouter {vss n1p n1n}
   splitsw {vdd vss cut tie rt rtb vcm inp inn ginp ginn n1p n1n n2p n2n a23p a23n n3p n3n a32p a32n}
   caps {vss n2p n2n}
   triminner {vss n2p n2n tr0 tr1 tr2 tr3 tr4 tr5}
@@ -728,17 +826,21 @@ set core_ports {vdd vss en cut tie rt rtb ent entb sn1 sn1b sn4 sn4b kp1 kn1 kp4
   n1p n1n n2p n2n a23p a23n n3p n3n n4p n4n sensep sensen fbp fbn tr0 tr1 tr2 tr3 tr4 tr5}
 set channel_nets {inp inn ginp ginn a23p a23n n3p n3n a32p a32n n4p n4n sensep sensen fbp fbn
   kp1 kn1 kp4 kn4 sn1 sn1b sn4 sn4b tie rt rtb ent entb nbias en vcm tr0 tr1 tr2 tr3 tr4 tr5
-  n1p vdd n1n vss n2p cut n2n}
+  vdd n1p n1n vss n2p n2n cut}
 
 load core
 set cell_gap 3.0
 set channel_top 0.0
-set channel_bottom [expr {-([llength $channel_nets] * $track_pitch + 2.0)}]
+set channel_lanes [shielded $channel_nets]
+set channel_bottom [expr {-([llength $channel_lanes] * $track_pitch + 2.0)}]
 set y [expr {$channel_top - 1.0 - $track_width / 2.0}]
-foreach net $channel_nets {
-  set channel_y($net) $y
+set rail_y {}
+foreach lane $channel_lanes {
+  if {$lane in {shield vss}} {lappend rail_y $y}
+  if {$lane ne "shield"} {set channel_y($lane) $y}
   set y [expr {$y - $track_pitch}]
 }
+set rail_y [lsort -real $rail_y]
 
 set drops {}
 set x 0.0
@@ -776,12 +878,19 @@ foreach {cell nets} $lower {
   set x [expr {$x + $width + $cell_gap}]
 }
 
+# every vss drop meets every vss track of the channel, shields included
 foreach drop $drops {
   lassign $drop net dx dy
-  set ty $channel_y($net)
+  set ys [expr {$net eq "vss" ? $rail_y : [list $channel_y($net)]}]
+  set ty [expr {$dy > $channel_y($net) ? [lindex $ys 0] : [lindex $ys end]}]
   rect metal2 [expr {$dx - 0.13}] $dy [expr {$dx + 0.13}] $ty
-  via2 $dx $ty
+  foreach y $ys {via2 $dx $y}
   lappend span($net) $dx
+}
+set xs [lsort -real $span(vss)]
+foreach y $rail_y {
+  rect metal3 [expr {[lindex $xs 0] - 0.5}] [expr {$y - $track_width / 2}] \
+      [expr {[lindex $xs end] + 0.5}] [expr {$y + $track_width / 2}]
 }
 foreach net $channel_nets {
   set xs [lsort -real $span($net)]
