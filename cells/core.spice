@@ -14,12 +14,12 @@ xg12 vdd vss en n1p n1n n2p n2n nbias vcm ota
 xg32 vdd vss en a32p a32n n2n n2p nbias vcm ota
 
 * node capacitors: two anti-parallel fixed units and a trim bank on each node
-xcfn1_1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
-xcfn1_2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=8.72 l=8.72
+xcfn1_1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
+xcfn1_2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
 xtrim1 vss n1p n1n tr0 tr1 tr2 tr3 tr4 tr5 trimouter
 
-xcfn2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=21.73 l=21.73
-xcfn2_2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=21.73 l=21.73
+xcfn2_1 n2p n2n sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55
+xcfn2_2 n2n n2p sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55
 xtrim2 vss n2p n2n tr0 tr1 tr2 tr3 tr4 tr5 triminner
 
 * oscillation test path

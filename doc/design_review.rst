@@ -210,9 +210,9 @@ The self-test's coverage was reviewed on the elements themselves, and the plan's
    * - 29
      - n1 was the least symmetric node of the drawn core: en coupled 46 fF into n1p and 22 fF into n1n, C1 is one floating unit with its bottom plate on n1n, and no MOS row has end dummies
      - degrades the wake-up and the section ratio
-     - vcm placed between en and n1p in the channel; C1 redrawn as two anti-parallel units with n1's trim bank; the end dummies wait for the ladder to be drawn as a whole
-     - capacitance of the extracted core
-     - run, C1 two anti-parallel units; n1n still about 30 fF heavier to vss than n1p, and the dummies open (signoff/pending)
+     - C1 redrawn as two anti-parallel units with n1's trim bank; every filter track and riser runs between vss shields in the cells and the channel; every MOS row ends in a dummy of its end device with all terminals on its rail, in its own diffusion
+     - capacitance of the extracted core; pdown at fast_hot and osc at typical with the core extracted
+     - run, at revision b021854 n1p and n1n differ by 2.3 fF to vss and couple 1.9 fF each to en and 1.1 fF to nbias; 0.0052 uA in power-down at fast_hot; section ratio 1.0016 at typical once the fixed units and section 2's wire estimates were taken again
    * - 30
      - tying a cut cell's inputs to its own output adds about 2.4 Gm of loss at n1, so section 1 would not oscillate
      - blocks osc_start_s1

@@ -1,6 +1,6 @@
 # capacitor sides in um
-set side(c1) 8.72
-set side(c2f) 21.73
+set side(c1) 7.94
+set side(c2f) 21.55
 set side(to0) 3.83
 set side(to1) 5.48
 set side(to2) 7.82

@@ -26,8 +26,9 @@ INPUTS = {"n1": 2, "n2": 2, "n3": 2, "n4": 2}
 # switches and kick capacitors, recentred from the ac testbench
 OTHER = {"n1": 20e-15, "n2": 15e-15, "n3": 15e-15, "n4": 20e-15}
 # differential share of the wiring (between the rails plus half of each rail to ground) in the
-# extracted core; section 2 is drawn alike, so n3 takes n2's and n4 takes n1's
-WIRING = {"n1": 305e-15, "n2": 327e-15, "n3": 327e-15, "n4": 305e-15}
+# extracted core, with the vss shields beside every filter track; section 2 is drawn alike, so n3
+# takes n2's and n4 takes n1's
+WIRING = {"n1": 358e-15, "n2": 358e-15, "n3": 358e-15, "n4": 358e-15}
 # what the model testbench read on each node at typical beyond this estimate, with the trim banks drawn
 # and section 2's wire estimates taken from the new extraction; it centres the cutoff between the slow and fast corners
 EXCESS = {"n1": -4.9e-15, "n2": 46.3e-15, "n3": 24.3e-15, "n4": -28.3e-15}

@@ -208,9 +208,9 @@ def test_mim_elements_need_a_capacitor_on_every_node(tmp_path, monkeypatch):
 def test_mim_elements_of_the_schematic(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "cells/core.spice"))
     elements = model.mim_elements()
-    assert elements["n1"] == [("n1p", "n1n", 8.72, 8.72, 1.0), ("n1n", "n1p", 8.72, 8.72, 1.0)]
+    assert elements["n1"] == [("n1p", "n1n", 7.94, 7.94, 1.0), ("n1n", "n1p", 7.94, 7.94, 1.0)]
     assert len(elements["n2"]) == 2 and len(elements["n3"]) == 2
-    assert elements["n4"] == [("outp", "outn", 9.68, 9.68, 1.0), ("outn", "outp", 9.68, 9.68, 1.0)]
+    assert elements["n4"] == [("outp", "outn", 8.97, 8.97, 1.0), ("outn", "outp", 8.97, 8.97, 1.0)]
 
 
 # model card

@@ -20,12 +20,12 @@ xg34 vdd vss en n3p n3n outp outn nbias vcm ota
 xgt4 vdd vss en outp outn outn outp nbias vcm ota
 
 * node capacitors: two anti-parallel fixed units and a trim bank on each node
-xcfn3_1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=21.85 l=21.85
-xcfn3_2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=21.85 l=21.85
+xcfn3_1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=21.67 l=21.67
+xcfn3_2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=21.67 l=21.67
 xtrim3 vss n3p n3n tr0 tr1 tr2 tr3 tr4 tr5 triminner
 
-xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
-xcfn4_2 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.68 l=9.68
+xcfn4_1 outp outn sky130_fd_pr__cap_mim_m3_1 w=8.97 l=8.97
+xcfn4_2 outn outp sky130_fd_pr__cap_mim_m3_1 w=8.97 l=8.97
 xtrim4 vss outp outn tr0 tr1 tr2 tr3 tr4 tr5 trimouter
 
 * amplitude threshold and the comparator behind its preamplifier
@@ -33,13 +33,13 @@ xthr vdd vss ent entb nbias pol thr0 thr1 thr2 thr3 thr4 thp thn thresh
 xpre vdd vss ent nbias sensep sensen thp thn cmpp cmpn preamp
 xcmp vdd vss clkc cmpp cmpn cmp strongarm
 
-* wire estimates of section 2, taken from the extracted core: n3 as n2, n4 as n1, each cell as xg12 (otawires)
-cwn3p n3p vss 264f
-cwn3n n3n vss 262f
-cwn3 n3p n3n 126f
-cwn4p outp vss 443f
-cwn4n outn vss 456f
-cwn4 outp outn 44f
+* wire estimates of section 2, taken from the extracted core with its shields: n3 as n2, n4 as n1, each cell as xg12 (otawires)
+cwn3p n3p vss 367f
+cwn3n n3n vss 376f
+cwn3 n3p n3n 103f
+cwn4p outp vss 596f
+cwn4n outn vss 599f
+cwn4 outp outn 24f
 cwa23p a23p vss 5f
 cwa23n a23n vss 5f
 cwrt rt vss 20f
@@ -65,16 +65,16 @@ xwgt4 xgt4.sa xgt4.sb xgt4.rm xgt4.ct xgt4.cmc xgt4.cmo xgt4.ng xgt4.enb xgt4.s1
 .ends
 
 .subckt otawires sa sb rm ct cmc cmo ng enb s1 s2 s3 s4 vss
-csa sa vss 45f
-csb sb vss 43f
+csa sa vss 52f
+csb sb vss 51f
 crm rm vss 7f
-cct ct vss 33f
-ccmc cmc vss 85f
-ccmo cmo vss 44f
-cng ng vss 59f
-cenb enb vss 30f
-cs1 s1 vss 21f
-cs2 s2 vss 27f
-cs3 s3 vss 21f
-cs4 s4 vss 27f
+cct ct vss 35f
+ccmc cmc vss 93f
+ccmo cmo vss 51f
+cng ng vss 70f
+cenb enb vss 37f
+cs1 s1 vss 25f
+cs2 s2 vss 32f
+cs3 s3 vss 25f
+cs4 s4 vss 32f
 .ends otawires

@@ -167,3 +167,7 @@ Once the tune testbench also ran the wake-up at the chosen code, the planted rep
 ## Common-mode sense devices out of saturation at sf
 
 At sf, -40 C and 1.7 V with the passives high, the regular-threshold PMOS diodes of each transconductor's common-mode feedback took about 1.33 V. The sense devices kept 19 mV (cmo side) and 64 mV (cmc side) from drain to source, so the device on the high output sat 53 mV below saturation and the output common mode settled 14.3 mV above vcm. The loads and diodes are now pfet_01v8_lvt (3.9/3 um), whose diode takes 0.91 V there, and every sense device keeps at least 370 mV above its saturation voltage at every corner and crossing. With the lvt diodes the diode's drain sits below the loads' at typical and fast_hot, so the reference side's degeneration was shortened from 10% to 5% below the sense side, which centres the settled common mode between slow_cold and fast_hot. The lvt loads' larger threshold mismatch raised the offset sigma at typical from 3.90 to 5.25 mV, against the 8 mV limit. Longer loads (5.4/4 um) brought it back to 4.46 mV but cut the common-mode phase margin at fast_hot to 69.6 deg and slowed settling at fs to 2.12 us, so they were not kept.
+
+## Shields on the first cut
+
+Vss tracks on both sides of every filter track in the core's bands and channel did not balance the nodes on their own. The metal2 risers, 0.7 um apart, still coupled inp to s2 (6.8 fF), inn to en (7.4 fF) and inp to inn (7.8 fF), and outp and outn differed by 14 fF to vss. Vss riser columns now run between the filter-node risers and on through the channel. Moving vdd out from between n1p and n1n before the shields existed made the two neighbours and coupled them by 169 fF, which the shields then removed. The shields add about 250 fF a side of grounded wiring on n1 and 150 fF on n2, so the fixed units of C1 to C4 were resized from the ladder script with the new wiring, and section 2's wire estimates were taken again from the shielded core.
