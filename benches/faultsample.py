@@ -30,7 +30,7 @@ SECTION2_BANKS = {"c3": "triminner", "c4": "trimouter"}
 
 # devices that set a cell's transconductance and current, by name prefix; enable and off switches stay
 OTA_SCALED = ("xm", "xt", "xp", "xs", "xr", "xc")
-PFOTA_SCALED = ("xin", "xt", "xld", "xc")
+PFOTA_SCALED = ("xin", "xr", "xt", "xld", "xc")
 
 
 class SampleError(Exception):

@@ -95,24 +95,56 @@ set ports(ota) {vdd vss en inp inn outp outn nbias vcm}
 
 set cells(pfota) {
   {
-    {mos xldp pfet_01v8 8.75 2 outp pgate vdd vdd}
-    {mos xldd pfet_01v8 8.75 2 pgate pgate vdd vdd}
-    {mos xldn pfet_01v8 8.75 2 outn pgate vdd vdd}
+    {mos xldp pfet_01v8 11.25 2 outp pgate vdd vdd}
+    {mos xldd pfet_01v8 11.25 2 pgate pgate vdd vdd}
+    {mos xldn pfet_01v8 11.25 2 outn pgate vdd vdd}
     {mos xoff pfet_01v8 1 0.5 pgate en vdd vdd}
   }
   {
     {mos xcsp nfet_01v8_lvt 1.5 4 vdd outp cp vss}
     {mos xcrp nfet_01v8_lvt 1.5 4 pgate vcm cp vss}
-    {mos xinp nfet_01v8_lvt 3.5 1 outn inp src vss}
-    {mos xinn nfet_01v8_lvt 3.5 1 outp inn src vss}
+    {mos xinp nfet_01v8_lvt 6 2 outn inp sa vss}
+    {mos xinn nfet_01v8_lvt 6 2 outp inn sb vss}
     {mos xcrn nfet_01v8_lvt 1.5 4 pgate vcm cn vss}
     {mos xcsn nfet_01v8_lvt 1.5 4 vdd outn cn vss}
   }
   {
-    {mos xtcp nfet_01v8 10 4 cp nbias tcp vss}
-    {mos xta nfet_01v8 10 4 src nbias ta vss}
-    {mos xtb nfet_01v8 10 4 src nbias tb vss}
-    {mos xtcn nfet_01v8 10 4 cn nbias tcn vss}
+    {res dummy1 1 3.11 vss vss}
+    {res xrp 1 3.11 sa rm}
+    {res xrn 1 3.11 sb rm}
+    {res dummy2 1 3.11 vss vss}
+  }
+  {
+    {mos xta1 nfet_01v8 2.5 4 sa nbias ta vss}
+    {mos xtb1 nfet_01v8 2.5 4 sb nbias tb vss}
+    {mos xta2 nfet_01v8 2.5 4 sa nbias ta vss}
+    {mos xtb2 nfet_01v8 2.5 4 sb nbias tb vss}
+    {mos xta3 nfet_01v8 2.5 4 sa nbias ta vss}
+    {mos xtb3 nfet_01v8 2.5 4 sb nbias tb vss}
+  }
+  {
+    {mos xtb6 nfet_01v8 2.5 4 sb nbias tb vss}
+    {mos xta6 nfet_01v8 2.5 4 sa nbias ta vss}
+    {mos xtb5 nfet_01v8 2.5 4 sb nbias tb vss}
+    {mos xta5 nfet_01v8 2.5 4 sa nbias ta vss}
+    {mos xtb4 nfet_01v8 2.5 4 sb nbias tb vss}
+    {mos xta4 nfet_01v8 2.5 4 sa nbias ta vss}
+  }
+  {
+    {mos xtcp1 nfet_01v8 2.5 4 cp nbias tcp vss}
+    {mos xtcn1 nfet_01v8 2.5 4 cn nbias tcn vss}
+    {mos xtcp2 nfet_01v8 2.5 4 cp nbias tcp vss}
+    {mos xtcn2 nfet_01v8 2.5 4 cn nbias tcn vss}
+    {mos xtcp3 nfet_01v8 2.5 4 cp nbias tcp vss}
+    {mos xtcn3 nfet_01v8 2.5 4 cn nbias tcn vss}
+  }
+  {
+    {mos xtcn6 nfet_01v8 2.5 4 cn nbias tcn vss}
+    {mos xtcp6 nfet_01v8 2.5 4 cp nbias tcp vss}
+    {mos xtcn5 nfet_01v8 2.5 4 cn nbias tcn vss}
+    {mos xtcp5 nfet_01v8 2.5 4 cp nbias tcp vss}
+    {mos xtcn4 nfet_01v8 2.5 4 cn nbias tcn vss}
+    {mos xtcp4 nfet_01v8 2.5 4 cp nbias tcp vss}
   }
   {
     {mos xencp nfet_01v8 4 0.15 tcp en vss vss}
