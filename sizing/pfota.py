@@ -36,11 +36,16 @@ SWITCH_LENGTH = 0.15
 OFF = {"w": 1.0, "l": 0.5}
 
 
+def width(device, length, gm_id, current, vds=0.45):
+    row = gmid.lookup(gmid.sweep(device, length, "typical", vds), gm_id)
+    return round(current / row[1] * 4) / 4
+
+
 def side_current():
     return COPIES * thresh.copy_current()
 
 
-def half_cell(width, length):
+def half_cell(pair_width, length):
     """g_ext of the pair with its copy tails and degeneration at typical, outputs held at vcm."""
     tails = "\n".join(f"xt{side}{index} s{side} nbias 0 0 sky130_fd_pr__nfet_01v8 w={COPY['w']} l={COPY['l']}"
                       for side in "ab" for index in range(COPIES))
@@ -55,8 +60,8 @@ einp inp hold dm 0 0.5
 einn inn hold dm 0 -0.5
 voutp outp hold 0
 voutn outn hold 0
-xinp outn inp sa 0 sky130_fd_pr__{PAIR_DEVICE} w={width} l={PAIR_LENGTH}
-xinn outp inn sb 0 sky130_fd_pr__{PAIR_DEVICE} w={width} l={PAIR_LENGTH}
+xinp outn inp sa 0 sky130_fd_pr__{PAIR_DEVICE} w={pair_width} l={PAIR_LENGTH}
+xinn outp inn sb 0 sky130_fd_pr__{PAIR_DEVICE} w={pair_width} l={PAIR_LENGTH}
 xrp sa rm 0 sky130_fd_pr__res_high_po w={RESISTOR_WIDTH} l={length}
 xrn rm sb 0 sky130_fd_pr__res_high_po w={RESISTOR_WIDTH} l={length}
 {tails}
@@ -76,30 +81,29 @@ def pair():
     current = side_current()
     g_ext = LOSS_FACTOR * NODE_LOSS
     table = gmid.sweep(PAIR_DEVICE, PAIR_LENGTH, "typical", PAIR_VDS, PAIR_VSB)
-    width = round(current / gmid.lookup(table, PAIR_GM_ID)[1] * 4) / 4
+    pair_width = round(current / gmid.lookup(table, PAIR_GM_ID)[1] * 4) / 4
     lengths = [1.0, 4.0]
-    values = [1 / half_cell(width, length) for length in lengths]
+    values = [1 / half_cell(pair_width, length) for length in lengths]
     for _ in range(6):
         if abs(values[-1] * g_ext - 1) < 1e-4:
             break
         slope = (values[-1] - values[-2]) / (lengths[-1] - lengths[-2])
         lengths.append(max(0.5, lengths[-1] + (1 / g_ext - values[-1]) / slope))
-        values.append(1 / half_cell(width, lengths[-1]))
+        values.append(1 / half_cell(pair_width, lengths[-1]))
     length = round(lengths[-1] * 100) / 100
     if length <= 0.5 or abs(values[-1] * g_ext - 1) > 0.01:
-        raise ValueError(f"no degeneration brings the pair of {width} um to {g_ext * 1e6:.1f} uS")
-    return width, length
+        raise ValueError(f"no degeneration brings the pair of {pair_width} um to {g_ext * 1e6:.1f} uS")
+    return pair_width, length
 
 
 def sizes():
     current = side_current()
-    width, length = pair()
+    pair_width, length = pair()
     piece = {"w": RESISTOR_WIDTH, "l": length}
-    load = gmid.lookup(gmid.sweep("pfet_01v8", LOAD_LENGTH, "typical"), LOAD_GM_ID)
-    load_size = {"w": round(current / load[1] * 4) / 4, "l": LOAD_LENGTH}
+    load_size = {"w": width("pfet_01v8", LOAD_LENGTH, LOAD_GM_ID, current), "l": LOAD_LENGTH}
     switch = {"w": 4.0, "l": SWITCH_LENGTH}
 
-    result = {"xinp": {"w": width, "l": PAIR_LENGTH}, "xinn": {"w": width, "l": PAIR_LENGTH},
+    result = {"xinp": {"w": pair_width, "l": PAIR_LENGTH}, "xinn": {"w": pair_width, "l": PAIR_LENGTH},
               "xrp": dict(piece), "xrn": dict(piece), "xoff": dict(OFF)}
     for name in ("xldp", "xldn", "xldd"):
         result[name] = dict(load_size)
@@ -114,8 +118,8 @@ def sizes():
 
 
 if __name__ == "__main__":
-    width, length = pair()
+    pair_width, length = pair()
     print(f"side current {side_current() * 1e6:.2f} uA from {COPIES} copies, g_ext {LOSS_FACTOR * NODE_LOSS * 1e6:.1f} uS")
-    print(f"pair w = {width} um, degeneration two pieces of w = {RESISTOR_WIDTH} um, l = {length} um")
+    print(f"pair w = {pair_width} um, degeneration two pieces of w = {RESISTOR_WIDTH} um, l = {length} um")
     for name, size in sizes().items():
         print(name, size)
