@@ -188,7 +188,7 @@ The self-test's coverage was reviewed on the elements themselves, and the plan's
      - stretch coverage row
      - amplitude measured as a code: a res_high_po string on a copy of the bias current gives 31 thresholds of about 12 mV at typical, a difference preamplifier subtracts the threshold from the sense bus, the sequencer searches the code of both polarities by successive approximation and judges the sum and the difference between sections
      - thresh testbench (row threshold_linearity) at three corners; make budget; coverage and logicfine testbenches
-     - run, step 12.13 mV and 0.02 step from the line at typical; budget max/min 1.407 against about 1.3 (listed in signoff/pending)
+     - run, step 12.13 mV and 0.02 step from the line at typical; budget max/min 1.333 against about 1.3 on revision 35cf5d9 (1.407 before the pfota's tails followed the string; listed in signoff/pending)
    * - 26
      - the sequencer's clock ran through every frame of normal filtering, 26.8 uA on vccd with en high and idle
      - enabled power of the IP as delivered
@@ -267,3 +267,9 @@ The self-test's coverage was reviewed on the elements themselves, and the plan's
      - the start edge is read from a falling-edge copy of start alone, apart from the wake that opens the gate
      - seqpower testbench on the synthesised netlist; logic testbench
      - run, idle with test low on the gate-level netlist
+   * - 39
+     - the amplitude over the threshold step moved 14% over the corners, because the string's 2.5/4 um source carries 0.195 to 0.226 of a 10/4 um tail unit while the pfota ran from tail units; the pfota at +20% read inside the amplitude window at fast_hot
+     - stretch coverage row at fast_hot
+     - the pfota's pair and sense tails are built from the string's own copy device, six a side, and a short res_high_po in the pair sets g_ext at 1.46 times the node loss
+     - make budget; coverage testbench at three corners; osc and model testbenches at three corners; the pfota cases of the transistor fault sample
+     - run, amplitude over step 20.7 to 22.0 (section 1) over the corners and crossings, coverage 92.86% at every corner on revision 35cf5d9

@@ -66,3 +66,19 @@ Two of the 29 cases disagree, and both stay listed.
 | G32 +20% | pass: routed over base count 284/411, a ratio of 707.5 against the window's lower edge of 706 | fail: 283/417, a ratio of 694.9 | the model's routed frequency runs 1.2% higher than the transistors' against its own base frequency (routed ratio 729 against 738 at nominal), and the route window is centred on the model, so the transistors' fault lands inside it |
 
 The routed frequency is the one figure where model and transistors part by more than 1%. The model adds the routed cell's transconductance at full value, and the transistors show about 5% less of it through the route (squared ratio 0.925 against the model's 0.976 at nominal). Until the model takes that from a block testbench of the route, the route window cannot be narrowed on its account, and the G32 +20% case stays a miss of the sample.
+
+## Partial rerun on the shielded core
+
+The core has since gained the trim banks, vss shields beside every filter track, end dummies, lvt loads in every transconductor and a pfota whose tails are the threshold string's copy device. Seven cases were run again with `python3 benches/faultsample.py --jobs 2 --only nominal gin+20 g32+20 pf+20 pf-20 c1+20 c1-20` on revision 863c1e1, and judged with `--judge` against the coverage testbench's table at typical on revision 35cf5d9, whose windows (32-period count 269 to 589, ratio 1002 to 1045, route 709 to 753, amplitude 35 to 54, difference at most 11) are the ones judged, with a threshold step of 12.21 mV. The circuits of the two revisions are the same, since 35cf5d9 changes only the sequencer's parameters. The other 22 cases were not rerun.
+
+| case | s1 / s2 frequency (MHz) | s1 / s2 routed (MHz) | s1 / s2 amplitude (mV) | transistors: fcount, rcount, amp of s1 / s2 | fine verdict | eight-period verdict | model: fcount, rcount, amp of s1 / s2 | model verdict | |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| nominal | 1.5072 / 1.5082 | 2.0732 / 2.0933 | 261.66 / 274.4 | 425, 309, 42 / 424, 306, 44 | pass | pass | 429, 306, 42 / 429, 306, 44 | pass |  |
+| gin+20 | 1.5627 / 1.508 | 2.1479 / 2.093 | 259.71 / 274.37 | 410, 298, 42 / 424, 306, 44 | fail | pass | 429, 306, 42 / 429, 306, 44 | pass | **differs** |
+| g32+20 | 1.5207 / 1.5082 | 2.1842 / 2.0933 | 260.94 / 274.38 | 421, 293, 42 / 424, 306, 44 | pass | pass | 429, 292, 42 / 429, 306, 44 | fail | **differs** |
+| pf+20 | 1.4417 / 1.4409 | 1.9833 / 1.995 | 353.57 / 369.89 | 444, 323, 56 / 444, 321, 60 | fail | pass | 447, 317, 56 / 446, 317, 58 | fail |  |
+| pf-20 | 1.5593 / 1.5626 | 2.1376 / 2.1619 | 144.8 / 161.72 | 410, 299, 22 / 410, 296, 26 | fail | pass | 415, 297, 24 / 414, 297, 26 | fail |  |
+| c1+20 | 1.4434 / 1.5087 | 1.9872 / 2.0939 | 261.1 / 274.43 | 443, 322, 42 / 424, 306, 44 | fail | pass | 447, 319, 42 / 429, 306, 44 | fail |  |
+| c1-20 | 1.5804 / 1.5078 | 2.171 / 2.0927 | 262.23 / 274.38 | 405, 295, 42 / 424, 306, 44 | fail | fail | 410, 293, 42 / 429, 306, 44 | fail |  |
+
+The same two cases disagree, for the causes given above. Gin +20% moves section 1 by +3.7% on the transistors. G32 +20% reads a routed ratio of 712.7 on the transistors, inside the window's lower edge of 709, against 697.0 on the model. The pfota at plus and minus 20% now reads amplitude codes of 56 and 22 against the nominal 42, outside the window on both sides.
