@@ -19,46 +19,46 @@ Section 1 (Gin x2, Gt1, G12, G21, G32, C1 and C2) is drawn in Magic together wit
 
 ## Results at typical
 
-Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 6b95d51, unless its testbench column names another run. In that run every row was met, with the stretch row on fault coverage missed at fast_hot as listed in signoff/pending, and one planted fault (repeated_coupler) was not caught because the tune testbench stopped on the faulty circuit's passband gain; the testbench was mended after the run (the design failures page, section Wake-up check in the tune testbench), and the CI run of the mended revision, 6c1860d, ended in SIGNOFF PASS on both configurations with all eight planted faults caught, in 32 minutes on 8 cores. The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Model figures come from the Verilog-A model with parameters that the model testbench characterises at the same corner, and the logic figures from the RTL or the routed sequencer. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low). Every analog figure is taken at the default trim code 32 unless its row names a code. doc/datasheet.rst gives every figure at every corner.
+Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 79b28e9, unless its testbench column names another run. That run took 30 minutes on 8 cores and caught all eight planted faults, and core.toml ended in SIGNOFF PASS. Every row was met but one of the project's own, search_code at fast_hot (two steps against one), so pavetestfilter ended in SIGNOFF FAIL; that row is now listed in signoff/pending with its analysis, and the trimmed cutoff it serves is met at every corner. The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Model figures come from the Verilog-A model with parameters that the model testbench characterises at the same corner, and the logic figures from the RTL or the routed sequencer. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low). Every analog figure is taken at the default trim code 32 unless its row names a code. doc/datasheet.rst gives every figure at every corner.
 
 | figure | typical | worst corner | limit | testbench |
 | --- | --- | --- | --- | --- |
-| -3 dB cutoff, untrimmed (code 32) | 1.909 MHz | 1.559 at slow_cold (2.404 at fast_hot) | 1.5 to 2.5 MHz | ac |
-| -3 dB cutoff at the code that the search chose around the model | 1.992 MHz (code 28) | 2.017 at slow_cold (code 10), 2.004 at fast_hot (code 52) | 1.94 to 2.06 MHz, the project's own | tune |
-| search's code from the code whose model cutoff lies nearest 2 MHz | 1 step | 1 step at every corner | at most 1 step, the project's own | tune |
+| -3 dB cutoff, untrimmed (code 32) | 1.894 MHz | 1.546 at slow_cold (2.383 at fast_hot) | 1.5 to 2.5 MHz | ac |
+| -3 dB cutoff at the code that the search chose around the model | 1.997 MHz (code 27) | 2.019 at fast_hot (code 50), 2.001 at slow_cold (code 10) | 1.94 to 2.06 MHz, the project's own | tune |
+| search's code from the code whose model cutoff lies nearest 2 MHz | 1 step | 2 steps at fast_hot (listed in signoff/pending) | at most 1 step, the project's own | tune |
 | whole search on transistors, whole circuit, core extracted | code 29, 1.970 MHz | typical only | 1.94 to 2.06 MHz | `make tune-search` on revision 57eb649 |
-| settling to 2 mV after enable, 200 mV input | 1.22 us | 1.53 us at slow_cold | at most 3 us | wake |
-| the same at the code that the search chose | 1.17 us | 1.52 us at slow_cold | at most 3 us, the project's own | tune |
-| lowest output voltage during wake-up | -47.0 mV | -63.9 mV at slow_cold | at least -300 mV | wake |
-| supply less the highest output voltage during wake-up | 666 mV | 666 mV at typical | at least -300 mV | wake |
-| HD3 at 200 mVpp, 500 kHz | -51.8 dBc | -44.5 dBc at slow_cold | at most -35 dBc (stretch -40) | hd3 |
-| HD3 at trim codes 0 and 63 | -55.4 and -50.6 dBc | -45.4 dBc at slow_cold, code 63 | at most -40 dBc, the project's own | hd3 |
-| output noise, 0.1 to 2 MHz | 146 uV rms | typical only | at most 300 uV rms | noise (.noise) |
-| output offset sigma, 30 fixed-seed samples | 3.90 mV | typical only | at most 8 mV | offset |
+| settling to 2 mV after enable, 200 mV input | 1.40 us | 1.40 us at typical (1.28 at slow_cold, 1.20 at fast_hot) | at most 3 us | wake |
+| the same at the code that the search chose | 1.36 us | 1.48 us at slow_cold | at most 3 us, the project's own | tune |
+| lowest output voltage during wake-up | -6.5 mV | -31.0 mV at slow_cold | at least -300 mV | wake |
+| supply less the highest output voltage during wake-up | 659 mV | 641 mV at fast_hot | at least -300 mV | wake |
+| HD3 at 200 mVpp, 500 kHz | -52.1 dBc | -44.8 dBc at slow_cold | at most -35 dBc (stretch -40) | hd3 |
+| HD3 at trim codes 0 and 63 | -55.6 and -50.9 dBc | -45.7 dBc at slow_cold, code 63 | at most -40 dBc, the project's own | hd3 |
+| output noise, 0.1 to 2 MHz | 140 uV rms | typical only | at most 300 uV rms | noise (.noise) |
+| output offset sigma, 30 fixed-seed samples | 3.71 mV | typical only | at most 8 mV | offset |
 | enabled power, vdd with the sequencer's vccd | 476 uW | typical only | at most 600 uW | power, seqpower |
-| power-down current, vdd with the sequencer's vccd | | 0.93 uA at fast_hot (vdd 5.2 nA) | at most 2 uA | pdown, seqpower |
-| sequencer on vccd as transistors, en high and idle / en low | 0.36 uA / 0.79 uA | 0.78 uA / 0.92 uA at fast_hot | summed with vdd in the two rows above | seqpower |
-| section 1 start after selection | 0.43 us | 0.60 us at slow_cold | at most 5 us | osc |
-| section 2 start after selection | 0.88 us | 1.03 us at slow_cold | at most 5 us | osc |
-| section 1 frequency, transistors against the model | +0.75% (1.544 against 1.532 MHz) | +1.14% at slow_cold | within 15% | model |
-| section 2 frequency, transistors against the model | +0.77% (1.550 against 1.539 MHz) | +1.17% at slow_cold | within 15% | model |
-| cutoff, transistors against the model | -0.94% (1.909 against 1.927 MHz) | -1.07% at fast_hot | within 5% | model |
-| amplitude, transistors against the model | -0.25% and +0.02% | -1.95% at slow_cold | within 10% | model |
-| section 2 over section 1 frequency | 1.004 | 1.016 at slow_cold | 0.9375 to 1.0667 (the sequencer's window) | osc |
-| sequencer verdict, whole circuit | both pass, counts 104 and 103 | both pass at every corner | both pass | selftest |
+| power-down current, vdd with the sequencer's vccd | | 1.03 uA at fast_hot (vdd 0.103 uA) | at most 2 uA | pdown, seqpower |
+| sequencer on vccd as transistors, en high and idle / en low | 0.36 uA / 0.79 uA | 0.79 uA / 0.93 uA at fast_hot | summed with vdd in the two rows above | seqpower |
+| section 1 start after selection | 0.43 us | 0.61 us at slow_cold | at most 5 us | osc |
+| section 2 start after selection | 1.22 us | 1.83 us at slow_cold | at most 5 us | osc |
+| section 1 frequency, transistors against the model | +1.05% (1.507 against 1.492 MHz) | +1.52% at slow_cold | within 15% | model |
+| section 2 frequency, transistors against the model | +1.08% (1.508 against 1.492 MHz) | +1.61% at slow_cold | within 15% | model |
+| cutoff, transistors against the model | -1.06% (1.894 against 1.914 MHz) | -1.19% at fast_hot | within 5% | model |
+| amplitude, transistors against the model | -0.79% and -0.51% | -3.11% at slow_cold | within 10% | model |
+| section 2 over section 1 frequency | 1.001 | 1.010 at slow_cold | 0.9375 to 1.0667 (the sequencer's window) | osc |
+| sequencer verdict, whole circuit | both pass, counts 106 and 106 | both pass at every corner | both pass | selftest |
 | sequencer around the model, nominal and 28 single deviations | 0 failures | 0 at every corner | none | logicmodel |
-| model-predicted fault coverage, single 20% element-level deviations, fine mode | 92.86% (misses Gin +20% and -20%) | 89.29% at fast_hot (also misses the pfota at +20%) | at least 90% (stretch) | coverage |
+| model-predicted fault coverage, single 20% element-level deviations, fine mode | 92.86% (misses Gin +20% and -20%) | 92.86% at every corner, the same misses | at least 90% (stretch) | coverage |
 | fine-mode sequencer around the model, nominal and 28 deviations | 0 failures | 0 at every corner | none | logicfine |
 | threshold trip points, largest deviation from the line | 0.032 step | 0.114 step at slow_cold | at most 0.5 step | thresh |
 | whole circuit in the fine mode, transistors | both pass; fcount 414/419, rcount 298/299, codes 32/34 | typical only | both pass | make fine-selftest on revision 9bf891f, before the trim banks |
-| common-mode phase margin, worst node and mode | 91.0 deg | 87.7 deg at fast_hot | at least 45 deg | cmfb |
-| the same at trim codes 0 and 63 | 89.9 and 90.4 deg | 86.5 deg at fast_hot, code 0 | at least 45 deg, the project's own | cmfb |
+| common-mode phase margin, worst node and mode | 85.9 deg | 80.3 deg at fast_hot | at least 45 deg | cmfb |
+| the same at trim codes 0 and 63 | 84.4 and 86.9 deg | 75.5 deg at fast_hot, code 0 | at least 45 deg, the project's own | cmfb |
 | bias current after a slow ramp against a fast enable | 1.000 | 1.000 at every corner | 0.95 to 1.05 | startup |
-| differential output after power-up, 200 mV input | 189.4 mV | 188.5 mV at fast_hot | 150 to 250 mV | powerup |
+| differential output after power-up, 200 mV input | 185.8 mV | 184.8 mV at slow_cold | 150 to 250 mV | powerup |
 | sequencer logic testbench and reset test | 0 failures, 0 unknown outputs | | none | seqbench, seqreset |
-| sequencer routed on sky130_fd_sc_hd: violations, setup and hold slack | 0, 19.18 ns, 0.128 ns | worst of ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate | 0, at least 0, at least 0 | flow |
+| sequencer routed on sky130_fd_sc_hd: violations, setup and hold slack | 0, 19.35 ns, 0.132 ns | worst of ss 100 C 1.60 V and ff -40 C 1.95 V, 5% derate | 0, at least 0, at least 0 | flow |
 
-The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 1 extracted, in test mode with bench-given bias and drives, starts within 0.41, 0.57 and 0.37 us of selection at typical, slow_cold and fast_hot (section1 testbench, SIGNOFF PASS in the same CI run). The core, with the trim banks of n1 and n2, measures 544 by 277 um. During wake-up the outputs dip up to 64 mV below vss and the output common mode overshoots vcm for about a microsecond before the settling row's 2 mV is reached, so an ADC must not sample them in that time. The fine mode's fault coverage and its miss list are in the datasheet, and the transistor fault sample (doc/faultsample.md), taken before the trim banks, agrees with the model's verdicts in 27 of 29 cases. The crossings outside the sign-off corners, with the cutoff search at each of them, the section ratio under mismatch and the common-mode measures are recorded in doc/crossings.md. Figures still unmet are listed in signoff/pending, which CI prints: among them the untrimmed cutoff at the four passive crossings, the trimmed cutoff at sf and the coverage stretch row at fast_hot.
+The core alone (signoff/core.toml, kind analog) passes DRC and LVS, and section 1 extracted, in test mode with bench-given bias and drives, starts within 0.42, 0.56 and 0.39 us of selection at typical, slow_cold and fast_hot (section1 testbench, SIGNOFF PASS in the same CI run). The core, with the trim banks of n1 and n2, end dummies on every MOS row and vss shields beside every filter track, measures 580 by 347 um. During wake-up the outputs dip up to 31 mV below vss and the output common mode overshoots vcm for about a microsecond before the settling row's 2 mV is reached, so an ADC must not sample them in that time. The fine mode's fault coverage and its miss list are in the datasheet, and the transistor fault sample (doc/faultsample.md), taken before the trim banks, agrees with the model's verdicts in 27 of 29 cases; seven cases run again on the present core disagree in the same two (Gin +20% and G32 +20%). The crossings outside the sign-off corners, with the cutoff search at each of them, the section ratio under mismatch and the common-mode measures are recorded in doc/crossings.md. Figures still unmet are listed in signoff/pending, which CI prints: among them the untrimmed cutoff at the four passive crossings, the trimmed cutoff at sf, the search's distance from the best code at fast_hot and the amplitude budget's good-part spread (1.333 against about 1.3).
 
 ![ac response](doc/ac.png)
 
