@@ -919,8 +919,10 @@ foreach drop $drops {
   foreach y $ys {via2 $dx $y}
   lappend span($net) $dx
 }
+# the vss lane itself is drawn with the other channel nets below
 set xs [lsort -real $span(vss)]
 foreach y $rail_y {
+  if {$y == $channel_y(vss)} continue
   rect metal3 [expr {[lindex $xs 0] - 0.5}] [expr {$y - $track_width / 2}] \
       [expr {[lindex $xs end] + 0.5}] [expr {$y + $track_width / 2}]
 }

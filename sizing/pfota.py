@@ -76,9 +76,8 @@ echo "$&g" > g.txt
     return float(kit.run(deck, ["g.txt"])["g.txt"].split()[0])
 
 
-def pair():
+def pair(current):
     """Pair width from the table, and the degeneration length that brings g_ext to the target."""
-    current = side_current()
     g_ext = LOSS_FACTOR * NODE_LOSS
     table = gmid.sweep(PAIR_DEVICE, PAIR_LENGTH, "typical", PAIR_VDS, PAIR_VSB)
     pair_width = round(current / gmid.lookup(table, PAIR_GM_ID)[1] * 4) / 4
@@ -96,9 +95,10 @@ def pair():
     return pair_width, length
 
 
-def sizes():
-    current = side_current()
-    pair_width, length = pair()
+def sizes(current=None):
+    if current is None:
+        current = side_current()
+    pair_width, length = pair(current)
     piece = {"w": RESISTOR_WIDTH, "l": length}
     load_size = {"w": width("pfet_01v8", LOAD_LENGTH, LOAD_GM_ID, current), "l": LOAD_LENGTH}
     switch = {"w": 4.0, "l": SWITCH_LENGTH}
@@ -118,8 +118,10 @@ def sizes():
 
 
 if __name__ == "__main__":
-    pair_width, length = pair()
-    print(f"side current {side_current() * 1e6:.2f} uA from {COPIES} copies, g_ext {LOSS_FACTOR * NODE_LOSS * 1e6:.1f} uS")
-    print(f"pair w = {pair_width} um, degeneration two pieces of w = {RESISTOR_WIDTH} um, l = {length} um")
-    for name, size in sizes().items():
+    current = side_current()
+    result = sizes(current)
+    print(f"side current {current * 1e6:.2f} uA from {COPIES} copies, g_ext {LOSS_FACTOR * NODE_LOSS * 1e6:.1f} uS")
+    print(f"pair w = {result['xinp']['w']} um, degeneration two pieces of w = {RESISTOR_WIDTH} um, "
+          f"l = {result['xrp']['l']} um")
+    for name, size in result.items():
         print(name, size)
