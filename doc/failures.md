@@ -174,4 +174,4 @@ Vss tracks on both sides of every filter track in the core's bands and channel d
 
 ## Amplitude over the threshold step moved with the corner
 
-The amplitude over the threshold string's step moved 14% over the corners (15.7 at fast_hot to 17.7 at slow_cold in section 1), which held the amplitude budget at a good-part max/min of 1.407 and let the pfota at +20% read inside the amplitude window at fast_hot. The string's current source is a 2.5/4 um device on nbias, and it carries 0.195 to 0.226 of a 10/4 um tail unit's current from corner to corner, while the pfota ran from tail units. The old pfota's amplitude already followed its tail current times R within 2.5%, so degenerating its pair would not have helped: with unit tails the amplitude would still follow the tail unit, not the string. The pfota's tails and sense tails are now built from the string's own copy device, six of them a side, so that its current keeps a fixed ratio to the string's, and a short res_high_po in the pair sets g_ext at 1.46 times the node loss. The amplitude over the step now spans 20.7 to 22.0 in section 1 over the corners and crossings. What remains of the budget's spread is the string's own mismatch (the step moves 5.75% over the 30 samples and the amplitude 5.0%, largely together through the bias current), which the pfota cannot remove. A string source of the tail unit's geometry would remove the corner part at its root.
+The amplitude over the threshold string's step moved 14% over the corners (15.7 at fast_hot to 17.7 at slow_cold in section 1), which held the amplitude budget at a good-part max/min of 1.407 and let the pfota at +20% read inside the amplitude window at fast_hot. The string's current source is a 2.5/4 um device on nbias, and it carries 0.195 to 0.226 of a 10/4 um tail unit's current from corner to corner, while the pfota ran from tail units. The old pfota's amplitude already followed its tail current times R within 2.5%, so degenerating its pair would not have helped: with unit tails the amplitude would still follow the tail unit, not the string. The pfota's tails and sense tails are now built from the string's own copy device, six of them a side, so that its current keeps a fixed ratio to the string's, and a short res_high_po in the pair sets g_ext at 1.46 times the node loss. The amplitude over the step now spans 20.7 to 22.0 in section 1 over the corners and crossings. The budget's good-part max/min fell from 1.407 to 1.333 (make budget on revision 35cf5d9). What remains of its spread is the string's own mismatch (the step moves 5.75% over the 30 samples and the amplitude 5.0%, largely together through the bias current), which the pfota cannot remove. A string source of the tail unit's geometry would remove the corner part at its root.
