@@ -19,7 +19,7 @@ Section 1 (Gin x2, Gt1, G12, G21, G32, C1 and C2) is drawn in Magic together wit
 
 ## Results at typical
 
-Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 79b28e9, unless its testbench column names another run. That run took 30 minutes on 8 cores and caught all eight planted faults, and core.toml ended in SIGNOFF PASS. Every row was met but one of the project's own, search_code at fast_hot (two steps against one), so pavetestfilter ended in SIGNOFF FAIL; that row is now listed in signoff/pending with its analysis, and the trimmed cutoff it serves is met at every corner. The CI run of revision b7affb9, which differs only in documents and that list, ended in SIGNOFF PASS for core.toml and SIGNOFF OPEN for pavetestfilter, with the same figures and all eight planted faults caught, in 28.5 minutes. The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Model figures come from the Verilog-A model with parameters that the model testbench characterises at the same corner, and the logic figures from the RTL or the routed sequencer. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low). Every analog figure is taken at the default trim code 32 unless its row names a code. doc/datasheet.rst gives every figure at every corner.
+Every figure below comes from one `signoff run` of signoff/pavetestfilter.toml made by `.ci/run` on a clean clone of revision 79b28e9, unless its testbench column names another run. That run took 30 minutes on 8 cores and caught all eight planted faults, and core.toml ended in SIGNOFF PASS. Every row was met but one of the project's own, search_code at fast_hot (two steps against one), so pavetestfilter ended in SIGNOFF FAIL; that row is now listed in signoff/pending with its analysis, and the trimmed cutoff it serves is met at every corner. The CI runs of revisions b7affb9 (documents and that list) and 3fdde4d (sizing and layout scripts tidied, the drawn GDS unchanged) ended in SIGNOFF PASS for core.toml and SIGNOFF OPEN for pavetestfilter, with the same figures and all eight planted faults caught, in 28.5 and 29.3 minutes. The core is its extracted layout (Magic, capacitance only) and the rest of the filter is a schematic with junction areas and wire estimates, which for section 2 are taken from the core's extraction. Model figures come from the Verilog-A model with parameters that the model testbench characterises at the same corner, and the logic figures from the RTL or the routed sequencer. Each figure comes from the testbench named in the table, and `signoff sim signoff/pavetestfilter.toml BENCH --corner typical` repeats one. The worst corner is given where the row holds at three corners (typical is tt, 1.8 V, 27 C; slow_cold is ss, 1.7 V, -40 C with resistors and capacitors high; fast_hot is ff, 1.9 V, 85 C with them low). Every analog figure is taken at the default trim code 32 unless its row names a code. doc/datasheet.rst gives every figure at every corner.
 
 | figure | typical | worst corner | limit | testbench |
 | --- | --- | --- | --- | --- |
