@@ -52,7 +52,7 @@ The cutoff misses at the three passive crossings, as the budget of the architect
 | slow_hot_rc_high | 1.456 | 0.771 | 0.757 | at least 1.5 |
 | slow_cold_rc_low | 2.574 | 1.363 | 1.366 | at most 2.5 |
 
-The measured factors lie within 2% of the RC budget. The remainder moves with the transistor corner, since fast_hot_rc_high reads 1.6% below slow_hot_rc_high at the same passives, supply and temperature. No untrimmed centre frequency holds a spread of 0.76 to 1.36 within 25%, because the ratio of the two ends (1.80) exceeds that of the window (1.67). These crossings close only with the cutoff tuning loop. Every other figure meets its limit at every crossing. The settling time reaches 2.46 us at slow_hot_rc_high, the closest to its limit of any crossing. The self-test passes at every crossing, but its counts of 77 at slow_cold_rc_low and 136 at fast_hot_rc_high leave 2 and 14 counts to the edges of the absolute window, so the lower edge is the closer one. The self-test figures come from `signoff sim runs/crossings.toml selftest` on revision 70d60b7, which `make crossings` now includes.
+The measured factors lie within 2% of the RC budget. The remainder moves with the transistor corner, since fast_hot_rc_high reads 1.6% below slow_hot_rc_high at the same passives, supply and temperature. No untrimmed centre frequency holds a spread of 0.76 to 1.36 within 25%, because the ratio of the two ends (1.80) exceeds that of the window (1.67). These crossings close only with the cutoff tuning loop. The untrimmed cutoff also misses at two corners that `make crossings` does not run: it lies above 2.5 MHz at ff, -40 C, 1.9 V with the resistors and capacitors low, and below 1.5 MHz at ss, 85 C, 1.9 V with them high. Every other figure meets its limit at every crossing of the section Figures. The settling time reaches 2.46 us at slow_hot_rc_high, the closest to its limit of any crossing. The self-test passes at every crossing, but its counts of 77 at slow_cold_rc_low and 136 at fast_hot_rc_high leave 2 and 14 counts to the edges of the absolute window, so the lower edge is the closer one. The self-test figures come from `signoff sim runs/crossings.toml selftest` on revision 70d60b7, which `make crossings` now includes.
 
 ### Centre frequency
 
